@@ -1,0 +1,99 @@
+guidewave bias start-up from a zero state and from power-down release
+* ============================================================================
+* startup.sp    Bias start-up and power-down release
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supplies and control
+* ----------------------------------------------------------------------------
+VDD    vdd     0      pwl(0 0 10n {vdd})
+VPD    pdsrc   0      pwl(0 0 400n 0 400.05n {vdd} 600n {vdd} 600.05n 0)
+RPD    pdsrc   pd     50
+XINV   pdb     pd     vdd    0      sg13g2_inv_1
+
+* IBIAS from an off-chip PMOS mirror on its own supply
+VKIT   vkit    0      1.2
+IREF   kref    0      100u
+XMK1   kref    kref   vkit   vkit   sg13_lv_pmos w=20u l=1u ng=2 ad=5.3p as=5.3p pd=31.06u ps=31.06u
+XMK2   ibk     kref   vkit   vkit   sg13_lv_pmos w=20u l=1u ng=2 ad=5.3p as=5.3p pd=31.06u ps=31.06u
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+XBIAS  ibias   pd     pdb    vcg    vbn    vdd    0      bias
+
+* ----------------------------------------------------------------------------
+* Next-stage loads
+* ----------------------------------------------------------------------------
+* 420 UN gates on vbn (sinks, tails, loop and DAC), the two 550 um
+* common-gate devices and their two decoupling caps on vcg
+XLBN   0       vbn    0      0      sg13_lv_nmos w=1680u l=0.5u ng=168 ad=296p as=327p pd=1.68m ps=1.84m
+XLCG   0       vcg    0      0      sg13_lv_nmos w=1100u l=0.13u ng=220 ad=194p as=215p pd=1.4m ps=1.54m
+XLCA   vcg     0      cap_cmim w=20u l=20u
+XLCB   vcg     0      cap_cmim w=20u l=20u
+
+* ----------------------------------------------------------------------------
+* Sensing devices
+* ----------------------------------------------------------------------------
+VSN    vdd     sn     0
+XSN    sn      vbn    0      0      sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+VSC    vdd     sc     0
+XSC    sc      vcg    scs    0      sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XRSC   scs     0      0      rppd w=2u l=15.4u b=0
+VSB    ibk     ibias  0
+
+.options method=gear reltol=1e-4
+.tran 0.1n 900n uic
+
+.control
+save i(vsn) i(vsc) i(vdd) i(vsb) v(vbn) v(vcg) v(scs) @n.xsc.nsg13_lv_nmos[gm] @n.xsc.nsg13_lv_nmos[gmb]
+run
+
+* final currents of each phase
+meas tran in_a  avg i(vsn) from=350n to=395n
+meas tran ic_a  avg i(vsc) from=350n to=395n
+meas tran in_b  avg i(vsn) from=850n to=895n
+meas tran ic_b  avg i(vsc) from=850n to=895n
+meas tran ib_pd avg i(vsb) from=550n to=595n
+meas tran idd_pd avg i(vdd) from=550n to=595n
+meas tran ib_on avg i(vsb) from=850n to=895n
+meas tran vcg_src avg v(scs) from=850n to=895n
+meas tran gm_unit avg @n.xsc.nsg13_lv_nmos[gm] from=850n to=895n
+meas tran gmb_unit avg @n.xsc.nsg13_lv_nmos[gmb] from=850n to=895n
+meas tran vbn_fin avg v(vbn) from=850n to=895n
+meas tran vcg_fin avg v(vcg) from=850n to=895n
+
+* last exit from the 5 % band
+let err_na = abs(i(vsn)/in_a - 1)
+let err_ca = abs(i(vsc)/ic_a - 1)
+let err_nb = abs(i(vsn)/in_b - 1)
+let err_cb = abs(i(vsc)/ic_b - 1)
+meas tran t_na when err_na=0.05 cross=last from=0    to=395n
+meas tran t_ca when err_ca=0.05 cross=last from=0    to=395n
+meas tran t_nb when err_nb=0.05 cross=last from=600n to=895n
+meas tran t_cb when err_cb=0.05 cross=last from=600n to=895n
+
+let settle_a = max(t_na, t_ca)
+let settle_b = max(t_nb, t_cb) - 600n
+let settle_ns = 1e9*max(settle_a, settle_b)
+let zero_ns = 1e9*settle_a
+let release_ns = 1e9*settle_b
+let ibias_pd_ua = 1e6*ib_pd
+let ibias_on_ua = 1e6*ib_on
+let idd_pd_ua = -1e6*idd_pd
+let vbn_unit_ua = 1e6*in_b
+let vcg_unit_ua = 1e6*ic_b
+echo "settle_ns = $&settle_ns"
+echo "settle_zero_ns = $&zero_ns"
+echo "settle_release_ns = $&release_ns"
+echo "ibias_pd_ua = $&ibias_pd_ua"
+echo "ibias_on_ua = $&ibias_on_ua"
+echo "idd_pd_ua = $&idd_pd_ua"
+echo "vbn_unit_ua = $&vbn_unit_ua"
+echo "vcg_unit_ua = $&vcg_unit_ua"
+
+* Input resistance of 30 common-gate units, 1/(gm + gmb)
+let cg_rin_ohm = 1 / (30 * (gm_unit + gmb_unit))
+echo "cg_rin_ohm = $&cg_rin_ohm"
+.endc
+.end

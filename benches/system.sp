@@ -1,0 +1,42 @@
+guidewave system: wake, calibrate, then receive PRBS7 at 10 Gb/s
+* ============================================================================
+* system.sp    Whole sequence from power-down to data, typical corner
+* ============================================================================
+* Dark until ready (about 860 ns), then the pattern's mean (50 uA) for 1 us
+* so that the loop, now with its full filter, takes the mean photocurrent
+* before the pattern starts. Bits are judged by the sign of OUTP - OUTN.
+.include $ROOT/benches/fixture.spice
+.include $ROOT/spice/afe.spice
+.include $ROOT/spice/sequencer.spice
+.include $ROOT/spice/guidewave.spice
+.include $ROOT/benches/prbs7.spice
+
+.param t_light = 0.9u
+.param t_start = 1.9u
+
+vdd       vdd   0 {vdd}
+vterm     vterm 0 {vterm}
+imean     0     a pwl(0 0 {t_light} 0 {t_light + 1n} 50u {t_start} 50u {t_start + 20p} 0)
+xpattern  a     0                                               prbs7 t_start={t_start}
+
+xboard    a inp inn outp outn ibias vterm 0                     board
+xdut      inp inn outp outn ibias clk pd ready vdd 0            guidewave
+cready    ready 0 20f
+
+vpd       pds   0 pwl(0 {vdd} 100n {vdd} 100.05n 0)
+rpd       pds   pd 50
+vclk      clks  0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+rclk      clks  clk 50
+
+.tran 0.1n {t_start + 38.2n} 0 0.5n
+
+.control
+save outp outn ready vdd
+run
+let ready_level = v(ready) / v(vdd)
+meas tran ready_at when ready_level=0.5 rise=1
+let ready_ns = ready_at * 1e9
+echo "ready_ns = $&ready_ns"
+wrdata eye_wave.txt v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,175 @@
+.. ============================================================================
+.. design_review.rst    Review findings and the runs that cover them
+.. ============================================================================
+
+==========================
+guidewave design review
+==========================
+
+1 Findings on the plan
+======================
+
+The plan was read against the specification before any design work, and its
+budgets were recomputed with worked cases at the worst corner. Each finding
+below is held by a test or run of the project, or by a pending entry that
+names the part which will bring it. Status is that of the latest
+``signoff run signoff/guidewave.toml`` on the schematic (transistor level, with
+estimated wire loads).
+
+The table gives each finding, its failing case, severity, fix and coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 7 20 23
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - DR1
+     - The ladder budget ignored the photodiode's series resistance and the
+       coil's loss.
+     - With R_s = 10 ohm and 2.5 ohm of coil loss the current into R_in is
+       4.7 dB down at 5 GHz, and no series arm above 9 ohm allows 5 GHz.
+     - fatal
+     - Ladder loss budgeted with the coil's loss. The bench photodiode has
+       R_s = 2 ohm, stated as a condition of use. Ladder retuned with every
+       pole in place.
+     - ``ac`` (bandwidth row, exists, missed at every corner with 2.83 to
+       4.17 GHz, pending) and ``ladder`` (coil_gain row, exists, met with
+       1.97). ``make rs-sweep`` records bandwidth against R_s from 0 to
+       10 ohm in runs/rs_sweep.txt (4.07 to 2.70 GHz at tt).
+   * - DR2
+     - Stage poles of 15 GHz could not be built at the planned gains.
+     - A 200 ohm load at 15 GHz allows 53 fF, while the next pair, the
+       common-gate drain and a PMOS source present about 200 fF.
+     - fatal
+     - No PMOS on the input-stage output (R_D near 95 ohm), two resistively
+       loaded pairs, node capacitances from the gm/ID tables.
+     - ``ac`` rows and the tables of ``make tables`` (both exist). The finding
+       held further than the fix: with the kit's 0.5 fF/um gate-drain overlap
+       each pair reaches only about 18 GHz of gain-bandwidth, so the amplifier
+       poles sit near 5 GHz and the bandwidth row is missed (pending, four
+       attempts recorded in the design notes).
+   * - DR3
+     - The headroom row forced a PMOS source that no budget held.
+     - 3 mA through 219 ohm leaves the input-stage output at 0.42 V at
+       ss_cold.
+     - serious
+     - R_D near 95 ohm and no PMOS, so the output sits near 0.77 V.
+     - ``bias`` bench, headroom row at ss_cold (exists, met with 0.82 V).
+   * - DR4
+     - R_in drifts with temperature at a fixed current.
+     - At ss_hot R_in rises from 24.5 to 28 ohm and the ladder alone loses
+       2.8 dB at 5 GHz.
+     - serious
+     - Every stage current comes from a constant-gm cell referenced to an
+       rppd, with a start-up circuit.
+     - ``startup`` row at every corner (exists, met, at most 91 ns), ``ac``
+       at ss_hot (transimpedance met with 56.2 dBohm, bandwidth missed) and
+       ``ac`` peaking_db at ff_cold (0 dB). The reference holds gm only at
+       its own current density, so the denser pairs lose gain at the slow
+       corners, and the gain margin sits in the buffer.
+   * - DR5
+     - The offset loop had too little gain and range for its current.
+     - Loop gain 10 needs 0.6 to 1.3 mA in the sinks alone, and 126 uA of
+       range is needed against 100 uA.
+     - serious
+     - Loop budgeted at 1.8 mA with 200 uA of differential range, long sinks
+       in separate instances, DAC span at least 50 mV.
+     - ``loop`` bench prints dc_loop_gain at every corner (7.3 at ss_hot and
+       9.4 at ss_cold, below the plan's 10, pending entry loop_gain). Offset
+       rows of ``wake`` exist and are met. ``make range-run`` runs the eye bench with light on at all 8
+       mismatch samples of the wake run, the worst offset among them, and
+       records no bit error in runs/range_run.txt. ``make crossings`` finds
+       the loop block's range at zero at ff, 1.08 V, 85 C (pending entry
+       crossing_loop_range).
+   * - DR6
+     - The loop's phase margin could not be measured with one probe.
+     - One probe opens one of the two filter paths, so the measured gain is
+       (L/2)/(1 + L/2) and never crosses 0 dB.
+     - serious
+     - Both filter outputs are broken together with probes in antiphase.
+     - ``loop`` bench (loop_stability rows, exist, met with at least
+       68.8 deg) and tests/test_loop.py, whose one-pole differential loop has
+       a known margin (passes).
+   * - DR7
+     - The last trim step landed in the full filter.
+     - Bit 0 changes as R_F switches in, and the output settles with a
+       324 ns time constant at ss, so wake-up reaches 1.01 us.
+     - serious
+     - Bypass held 6 cycles after the last decision, final window at least
+       500 ns after ready.
+     - ``wake`` row at every corner (exists, met with 0.58 us; the
+       measurement fails when its window starts within 500 ns of ready), and
+       the timing checks of tb/tb_gw_sequencer.sv (pass).
+   * - DR8
+     - Power-down left IBIAS and the inputs without a defined path.
+     - A shorted IBIAS diode sinks 100 uA, an opened one lets an ideal source
+       drive the pin far above the supply, and with light on INA charges at
+       25 V/us.
+     - minor
+     - Series switch on IBIAS, bench IBIAS from a kit PMOS mirror on its own
+       supply, NMOS clamps on INA and INB.
+     - ``pd`` bench with 100 uA of light (stretch row pd_current, exists,
+       missed with 20.5 uA of tail leakage, pending) and the ``startup``
+       bench, which prints the IBIAS current in power-down (below 1 nA at
+       tt).
+
+2 Second reading of the plan
+============================
+
+A second reading worked three more cases through the plan without
+simulation. Each held and is entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 7 20 23
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - DR9
+     - Amplifier noise can corrupt the single-shot trim decisions, and
+       transient runs cannot show it.
+     - About 3.5 mV rms of broadband noise at the buffer output is sampled
+       once per decision. A part whose code-48 trial sits 6.5 mV beyond the
+       comparator's offset keeps a wrong bit in about 3% of wake-ups and ends
+       outside the 10 mV limit with READY high.
+     - serious
+     - Each comparator input is fed through a matched rppd resistor that
+       limits the bandwidth to about 200 MHz. The noise still sampled is
+       estimated from .noise and added to the offset result.
+     - ``noise`` bench prints out_rms_mv, the differential output noise in
+       the filter's 82 MHz noise bandwidth (1.29 mV at tt, an estimate). The
+       filter was first built at 190 MHz, where three times the sampled noise
+       (6.3 mV) and the worst offset sample exceeded 10 mV, and was narrowed
+       to 52 MHz. The datasheet adds three times the estimate to the worst
+       offset sample: 9.6 mV.
+   * - DR10
+     - Bit errors judged against the samples' own mean pass a loop that
+       removed none of the mean photocurrent.
+     - With 50 uA of mean light left in the output, zeros sit at 0 mV and
+       ones at +95 mV, and the mean threshold still finds no error.
+     - serious
+     - Each bit is judged by the sign of OUTP - OUTN. The ``system`` bench
+       holds 50 uA after READY for 1 us, so that the loop settles with its
+       full filter, and then starts the pattern.
+     - measure/eye.py and tests/test_eye.py (an offset output counts sign
+       errors, passes), ``system`` and ``eye`` benches (exist, no bit error),
+       and ``make range-run``, the eye with light on at every mismatch sample
+       (no bit error, runs/range_run.txt).
+   * - DR11
+     - Powering up with PD low leaves the sequencer without a reset.
+     - Flip-flops start in arbitrary states, and the sequencer can start in
+       its finished state with READY high and no search run.
+     - serious
+     - PD must be high while VDD rises and may be released only once VDD is
+       within range. The rule is stated in the datasheet's pin table.
+     - No bench. The ``wake`` and ``system`` benches start with PD high, as
+       the rule requires.

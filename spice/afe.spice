@@ -1,0 +1,77 @@
+* ============================================================================
+* afe.spice    Analog top of the guidewave front end
+* ============================================================================
+* Sequencer-side nets (seq_*) meet kit standard cells only, so that no
+* co-simulation bridge drives an analog block directly. fltp/fltn and
+* gatep/gaten are tied together in the macro; the loop bench breaks them.
+
+.subckt afe inp inn outp outn ibias pd_pin clk_pin ready_pin
++ fltp fltn gatep gaten
++ seq_clk seq_pd seq_comp seq_code0 seq_code1 seq_code2 seq_code3 seq_code4 seq_code5
++ seq_bypass seq_strobe seq_ready vdd vss
+
+* ----------------------------------------------------------------------------
+* Digital interface
+* ----------------------------------------------------------------------------
+xpdbuf    pd        pd_pin     vdd vss sg13g2_buf_4
+xpdinv    pdb       pd         vdd vss sg13g2_inv_4
+xpdseq    seq_pd    pd_pin     vdd vss sg13g2_buf_1
+xclkbuf   seq_clk   clk_pin    vdd vss sg13g2_buf_2
+
+xcode0    d0        seq_code0  vdd vss sg13g2_buf_1
+xcode1    d1        seq_code1  vdd vss sg13g2_buf_1
+xcode2    d2        seq_code2  vdd vss sg13g2_buf_1
+xcode3    d3        seq_code3  vdd vss sg13g2_buf_1
+xcode4    d4        seq_code4  vdd vss sg13g2_buf_1
+xcode5    d5        seq_code5  vdd vss sg13g2_buf_1
+xcodeb0   d0b       d0         vdd vss sg13g2_inv_1
+xcodeb1   d1b       d1         vdd vss sg13g2_inv_1
+xcodeb2   d2b       d2         vdd vss sg13g2_inv_1
+xcodeb3   d3b       d3         vdd vss sg13g2_inv_1
+xcodeb4   d4b       d4         vdd vss sg13g2_inv_1
+xcodeb5   d5b       d5         vdd vss sg13g2_inv_1
+
+xbypbuf   byp       seq_bypass vdd vss sg13g2_buf_2
+xbypinv   bypb      byp        vdd vss sg13g2_inv_2
+xstrobe   strobe    seq_strobe vdd vss sg13g2_buf_2
+xcompbuf  seq_comp  compq      vdd vss sg13g2_buf_1
+xready    ready_pin seq_ready  vdd vss sg13g2_buf_4
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+xbias     ibias pd pdb vcg vbn vdd vss                          bias
+
+* ----------------------------------------------------------------------------
+* Input ladder and signal path
+* ----------------------------------------------------------------------------
+xlinta    inp  ina  coil
+xlintb    inn  inb  coil
+xina      ina  cga  vcg vbn pd vdd vss                          input_stage
+xinb      inb  cgb  vcg vbn pd vdd vss                          input_stage
+xgain     cga  cgb  gain_p gain_n vbn vdd vss                   gain_stage
+xbuffer   gain_p gain_n outp outn vbn vss                       out_buffer
+
+* ----------------------------------------------------------------------------
+* Offset loop, trim and comparator
+* ----------------------------------------------------------------------------
+xloop     outp outn fltp fltn gatep gaten ina inb dioa diob byp bypb vbn vdd vss offset_loop
+xdac      dioa diob d0 d1 d2 d3 d4 d5 d0b d1b d2b d3b d4b d5b vbn vss trim_dac
+xcomp     outp outn strobe compq compqb vdd vss                 comparator
+
+* ----------------------------------------------------------------------------
+* Wire load estimates
+* ----------------------------------------------------------------------------
+cw_ina    ina    vss 20f
+cw_inb    inb    vss 20f
+cw_cga    cga    vss 10f
+cw_cgb    cgb    vss 10f
+cw_gp     gain_p vss 10f
+cw_gn     gain_n vss 10f
+cw_outp   outp   vss 30f
+cw_outn   outn   vss 30f
+cw_vcg    vcg    vss 50f
+cw_vbn    vbn    vss 100f
+cw_dioa   dioa   vss 10f
+cw_diob   diob   vss 10f
+.ends afe

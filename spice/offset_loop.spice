@@ -1,0 +1,123 @@
+* ============================================================================
+* offset_loop.spice    Offset loop filter, sensing pair and sinks
+* ============================================================================
+.subckt offset_loop senp senn fltp fltn gatep gaten ina inb dioa diob byp bypb vbn vdd vss
+
+* ----------------------------------------------------------------------------
+* Filter and bypass
+* ----------------------------------------------------------------------------
+* RF is 290 squares of rhigh (400 kohm), above the usual 220 kohm, so that
+* the closed-loop corner stays under 1 MHz at ff_cold with bcs passives.
+* CF is 10.3 pF of cmim, 0.014 mm2 for both sides.
+XRFA   senp  fltp  vss   rhigh w=0.5u l=135u b=0
+XRFB   senn  fltn  vss   rhigh w=0.5u l=135u b=0
+XCFA   fltp  vss   cap_cmim w=83u l=83u
+XCFB   fltn  vss   cap_cmim w=83u l=83u
+
+* Bypass gates. The PMOS carries most of the current near 1 V. 1.0 um sets
+* the search crossing low enough for 68 deg at ff_cold, where the signal
+* path's gain is highest, and still settles a trial within 60 ns at ss_hot.
+XTPA   senp  bypb  fltp  vdd  sg13_lv_pmos w=1.0u l=0.5u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XTNA   senp  byp   fltp  vss  sg13_lv_nmos w=1.0u l=0.5u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XTPB   senn  bypb  fltn  vdd  sg13_lv_pmos w=1.0u l=0.5u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XTNB   senn  byp   fltn  vss  sg13_lv_nmos w=1.0u l=0.5u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* ----------------------------------------------------------------------------
+* Sensing pair
+* ----------------------------------------------------------------------------
+* Four UCG units a side at 50 uA each (gm 0.62 mS, gm/ID 13 at tt). Half
+* the reference density keeps the tail at 0.26 V at ss_cold.
+XMSA1  dioa  gatep tail  vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
+XMSA2  dioa  gatep tail  vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
+XMSA3  dioa  gatep tail  vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
+XMSA4  dioa  gatep tail  vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
+XMSB1  diob  gaten tail  vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
+XMSB2  diob  gaten tail  vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
+XMSB3  diob  gaten tail  vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
+XMSB4  diob  gaten tail  vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
+
+* tail, four UN units
+XMT1   tail  vbn   vss   vss  sg13_lv_nmos w=4u  l=0.5u  ad=1.36p as=1.36p pd=8.68u  ps=8.68u
+XMT2   tail  vbn   vss   vss  sg13_lv_nmos w=4u  l=0.5u  ad=1.36p as=1.36p pd=8.68u  ps=8.68u
+XMT3   tail  vbn   vss   vss  sg13_lv_nmos w=4u  l=0.5u  ad=1.36p as=1.36p pd=8.68u  ps=8.68u
+XMT4   tail  vbn   vss   vss  sg13_lv_nmos w=4u  l=0.5u  ad=1.36p as=1.36p pd=8.68u  ps=8.68u
+
+* ----------------------------------------------------------------------------
+* Replica and DC removal
+* ----------------------------------------------------------------------------
+* Half-size copy of the pair at the same density, two units on each gate.
+* Its tail sits within 3 mV of the main tail and its current holds no
+* differential signal. XMPRA and XMPRB return each side's pair current, so
+* the mirrors carry only the DAC current and the signal. This holds each
+* sink at 3.2 to 3.9 UN units over the corners.
+XMRA1  rep   gatep rtail vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
+XMRA2  rep   gatep rtail vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
+XMRB1  rep   gaten rtail vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
+XMRB2  rep   gaten rtail vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
+XMRT1  rtail vbn   vss   vss  sg13_lv_nmos w=4u  l=0.5u  ad=1.36p as=1.36p pd=8.68u  ps=8.68u
+XMRT2  rtail vbn   vss   vss  sg13_lv_nmos w=4u  l=0.5u  ad=1.36p as=1.36p pd=8.68u  ps=8.68u
+
+* 2 uA/um at L=0.26, VSG 0.51 V at ss_cold
+XMPR   rep   rep   vdd   vdd  sg13_lv_pmos w=100u l=0.26u ng=20 ad=19.8p as=19.8p pd=112.9u ps=112.9u
+XMPRA  dioa  rep   vdd   vdd  sg13_lv_pmos w=100u l=0.26u ng=20 ad=19.8p as=19.8p pd=112.9u ps=112.9u
+XMPRB  diob  rep   vdd   vdd  sg13_lv_pmos w=100u l=0.26u ng=20 ad=19.8p as=19.8p pd=112.9u ps=112.9u
+
+* ----------------------------------------------------------------------------
+* PMOS fold, 1 to 1
+* ----------------------------------------------------------------------------
+* About 40 uA in 40 um gives VSG 0.44 V (0.48 V at ss_cold), so the pair
+* keeps 0.34 V of drain-source voltage at 1.08 V
+XMPDA  dioa  dioa  vdd   vdd  sg13_lv_pmos w=40u  l=0.26u ng=4  ad=9.1p  as=9.1p  pd=51.82u ps=51.82u
+XMPMA  mira  dioa  vdd   vdd  sg13_lv_pmos w=40u  l=0.26u ng=4  ad=9.1p  as=9.1p  pd=51.82u ps=51.82u
+XMPDB  diob  diob  vdd   vdd  sg13_lv_pmos w=40u  l=0.26u ng=4  ad=9.1p  as=9.1p  pd=51.82u ps=51.82u
+XMPMB  mirb  diob  vdd   vdd  sg13_lv_pmos w=40u  l=0.26u ng=4  ad=9.1p  as=9.1p  pd=51.82u ps=51.82u
+
+* ----------------------------------------------------------------------------
+* NMOS mirror, 2 to 18
+* ----------------------------------------------------------------------------
+* Sink units are UN-sized at 19 uA (5 uA/um, VDSAT 0.16 V), so each stays
+* saturated at 0.2 V up to about 30 uA. Every unit is its own instance
+* for the 2 nm draw.
+XMNDA1 mira  mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMNDA2 mira  mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMNDB1 mirb  mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMNDB2 mirb  mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+
+XMKA01  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA02  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA03  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA04  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA05  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA06  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA07  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA08  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA09  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA10  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA11  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA12  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA13  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA14  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA15  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA16  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA17  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA18  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB01  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB02  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB03  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB04  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB05  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB06  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB07  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB08  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB09  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB10  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB11  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB12  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB13  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB14  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB15  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB16  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB17  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB18  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+
+.ends offset_loop
