@@ -2,15 +2,29 @@
 # Makefile    Build, simulate and sign off guidewave
 # ============================================================================
 
-PYTHON  ?= python3
 CONFIG  := signoff/guidewave.toml
 BENCH   ?= ac
 CORNER  ?= tt
 BUILD   := build
+VENV    := $(BUILD)/venv
+PYTHON  := $(VENV)/bin/python
 
-.PHONY: all rtl tables prbs sim test logic signoff rs-sweep range-run plots crossings clean
+# signoff's post scripts call python3, which must be the venv's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv rtl tables prbs sim test logic signoff rs-sweep range-run plots crossings clean
 
 all: rtl
+
+# ----------------------------------------------------------------------------
+# Python packages, pinned
+# ----------------------------------------------------------------------------
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Sources
@@ -21,29 +35,34 @@ $(BUILD)/gw_sequencer.vvp: rtl/gw_sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-tables:
+tables: venv
 	$(PYTHON) tools/gmid.py --out $(BUILD)/tables --corner tt
 
-prbs:
+prbs: venv
 	$(PYTHON) tools/prbs.py -o benches/prbs7.spice
 
 # ----------------------------------------------------------------------------
 # Simulation and tests
 # ----------------------------------------------------------------------------
-sim: rtl
+sim: venv rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: logic
+test: venv logic
 	$(PYTHON) -m pytest -q tests
 
 logic:
 	SIGNOFF_DIR=$(BUILD)/tb bash tb/run.sh
 
-signoff: rtl
-	signoff run $(CONFIG)
+signoff: venv rtl
+	status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # Bandwidth against the photodiode's series resistance, recorded with its command
-rs-sweep: rtl
+rs-sweep: venv rtl
 	mkdir -p runs
 	{ echo "# make rs-sweep: signoff sim $(CONFIG) ac --corner tt --at rs=0,2,4,6,8,10"; \
 	  signoff sim $(CONFIG) ac --corner tt --at rs=0,2,4,6,8,10; } | tee runs/rs_sweep.txt
@@ -52,7 +71,7 @@ clean:
 	rm -rf $(BUILD)
 
 # Datasheet plots from typical runs (needs matplotlib)
-plots: rtl
+plots: venv rtl
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) eye --corner tt
 	signoff sim $(CONFIG) wake --corner tt --samples 0
@@ -60,7 +79,7 @@ plots: rtl
 
 # Shortest bench of each block at the corner crossings, recorded with its command
 CROSSINGS := ss_bcs ff_hot_low tt_wcs tt_bcs
-crossings:
+crossings: venv rtl
 	mkdir -p runs
 	{ echo "# make crossings: signoff sim tools/crossings.toml BENCH --corner CORNER"; \
 	  for corner in $(CROSSINGS); do \
@@ -70,7 +89,7 @@ crossings:
 	  done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/crossings.txt
 
 # Eye with light on at every wake mismatch sample, which holds the worst offset
-range-run: rtl
+range-run: venv rtl
 	mkdir -p runs
 	{ echo "# make range-run: signoff sim $(CONFIG) eye --corner tt --samples 8"; \
 	  signoff sim $(CONFIG) eye --corner tt --samples 8; } 2>&1 | grep -v '^Not a sign-off' | tee runs/range_run.txt

@@ -27,8 +27,10 @@ def phase_margin(frequency, loop_gain):
     """Worst phase margin in degrees over every unity-gain crossing.
 
     The phase is unwrapped from the lowest frequency, and the margin is
-    folded into (-180, 180], so a loop with positive feedback at DC gives a
-    margin near zero or below.
+    folded into (-180, 180]. A loop whose gain at the lowest frequency lies
+    within 45 deg of the negative real axis feeds back positively at DC. It
+    is given -180 deg whether or not it crosses unity, because such a loop
+    latches instead of removing the offset and may never cross unity at all.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -43,6 +45,9 @@ def phase_margin(frequency, loop_gain):
     magnitude = np.abs(loop_gain)
     if np.any(magnitude == 0):
         raise LoopDataError("loop gain is zero at some frequency")
+
+    if abs(np.angle(loop_gain[0], deg=True)) > 135.0:
+        return -180.0
 
     log_frequency = np.log10(frequency)
     log_magnitude = np.log10(magnitude)

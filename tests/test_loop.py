@@ -65,10 +65,10 @@ def test_two_pole_loop_catches_factor_and_sign(tmp_path):
     ((-120.0, -100.0, -150.0), 30.0),
 ])
 def test_worst_of_three_crossings(phases, expected):
-    # Unity is crossed at 10^2.5, 10^5.5 and 10^8.5 Hz
+    # Unity is crossed at 10^2.5, 10^5.5 and 10^8.5 Hz, from 0 deg at DC
     exponent = np.log10(FREQUENCY)
     magnitude = 10 ** np.cos(np.pi * (exponent - 1) / 3)
-    phase = np.interp(exponent, (2.5, 5.5, 8.5), phases)
+    phase = np.interp(exponent, (1.0, 2.5, 5.5, 8.5), (0.0,) + phases)
     loop_gain = magnitude * np.exp(1j * np.radians(phase))
     assert phase_margin(FREQUENCY, loop_gain) == pytest.approx(expected, abs=0.2)
 
@@ -100,3 +100,23 @@ def test_garbled_file_fails(tmp_path, text):
 def test_no_unity_crossing_fails():
     with pytest.raises(LoopDataError):
         phase_margin(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e3))
+
+
+# ----------------------------------------------------------------------------
+# Positive feedback at DC
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("gain", [12.0, 0.5, 500.0])
+def test_positive_dc_feedback_fails_the_margin(gain):
+    # Crossed mirrors: the loop gain is real and negative at DC. A latched
+    # loop (500) or one that never reaches unity (0.5) must still fail.
+    loop_gain = -gain / (1 + 1j * FREQUENCY / 80e3)
+    assert phase_margin(FREQUENCY, loop_gain) == -180.0
+    if gain > 1.0:
+        assert phase_margin(FREQUENCY, -loop_gain) > 60.0
+
+
+def test_positive_dc_feedback_printed(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "loop_full.dat", FREQUENCY, -7.3 / (1 + 1j * FREQUENCY / 1e5))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["pm_deg=loop_full.dat"]) == 0
+    assert capsys.readouterr().out.strip() == "pm_deg = -180.000"
