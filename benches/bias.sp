@@ -1,6 +1,6 @@
 guidewave bias: settled operating point of the whole front end
 * ============================================================================
-* bias.sp    Headroom of the input stage at the settled operating point
+* bias.sp    Headroom of the input stage and tails, settled
 * ============================================================================
 * The filter resistors are bypassed so that the loop settles within the run.
 * They carry no DC current, so the operating point is that of the full filter.
@@ -21,6 +21,7 @@ cready    ready 0 20f
 
 .control
 save xdut.cga xdut.cgb xdut.ina xdut.inb outp outn vdd#branch vterm#branch
++    xdut.xgain.tail1 xdut.xgain.tail2 xdut.xbuffer.tail
 run
 meas tran cga  avg v(xdut.cga) from=350n to=400n
 meas tran cgb  avg v(xdut.cgb) from=350n to=400n
@@ -28,10 +29,15 @@ meas tran ina  avg v(xdut.ina) from=350n to=400n
 meas tran outcm avg v(outp) from=350n to=400n
 meas tran idd  avg i(vdd)   from=350n to=400n
 meas tran iterm avg i(vterm) from=350n to=400n
+meas tran tail1 avg v(xdut.xgain.tail1)  from=350n to=400n
+meas tran tail2 avg v(xdut.xgain.tail2)  from=350n to=400n
+meas tran tailb avg v(xdut.xbuffer.tail) from=350n to=400n
 let low = min(cga, cgb)
+let tail_low = min(min(tail1, tail2), tailb)
 let idd_ma = -idd * 1000
 let iterm_ma = -iterm * 1000
 echo "cg_out_min_v = $&low"
+echo "tail_min_v = $&tail_low"
 echo "in_v = $&ina"
 echo "out_cm_v = $&outcm"
 echo "idd_ma = $&idd_ma"

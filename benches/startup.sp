@@ -20,17 +20,27 @@ XMK2   ibk     kref   vkit   vkit   sg13_lv_pmos w=20u l=1u ng=2 ad=5.3p as=5.3p
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-XBIAS  ibias   pd     pdb    vcg    vbn    vdd    0      bias
+XBIAS  ibias   pd     pdb    vcg    vbn    vt1    vt2    vtb
++      cgp     cgn    midp   midn   gainp  gainn  vdd    0      bias
 
 * ----------------------------------------------------------------------------
 * Next-stage loads
 * ----------------------------------------------------------------------------
-* 420 UN gates on vbn (sinks, tails, loop and DAC), the two 550 um
-* common-gate devices and their two decoupling caps on vcg
-XLBN   0       vbn    0      0      sg13_lv_nmos w=1680u l=0.5u ng=168 ad=296p as=327p pd=1.68m ps=1.84m
+* 130 UN gates on vbn (sinks, loop and DAC), the two 550 um common-gate
+* devices and their two decoupling caps on vcg
+XLBN   0       vbn    0      0      sg13_lv_nmos w=520u l=0.5u ng=130 ad=98.8p as=98.8p pd=570.3u ps=570.3u
 XLCG   0       vcg    0      0      sg13_lv_nmos w=1100u l=0.13u ng=220 ad=194p as=215p pd=1.4m ps=1.54m
 XLCA   vcg     0      cap_cmim w=20u l=20u
 XLCB   vcg     0      cap_cmim w=20u l=20u
+
+* The gain stage and buffer themselves load vt1, vt2 and vtb. The common-
+* gate outputs follow the supply 0.38 V below it, their level at tt.
+VCGP   cgp     0      pwl(0 0 10n {vdd-0.38})
+VCGN   cgn     0      pwl(0 0 10n {vdd-0.38})
+XGAIN  cgp     cgn    gainp  gainn  midp   midn   vt1    vt2    vdd    0    gain_stage
+XBUF   gainp   gainn  outp   outn   vtb    0      out_buffer
+RTP    outp    vdd    50
+RTN    outn    vdd    50
 
 * ----------------------------------------------------------------------------
 * Sensing devices
@@ -42,11 +52,20 @@ XSC    sc      vcg    scs    0      sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd
 XRSC   scs     0      0      rppd w=2u l=15.4u b=0
 VSB    ibk     ibias  0
 
+* One tail unit per stage, its drain held at the stage's own tail voltage
+* at tt, reads the tail gate. Scaled by the unit count it gives the tail.
+VS1    st1     0      0.20
+XS1    st1     vt1    0      0      sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+VS2    st2     0      0.27
+XS2    st2     vt2    0      0      sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+VSBF   stb     0      0.25
+XSBF   stb     vtb    0      0      sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
 .options method=gear reltol=1e-4
 .tran 0.1n 900n uic
 
 .control
-save i(vsn) i(vsc) i(vdd) i(vsb) v(vbn) v(vcg) v(scs) @n.xsc.nsg13_lv_nmos[gm] @n.xsc.nsg13_lv_nmos[gmb]
+save i(vsn) i(vsc) i(vdd) i(vsb) i(vs1) i(vs2) i(vsbf) v(vbn) v(vcg) v(scs) @n.xsc.nsg13_lv_nmos[gm] @n.xsc.nsg13_lv_nmos[gmb]
 run
 
 * final currents of each phase
@@ -54,6 +73,12 @@ meas tran in_a  avg i(vsn) from=350n to=395n
 meas tran ic_a  avg i(vsc) from=350n to=395n
 meas tran in_b  avg i(vsn) from=850n to=895n
 meas tran ic_b  avg i(vsc) from=850n to=895n
+meas tran i1_a  avg i(vs1) from=350n to=395n
+meas tran i2_a  avg i(vs2) from=350n to=395n
+meas tran ib_a  avg i(vsbf) from=350n to=395n
+meas tran i1_b  avg i(vs1) from=850n to=895n
+meas tran i2_b  avg i(vs2) from=850n to=895n
+meas tran ibf_b avg i(vsbf) from=850n to=895n
 meas tran ib_pd avg i(vsb) from=550n to=595n
 meas tran idd_pd avg i(vdd) from=550n to=595n
 meas tran ib_on avg i(vsb) from=850n to=895n
@@ -68,13 +93,25 @@ let err_na = abs(i(vsn)/in_a - 1)
 let err_ca = abs(i(vsc)/ic_a - 1)
 let err_nb = abs(i(vsn)/in_b - 1)
 let err_cb = abs(i(vsc)/ic_b - 1)
+let err_1a = abs(i(vs1)/i1_a - 1)
+let err_2a = abs(i(vs2)/i2_a - 1)
+let err_ba = abs(i(vsbf)/ib_a - 1)
+let err_1b = abs(i(vs1)/i1_b - 1)
+let err_2b = abs(i(vs2)/i2_b - 1)
+let err_bb = abs(i(vsbf)/ibf_b - 1)
 meas tran t_na when err_na=0.05 cross=last from=0    to=395n
 meas tran t_ca when err_ca=0.05 cross=last from=0    to=395n
 meas tran t_nb when err_nb=0.05 cross=last from=600n to=895n
 meas tran t_cb when err_cb=0.05 cross=last from=600n to=895n
+meas tran t_1a when err_1a=0.05 cross=last from=0    to=395n
+meas tran t_2a when err_2a=0.05 cross=last from=0    to=395n
+meas tran t_ba when err_ba=0.05 cross=last from=0    to=395n
+meas tran t_1b when err_1b=0.05 cross=last from=600n to=895n
+meas tran t_2b when err_2b=0.05 cross=last from=600n to=895n
+meas tran t_bb when err_bb=0.05 cross=last from=600n to=895n
 
-let settle_a = max(t_na, t_ca)
-let settle_b = max(t_nb, t_cb) - 600n
+let settle_a = max(max(max(t_na, t_ca), max(t_1a, t_2a)), t_ba)
+let settle_b = max(max(max(t_nb, t_cb), max(t_1b, t_2b)), t_bb) - 600n
 let settle_ns = 1e9*max(settle_a, settle_b)
 let zero_ns = 1e9*settle_a
 let release_ns = 1e9*settle_b
@@ -91,6 +128,16 @@ echo "ibias_on_ua = $&ibias_on_ua"
 echo "idd_pd_ua = $&idd_pd_ua"
 echo "vbn_unit_ua = $&vbn_unit_ua"
 echo "vcg_unit_ua = $&vcg_unit_ua"
+
+* Tail currents after release, unit reading times the unit count
+let tail1_ma = -1e3*72*i1_b
+let tail2_ma = -1e3*56*i2_b
+let tailb_ma = -1e3*168*ibf_b
+let master_ua = 1e6*in_b
+echo "tail1_ma = $&tail1_ma"
+echo "tail2_ma = $&tail2_ma"
+echo "tail_buffer_ma = $&tailb_ma"
+echo "master_unit_ua = $&master_ua"
 
 * Input resistance of 30 common-gate units, 1/(gm + gmb)
 let cg_rin_ohm = 1 / (30 * (gm_unit + gmb_unit))

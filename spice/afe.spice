@@ -40,7 +40,8 @@ xready    ready_pin seq_ready  vdd vss sg13g2_buf_4
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-xbias     ibias pd pdb vcg vbn vdd vss                          bias
+xbias     ibias pd pdb vcg vbn vt1 vt2 vtb cga cgb midp midn gain_p gain_n
++         vdd vss                                               bias
 
 * ----------------------------------------------------------------------------
 * Input ladder and signal path
@@ -49,8 +50,8 @@ xlinta    inp  ina  coil
 xlintb    inn  inb  coil
 xina      ina  cga  vcg vbn pd vdd vss                          input_stage
 xinb      inb  cgb  vcg vbn pd vdd vss                          input_stage
-xgain     cga  cgb  gain_p gain_n vbn vdd vss                   gain_stage
-xbuffer   gain_p gain_n outp outn vbn vss                       out_buffer
+xgain     cga  cgb  gain_p gain_n midp midn vt1 vt2 vdd vss      gain_stage
+xbuffer   gain_p gain_n outp outn vtb vss                       out_buffer
 
 * ----------------------------------------------------------------------------
 * Offset loop, trim and comparator
@@ -66,12 +67,17 @@ cw_ina    ina    vss 20f
 cw_inb    inb    vss 20f
 cw_cga    cga    vss 10f
 cw_cgb    cgb    vss 10f
+cw_midp   midp   vss 10f
+cw_midn   midn   vss 10f
 cw_gp     gain_p vss 10f
 cw_gn     gain_n vss 10f
 cw_outp   outp   vss 30f
 cw_outn   outn   vss 30f
 cw_vcg    vcg    vss 50f
 cw_vbn    vbn    vss 100f
+cw_vt1    vt1    vss 30f
+cw_vt2    vt2    vss 30f
+cw_vtb    vtb    vss 30f
 cw_dioa   dioa   vss 10f
 cw_diob   diob   vss 10f
 .ends afe

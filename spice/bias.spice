@@ -1,7 +1,7 @@
 * ============================================================================
 * bias.spice    Constant-gm bias with IBIAS start-up
 * ============================================================================
-.subckt bias ibias pd pdb vcg vbn vdd vss
+.subckt bias ibias pd pdb vcg vbn vt1 vt2 vtb cgp cgn midp midn gainp gainn vdd vss
 
 * ----------------------------------------------------------------------------
 * Constant-gm core
@@ -32,6 +32,55 @@ XMN4   vcg   vcg   rep   vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10
 XRREP  rep   vss   vss  rppd w=2u l=15.4u b=0
 
 * ----------------------------------------------------------------------------
+* Gain-stage gm cell
+* ----------------------------------------------------------------------------
+* A second constant-gm cell at the pairs' own density, one 5 um finger at
+* 175 uA (35 uA/um at tt). Its gm follows the rppd, so every stage fed from
+* it holds gm R. XGC holds XGN2's drain near a fixed voltage: without it
+* the drain follows VDD and its DIBL moves gm R by 20 % over the corners.
+XGN1   gn    gn    vss   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
+XGN2   gd    gn    gsrc  vss  sg13_lv_nmos w=20u  l=0.13u ng=4   ad=3.8p   as=5.3p   pd=23.04u  ps=31.06u
+XGRS   gsrc  vss   vss  rppd w=2u l=5.3u b=0
+XGC    gp    gcas  gd    vss  sg13_lv_nmos w=80u  l=0.13u ng=16  ad=14.6p  as=16.1p  pd=88.06u  ps=98.66u
+
+* Cascode gate, two diodes in weak inversion
+XGD1   gx    gx    vss   vss  sg13_lv_nmos w=80u  l=0.13u ng=16  ad=14.6p  as=16.1p  pd=88.06u  ps=98.66u
+XGDC   gcas  gcas  gx    vss  sg13_lv_nmos w=80u  l=0.13u ng=16  ad=14.6p  as=16.1p  pd=88.06u  ps=98.66u
+
+* PMOS mirror, 1.4 uA/um at L=1u
+XGP1   gn    gp    vdd   vdd  sg13_lv_pmos w=128u l=1u ng=8    ad=24.3p  as=24.3p  pd=137.0u  ps=137.0u
+XGP2   gp    gp    vdd   vdd  sg13_lv_pmos w=128u l=1u ng=8    ad=24.3p  as=24.3p  pd=137.0u  ps=137.0u
+XGP3   gcas  gp    vdd   vdd  sg13_lv_pmos w=128u l=1u ng=8    ad=24.3p  as=24.3p  pd=137.0u  ps=137.0u
+
+* Start-up, fed from the master's mirror. gk stays high until gn rises,
+* so the cell cannot rest at zero while the master runs.
+XGK1   gk    vp    vdd   vdd  sg13_lv_pmos w=2u   l=0.5u         ad=0.68p  as=0.68p  pd=4.68u   ps=4.68u
+XGK2   gk    gn    vss   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
+XGK3   gp    gk    vss   vss  sg13_lv_nmos w=2u   l=0.5u         ad=0.68p  as=0.68p  pd=4.68u   ps=4.68u
+
+* ----------------------------------------------------------------------------
+* Tail replicas
+* ----------------------------------------------------------------------------
+* Each stage gets two cell units of current into a replica of one finger
+* a side and its share of tail units. The replica devices sit on the
+* stage's own inputs, so their tail node matches the real tail and the
+* tail gate (vt1, vt2, vtb) settles wherever that current needs.
+XGP4   vt1   gp    vdd   vdd  sg13_lv_pmos w=256u l=1u ng=16   ad=48.6p  as=48.6p  pd=274u    ps=274u
+XR1A   vt1   cgp   rt1   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
+XR1B   vt1   cgn   rt1   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
+XR1T   rt1   vt1   vss   vss  sg13_lv_nmos w=16u  l=0.5u  ng=4   ad=3.04p  as=3.04p  pd=17.52u  ps=17.52u
+
+XGP5   vt2   gp    vdd   vdd  sg13_lv_pmos w=256u l=1u ng=16   ad=48.6p  as=48.6p  pd=274u    ps=274u
+XR2A   vt2   midp  rt2   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
+XR2B   vt2   midn  rt2   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
+XR2T   rt2   vt2   vss   vss  sg13_lv_nmos w=16u  l=0.5u  ng=4   ad=3.04p  as=3.04p  pd=17.52u  ps=17.52u
+
+XGP6   vtb   gp    vdd   vdd  sg13_lv_pmos w=592u l=1u ng=37   ad=112.5p as=112.5p pd=632.5u  ps=632.5u
+XRBA   vtb   gainp rtb   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
+XRBB   vtb   gainn rtb   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
+XRBT   rtb   vtb   vss   vss  sg13_lv_nmos w=24u  l=0.5u  ng=6   ad=4.56p  as=4.56p  pd=26.3u   ps=26.3u
+
+* ----------------------------------------------------------------------------
 * Start-up from IBIAS
 * ----------------------------------------------------------------------------
 * IBIAS reaches the kick diode only while the core is off. Once vn rises,
@@ -50,5 +99,12 @@ XMDP   vp    pdb   vdd   vdd  sg13_lv_pmos w=2u  l=0.13u ad=0.68p as=0.68p pd=4.
 XMDB   vbn   pd    vss   vss  sg13_lv_nmos w=2u  l=0.13u ad=0.68p as=0.68p pd=4.68u  ps=4.68u
 XMDC   vcg   pd    vss   vss  sg13_lv_nmos w=2u  l=0.13u ad=0.68p as=0.68p pd=4.68u  ps=4.68u
 XMDK   kick  pd    vss   vss  sg13_lv_nmos w=1u  l=0.13u ad=0.34p as=0.34p pd=2.68u  ps=2.68u
+XGDN   gn    pd    vss   vss  sg13_lv_nmos w=1u  l=0.13u ad=0.34p as=0.34p pd=2.68u  ps=2.68u
+XGDP   gp    pdb   vdd   vdd  sg13_lv_pmos w=2u  l=0.13u ad=0.68p as=0.68p pd=4.68u  ps=4.68u
+XGDK   gk    pd    vss   vss  sg13_lv_nmos w=1u  l=0.13u ad=0.34p as=0.34p pd=2.68u  ps=2.68u
+XGD2   gcas  pd    vss   vss  sg13_lv_nmos w=1u  l=0.13u ad=0.34p as=0.34p pd=2.68u  ps=2.68u
+XGDT1  vt1   pd    vss   vss  sg13_lv_nmos w=2u  l=0.13u ad=0.68p as=0.68p pd=4.68u  ps=4.68u
+XGDT2  vt2   pd    vss   vss  sg13_lv_nmos w=2u  l=0.13u ad=0.68p as=0.68p pd=4.68u  ps=4.68u
+XGDTB  vtb   pd    vss   vss  sg13_lv_nmos w=2u  l=0.13u ad=0.68p as=0.68p pd=4.68u  ps=4.68u
 
 .ends bias
