@@ -5,10 +5,13 @@ guidewave loop: offset loop gain, full filter and bypassed
 * One probe on each side between filter output and sensing gate, driven in
 * antiphase, so that the differential loop is opened as a whole. The gates
 * load the probes with a few fF only, so voltage injection is accurate.
+* The tail replica loops of the bias block are opened the same way, one at
+* a time, between each replica's tail gate and its vt net.
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/afe.spice
 
 .param search = 0
+.param tail = 0
 
 vdd       vdd   0 {vdd}
 vterm     vterm 0 {vterm}
@@ -22,6 +25,26 @@ cready    ready 0 20f
 
 vprobep   gatep flt_p dc 0 ac 0.5
 vproben   gaten flt_n dc 0 ac 0.5 180
+
+* ----------------------------------------------------------------------------
+* Tail replica loops
+* ----------------------------------------------------------------------------
+* A second bias block drives its own gain stage and buffer, which load the
+* vt nets as in the macro. The first pair's inputs sit at 0.8 V, within
+* 60 mV of the common-gate output at every corner.
+xrsource  rib   0                                               ibias_source
+xrbias    rib 0 vdd rvcg rvbn rvt1 rvt2 rvtb rvr1 rvr2 rvrb
++         rcgp rcgn rmidp rmidn rgainp rgainn vdd 0             bias
+vrcgp     rcgp  0 0.8
+vrcgn     rcgn  0 0.8
+xrgain    rcgp rcgn rgainp rgainn rmidp rmidn rvt1 rvt2 vdd 0    gain_stage
+xrbuffer  rgainp rgainn routp routn rvtb 0                      out_buffer
+rrloadp   routp vterm 50
+rrloadn   routn vterm 50
+
+vprobe1   rvr1  rvt1 dc 0 ac {tail == 1 ? 1 : 0}
+vprobe2   rvr2  rvt2 dc 0 ac {tail == 2 ? 1 : 0}
+vprobe3   rvrb  rvtb dc 0 ac {tail == 3 ? 1 : 0}
 
 .ac dec 20 1e3 20e9
 
@@ -43,5 +66,54 @@ let loopmag = mag(loopgain)
 meas ac dc_search find loopmag at=1e3
 wrdata loop_search.dat loopgain
 echo "dc_loop_gain_search = $&dc_search"
+
+* Replica loops, margin at the unity crossing. A loop that is positive at
+* DC has its margin multiplied by cos(180 deg) and prints negative.
+alterparam search = 0
+alterparam tail = 1
+reset
+save rvt1 rvr1
+run
+let tgain1 = -v(rvt1) / v(rvr1)
+let tmag1 = db(tgain1)
+let tph1 = 180/pi*cph(tgain1)
+meas ac tdc1 find tmag1 at=1e3
+meas ac tlow1 find tph1 at=1e3
+meas ac tph1u find tph1 when tmag1=0 fall=1
+let pm1 = (180 + tph1u) * cos(tlow1*pi/180)
+set pm_tail1 = "$&pm1"
+echo "tail1_loop_gain_db = $&tdc1"
+echo "pm_tail1_deg = $&pm1"
+
+alterparam tail = 2
+reset
+save rvt2 rvr2
+run
+let tgain2 = -v(rvt2) / v(rvr2)
+let tmag2 = db(tgain2)
+let tph2 = 180/pi*cph(tgain2)
+meas ac tdc2 find tmag2 at=1e3
+meas ac tlow2 find tph2 at=1e3
+meas ac tph2u find tph2 when tmag2=0 fall=1
+let pm2 = (180 + tph2u) * cos(tlow2*pi/180)
+set pm_tail2 = "$&pm2"
+echo "tail2_loop_gain_db = $&tdc2"
+echo "pm_tail2_deg = $&pm2"
+
+alterparam tail = 3
+reset
+save rvtb rvrb
+run
+let tgain3 = -v(rvtb) / v(rvrb)
+let tmag3 = db(tgain3)
+let tph3 = 180/pi*cph(tgain3)
+meas ac tdc3 find tmag3 at=1e3
+meas ac tlow3 find tph3 at=1e3
+meas ac tph3u find tph3 when tmag3=0 fall=1
+let pm3 = (180 + tph3u) * cos(tlow3*pi/180)
+echo "tail_buffer_loop_gain_db = $&tdc3"
+echo "pm_tail_buffer_deg = $&pm3"
+let pmlow = min(min($pm_tail1, $pm_tail2), pm3)
+echo "pm_tail_deg = $&pmlow"
 .endc
 .end

@@ -18,7 +18,8 @@ XMK1   kref    kref   vkit   vkit   sg13_lv_pmos w=20u l=1u ng=2 ad=5.3p as=5.3p
 XMK2   ibias   kref   vkit   vkit   sg13_lv_pmos w=20u l=1u ng=2 ad=5.3p as=5.3p pd=31.06u ps=31.06u
 * The tail replicas see the supply in place of the gain stage's inputs
 XBIAS  ibias   pd     pdb    vcg    vbn    vt1    vt2    vtb
-+      vdd     vdd    vdd    vdd    vdd    vdd    vdd    0      bias
++      vt1     vt2    vtb    vdd    vdd    vdd    vdd    vdd    vdd
++      vdd     0      bias
 
 * Trim code 32, 0, 31, 63 in steps of 250 ns
 VD5    d5      0      pwl(0 {vdd} 250n {vdd} 250.1n 0 750n 0 750.1n {vdd})

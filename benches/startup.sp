@@ -21,7 +21,8 @@ XMK2   ibk     kref   vkit   vkit   sg13_lv_pmos w=20u l=1u ng=2 ad=5.3p as=5.3p
 * Device under test
 * ----------------------------------------------------------------------------
 XBIAS  ibias   pd     pdb    vcg    vbn    vt1    vt2    vtb
-+      cgp     cgn    midp   midn   gainp  gainn  vdd    0      bias
++      vt1     vt2    vtb    cgp    cgn    midp   midn   gainp  gainn
++      vdd     0      bias
 
 * ----------------------------------------------------------------------------
 * Next-stage loads
@@ -33,10 +34,11 @@ XLCG   0       vcg    0      0      sg13_lv_nmos w=1100u l=0.13u ng=220 ad=194p 
 XLCA   vcg     0      cap_cmim w=20u l=20u
 XLCB   vcg     0      cap_cmim w=20u l=20u
 
-* The gain stage and buffer themselves load vt1, vt2 and vtb. The common-
-* gate outputs follow the supply 0.38 V below it, their level at tt.
-VCGP   cgp     0      pwl(0 0 10n {vdd-0.38})
-VCGN   cgn     0      pwl(0 0 10n {vdd-0.38})
+* The gain stage and buffer themselves load vt1, vt2 and vtb. The first
+* pair's inputs ramp with the supply to 0.8 V, within 60 mV of the
+* common-gate output at every corner.
+VCGP   cgp     0      pwl(0 0 10n 0.8)
+VCGN   cgn     0      pwl(0 0 10n 0.8)
 XGAIN  cgp     cgn    gainp  gainn  midp   midn   vt1    vt2    vdd    0    gain_stage
 XBUF   gainp   gainn  outp   outn   vtb    0      out_buffer
 RTP    outp    vdd    50
@@ -52,13 +54,17 @@ XSC    sc      vcg    scs    0      sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd
 XRSC   scs     0      0      rppd w=2u l=15.4u b=0
 VSB    ibk     ibias  0
 
-* One tail unit per stage, its drain held at the stage's own tail voltage
-* at tt, reads the tail gate. Scaled by the unit count it gives the tail.
-VS1    st1     0      0.20
+* One tail unit per stage, its drain held at that stage's tail voltage,
+* carries one unit's share of the tail. Scaled by the unit count it gives
+* the tail current.
+ES1    fs1     0      xgain.tail1  0  1
+VS1    fs1     st1    0
 XS1    st1     vt1    0      0      sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-VS2    st2     0      0.27
+ES2    fs2     0      xgain.tail2  0  1
+VS2    fs2     st2    0
 XS2    st2     vt2    0      0      sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-VSBF   stb     0      0.25
+ESBF   fsb     0      xbuf.tail    0  1
+VSBF   fsb     stb    0
 XSBF   stb     vtb    0      0      sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 .options method=gear reltol=1e-4
@@ -130,9 +136,9 @@ echo "vbn_unit_ua = $&vbn_unit_ua"
 echo "vcg_unit_ua = $&vcg_unit_ua"
 
 * Tail currents after release, unit reading times the unit count
-let tail1_ma = -1e3*72*i1_b
-let tail2_ma = -1e3*56*i2_b
-let tailb_ma = -1e3*168*ibf_b
+let tail1_ma = 1e3*72*i1_b
+let tail2_ma = 1e3*56*i2_b
+let tailb_ma = 1e3*168*ibf_b
 let master_ua = 1e6*in_b
 echo "tail1_ma = $&tail1_ma"
 echo "tail2_ma = $&tail2_ma"

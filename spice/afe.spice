@@ -40,8 +40,8 @@ xready    ready_pin seq_ready  vdd vss sg13g2_buf_4
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-xbias     ibias pd pdb vcg vbn vt1 vt2 vtb cga cgb midp midn gain_p gain_n
-+         vdd vss                                               bias
+xbias     ibias pd pdb vcg vbn vt1 vt2 vtb vt1 vt2 vtb
++         cga cgb midp midn gain_p gain_n vdd vss               bias
 
 * ----------------------------------------------------------------------------
 * Input ladder and signal path

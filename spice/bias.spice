@@ -1,7 +1,8 @@
 * ============================================================================
-* bias.spice    Constant-gm bias with IBIAS start-up
+* bias.spice    Constant-gm bias, gain-stage gm cell and tail replicas
 * ============================================================================
-.subckt bias ibias pd pdb vcg vbn vt1 vt2 vtb cgp cgn midp midn gainp gainn vdd vss
+.subckt bias ibias pd pdb vcg vbn vt1 vt2 vtb vr1 vr2 vrb cgp cgn midp midn gainp gainn
++ vdd vss
 
 * ----------------------------------------------------------------------------
 * Constant-gm core
@@ -35,9 +36,9 @@ XRREP  rep   vss   vss  rppd w=2u l=15.4u b=0
 * Gain-stage gm cell
 * ----------------------------------------------------------------------------
 * A second constant-gm cell at the pairs' own density, one 5 um finger at
-* 175 uA (35 uA/um at tt). Its gm follows the rppd, so every stage fed from
-* it holds gm R. XGC holds XGN2's drain near a fixed voltage: without it
-* the drain follows VDD and its DIBL moves gm R by 20 % over the corners.
+* 120 uA (24 uA/um at tt). Its gm follows the rppd, so every stage fed from
+* it holds gm R. XGC holds XGN2's drain near a fixed voltage. Without it
+* the drain follows VDD, and DIBL moves gm R by 20 % over the corners.
 XGN1   gn    gn    vss   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XGN2   gd    gn    gsrc  vss  sg13_lv_nmos w=20u  l=0.13u ng=4   ad=3.8p   as=5.3p   pd=23.04u  ps=31.06u
 XGRS   gsrc  vss   vss  rppd w=2u l=5.3u b=0
@@ -47,10 +48,11 @@ XGC    gp    gcas  gd    vss  sg13_lv_nmos w=80u  l=0.13u ng=16  ad=14.6p  as=16
 XGD1   gx    gx    vss   vss  sg13_lv_nmos w=80u  l=0.13u ng=16  ad=14.6p  as=16.1p  pd=88.06u  ps=98.66u
 XGDC   gcas  gcas  gx    vss  sg13_lv_nmos w=80u  l=0.13u ng=16  ad=14.6p  as=16.1p  pd=88.06u  ps=98.66u
 
-* PMOS mirror, 1.4 uA/um at L=1u
-XGP1   gn    gp    vdd   vdd  sg13_lv_pmos w=128u l=1u ng=8    ad=24.3p  as=24.3p  pd=137.0u  ps=137.0u
-XGP2   gp    gp    vdd   vdd  sg13_lv_pmos w=128u l=1u ng=8    ad=24.3p  as=24.3p  pd=137.0u  ps=137.0u
-XGP3   gcas  gp    vdd   vdd  sg13_lv_pmos w=128u l=1u ng=8    ad=24.3p  as=24.3p  pd=137.0u  ps=137.0u
+* PMOS mirror, 1.3 uA/um. L is held at 0.7 um because the gp net carries
+* every copy's gate, and at 1 um it settled in 140 ns at ss_hot.
+XGP1   gn    gp    vdd   vdd  sg13_lv_pmos w=89.6u  l=0.7u ng=8   ad=20.4p  as=20.4p  pd=117u    ps=117u
+XGP2   gp    gp    vdd   vdd  sg13_lv_pmos w=89.6u  l=0.7u ng=8   ad=20.4p  as=20.4p  pd=117u    ps=117u
+XGP3   gcas  gp    vdd   vdd  sg13_lv_pmos w=89.6u  l=0.7u ng=8   ad=20.4p  as=20.4p  pd=117u    ps=117u
 
 * Start-up, fed from the master's mirror. gk stays high until gn rises,
 * so the cell cannot rest at zero while the master runs.
@@ -61,24 +63,28 @@ XGK3   gp    gk    vss   vss  sg13_lv_nmos w=2u   l=0.5u         ad=0.68p  as=0.
 * ----------------------------------------------------------------------------
 * Tail replicas
 * ----------------------------------------------------------------------------
-* Each stage gets two cell units of current into a replica of one finger
-* a side and its share of tail units. The replica devices sit on the
-* stage's own inputs, so their tail node matches the real tail and the
-* tail gate (vt1, vt2, vtb) settles wherever that current needs.
-XGP4   vt1   gp    vdd   vdd  sg13_lv_pmos w=256u l=1u ng=16   ad=48.6p  as=48.6p  pd=274u    ps=274u
+* Each replica is one finger a side of its stage, on the stage's own
+* inputs, over that stage's tail units for one finger pair. The copy's
+* current has nowhere to go but through the replica, so the tail gate
+* (vt1, vt2, vtb) settles wherever the real tail, at the same voltage,
+* carries its stage's share. Each pair takes two cell units, the buffer
+* 4.6. The replica tail gates (vr1, vr2, vrb) are ports of their own,
+* tied to vt1, vt2 and vtb in the analog top, so that the loop bench can
+* open each replica loop.
+XGP4   vt1   gp    vdd   vdd  sg13_lv_pmos w=179.2u l=0.7u ng=16  ad=40.8p  as=40.8p  pd=233u    ps=233u
 XR1A   vt1   cgp   rt1   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XR1B   vt1   cgn   rt1   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
-XR1T   rt1   vt1   vss   vss  sg13_lv_nmos w=16u  l=0.5u  ng=4   ad=3.04p  as=3.04p  pd=17.52u  ps=17.52u
+XR1T   rt1   vr1   vss   vss  sg13_lv_nmos w=16u  l=0.5u  ng=4   ad=3.04p  as=3.04p  pd=17.52u  ps=17.52u
 
-XGP5   vt2   gp    vdd   vdd  sg13_lv_pmos w=256u l=1u ng=16   ad=48.6p  as=48.6p  pd=274u    ps=274u
+XGP5   vt2   gp    vdd   vdd  sg13_lv_pmos w=179.2u l=0.7u ng=16  ad=40.8p  as=40.8p  pd=233u    ps=233u
 XR2A   vt2   midp  rt2   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XR2B   vt2   midn  rt2   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
-XR2T   rt2   vt2   vss   vss  sg13_lv_nmos w=16u  l=0.5u  ng=4   ad=3.04p  as=3.04p  pd=17.52u  ps=17.52u
+XR2T   rt2   vr2   vss   vss  sg13_lv_nmos w=16u  l=0.5u  ng=4   ad=3.04p  as=3.04p  pd=17.52u  ps=17.52u
 
-XGP6   vtb   gp    vdd   vdd  sg13_lv_pmos w=592u l=1u ng=37   ad=112.5p as=112.5p pd=632.5u  ps=632.5u
+XGP6   vtb   gp    vdd   vdd  sg13_lv_pmos w=414.4u l=0.7u ng=37  ad=94.3p  as=94.3p  pd=539u    ps=539u
 XRBA   vtb   gainp rtb   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XRBB   vtb   gainn rtb   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
-XRBT   rtb   vtb   vss   vss  sg13_lv_nmos w=24u  l=0.5u  ng=6   ad=4.56p  as=4.56p  pd=26.3u   ps=26.3u
+XRBT   rtb   vrb   vss   vss  sg13_lv_nmos w=24u  l=0.5u  ng=6   ad=4.56p  as=4.56p  pd=26.3u   ps=26.3u
 
 * ----------------------------------------------------------------------------
 * Start-up from IBIAS
