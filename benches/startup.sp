@@ -139,11 +139,9 @@ echo "vcg_unit_ua = $&vcg_unit_ua"
 let tail1_ma = 1e3*72*i1_b
 let tail2_ma = 1e3*56*i2_b
 let tailb_ma = 1e3*168*ibf_b
-let master_ua = 1e6*in_b
 echo "tail1_ma = $&tail1_ma"
 echo "tail2_ma = $&tail2_ma"
 echo "tail_buffer_ma = $&tailb_ma"
-echo "master_unit_ua = $&master_ua"
 
 * Input resistance of 30 common-gate units, 1/(gm + gmb)
 let cg_rin_ohm = 1 / (30 * (gm_unit + gmb_unit))

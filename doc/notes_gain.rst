@@ -71,7 +71,7 @@ single-block decks outside the project's benches.
        triode.
      - Inputs held at 0.8 V, within 60 mV of the common-gate output at every
        corner.
-     - 30 dB, loop, ss_cold.
+     - 29 dB, loop, ss_cold.
    * - Wider buffer for better tracking at ss_hot
      - 32 fingers at 2.0 cell units gave 0.4 dB more transimpedance but
        loaded the second pair's output.
@@ -83,6 +83,18 @@ single-block decks outside the project's benches.
      - Rejected.
      - 56.1 dBohm at ss_hot, 2.65 GHz at ss_cold, ac.
 
+   * - Transimpedance 55.5 dBohm with ss devices and bcs passives at 85 C,
+       1.08 V
+     - The bcs resistors raise the gm cell's current by 30%, so the pairs run
+       denser and their tails fall to 0.10 V, and the common-gate stage loses
+       1.7 dB, more than its load's spread. The buffer makes up 0.7 dB.
+     - Open, listed as a crossing below the specification's 56 dBohm. It gave
+       53.8 dBohm before this work.
+     - ac at that crossing, outside CI.
+
 The transimpedance now spreads 2.3 dB over the four corners, against 8.1 dB
 before. The remaining loss at ss_hot is mostly in the buffer, whose gm at
-56 uA/um falls faster with temperature than the cell's at 24 uA/um.
+56 uA/um falls faster with temperature than the cell's at 24 uA/um. At the
+other crossings it is 56.1 dBohm (ff, 85 C, 1.08 V, against 56.8 before),
+57.7 dBohm (ss with bcs passives, 0 C) and 58.0 to 58.5 dBohm (tt with either
+passive extreme), all from the ac deck outside CI.
