@@ -67,8 +67,7 @@ meas ac dc_search find loopmag at=1e3
 wrdata loop_search.dat loopgain
 echo "dc_loop_gain_search = $&dc_search"
 
-* Replica loops, margin at the unity crossing. A loop that is positive at
-* DC has its margin multiplied by cos(180 deg) and prints negative.
+* Replica loops, one at a time. measure/loop.py takes the worst margin.
 alterparam search = 0
 alterparam tail = 1
 reset
@@ -76,14 +75,9 @@ save rvt1 rvr1
 run
 let tgain1 = -v(rvt1) / v(rvr1)
 let tmag1 = db(tgain1)
-let tph1 = 180/pi*cph(tgain1)
 meas ac tdc1 find tmag1 at=1e3
-meas ac tlow1 find tph1 at=1e3
-meas ac tph1u find tph1 when tmag1=0 fall=1
-let pm1 = (180 + tph1u) * cos(tlow1*pi/180)
-set pm_tail1 = "$&pm1"
+wrdata loop_tail1.dat tgain1
 echo "tail1_loop_gain_db = $&tdc1"
-echo "pm_tail1_deg = $&pm1"
 
 alterparam tail = 2
 reset
@@ -91,14 +85,9 @@ save rvt2 rvr2
 run
 let tgain2 = -v(rvt2) / v(rvr2)
 let tmag2 = db(tgain2)
-let tph2 = 180/pi*cph(tgain2)
 meas ac tdc2 find tmag2 at=1e3
-meas ac tlow2 find tph2 at=1e3
-meas ac tph2u find tph2 when tmag2=0 fall=1
-let pm2 = (180 + tph2u) * cos(tlow2*pi/180)
-set pm_tail2 = "$&pm2"
+wrdata loop_tail2.dat tgain2
 echo "tail2_loop_gain_db = $&tdc2"
-echo "pm_tail2_deg = $&pm2"
 
 alterparam tail = 3
 reset
@@ -106,14 +95,8 @@ save rvtb rvrb
 run
 let tgain3 = -v(rvtb) / v(rvrb)
 let tmag3 = db(tgain3)
-let tph3 = 180/pi*cph(tgain3)
 meas ac tdc3 find tmag3 at=1e3
-meas ac tlow3 find tph3 at=1e3
-meas ac tph3u find tph3 when tmag3=0 fall=1
-let pm3 = (180 + tph3u) * cos(tlow3*pi/180)
+wrdata loop_tail3.dat tgain3
 echo "tail_buffer_loop_gain_db = $&tdc3"
-echo "pm_tail_buffer_deg = $&pm3"
-let pmlow = min(min($pm_tail1, $pm_tail2), pm3)
-echo "pm_tail_deg = $&pmlow"
 .endc
 .end

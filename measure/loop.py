@@ -94,6 +94,7 @@ def read_wrdata(path):
 
 def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    # NAME=FILE, or NAME=FILE,FILE,... for the worst of several loops
     requests = arguments or ["pm_deg=loop_full.dat", "pm_search_deg=loop_search.dat"]
     status = 0
     for request in requests:
@@ -102,8 +103,11 @@ def main(arguments):
             print(f"loop.py: bad argument {request!r}, expected NAME=FILE", file=sys.stderr)
             return 2
         try:
-            frequency, loop_gain = read_wrdata(os.path.join(folder, filename))
-            print(f"{name} = {phase_margin(frequency, loop_gain):.3f}")
+            margins = []
+            for part in filename.split(","):
+                frequency, loop_gain = read_wrdata(os.path.join(folder, part))
+                margins.append(phase_margin(frequency, loop_gain))
+            print(f"{name} = {min(margins):.3f}")
         except LoopDataError as error:
             print(f"loop.py: {name}: {error}", file=sys.stderr)
             status = 1

@@ -120,3 +120,22 @@ def test_positive_dc_feedback_printed(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["pm_deg=loop_full.dat"]) == 0
     assert capsys.readouterr().out.strip() == "pm_deg = -180.000"
+
+
+@pytest.mark.parametrize("order", [("good.dat", "poor.dat"), ("poor.dat", "good.dat")])
+def test_worst_of_several_loops(tmp_path, monkeypatch, capsys, order):
+    write_wrdata(tmp_path / "good.dat", FREQUENCY, 12.0 / (1 + 1j * FREQUENCY / 80e3))
+    gain, pole_1, pole_2 = 1000.0, 1e3, 1e6
+    write_wrdata(tmp_path / "poor.dat", FREQUENCY,
+                 gain / ((1 + 1j * FREQUENCY / pole_1) * (1 + 1j * FREQUENCY / pole_2)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["pm_tail_deg=" + ",".join(order)]) == 0
+    printed = float(capsys.readouterr().out.split("=")[1])
+    assert 51.0 < printed < 53.0
+
+
+def test_one_missing_loop_of_several_fails(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "good.dat", FREQUENCY, 12.0 / (1 + 1j * FREQUENCY / 80e3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["pm_tail_deg=good.dat,absent.dat"]) != 0
+    assert "pm_tail_deg =" not in capsys.readouterr().out
