@@ -47,9 +47,7 @@ xbias     ibias pd pdb vcg vbn vdd vss                          bias
 * ----------------------------------------------------------------------------
 xlinta    inp  ina  coil
 xlintb    inn  inb  coil
-xina      ina  cga  vcg vbn pd vdd vss                          input_stage
-xinb      inb  cgb  vcg vbn pd vdd vss                          input_stage
-xgain     cga  cgb  gain_p gain_n vbn vdd vss                   gain_stage
+xcore     ina inb cga cgb gain_p gain_n midp midn vcg vbn pd vdd vss core
 xbuffer   gain_p gain_n outp outn vbn vss                       out_buffer
 
 * ----------------------------------------------------------------------------

@@ -1,6 +1,17 @@
 * ============================================================================
-* input_stage.spice    Common-gate input stage with sink and clamp
+* core.spice    Drawn core: both input stages and the gain stage
 * ============================================================================
+
+.subckt core ina inb cga cgb gain_p gain_n midp midn vcg vbn pd vdd vss
+
+* ----------------------------------------------------------------------------
+* Input stages and gain stage
+* ----------------------------------------------------------------------------
+xina   ina  cga  vcg vbn pd vdd vss                  input_stage
+xinb   inb  cgb  vcg vbn pd vdd vss                  input_stage
+xgain  cga  cgb  gain_p gain_n midp midn vbn vdd vss gain_stage
+
+.ends core
 
 .subckt input_stage in out vcg vbn pd vdd vss
 
@@ -92,3 +103,46 @@ XMCL in pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 XCIN in vss cap_cmim w=8u l=8u
 
 .ends input_stage
+
+.subckt gain_stage inp inn outp outn midp midn vbn vdd vss
+
+* ----------------------------------------------------------------------------
+* First pair
+* ----------------------------------------------------------------------------
+* 2.9 mA a side in 90 um (32 uA/um, gm/ID 8.9, fT 35 GHz), gain 3.7 into 164 ohm.
+* The pair takes the larger share of the gain because its load node is the
+* fastest in the chain (own drain and the 70 um of pair 2 only).
+XM1A midn inp tail1 vss sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.4u
+XM1B midp inn tail1 vss sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.4u
+XR1A vdd midn vss rppd w=6u l=3.52u b=0
+XR1B vdd midp vss rppd w=6u l=3.52u b=0
+
+* Cross-coupled 41 fF, below the 54 fF gate-drain capacitance of each device,
+* cancels the Miller part of Cgd. Keep it at or below Cgd to avoid a negative
+* input capacitance, which peaks the response.
+XC1A inp midp cap_cmim w=5.2u l=5.2u
+XC1B inn midn cap_cmim w=5.2u l=5.2u
+
+* 73 UN units, 5.8 mA at VDS 0.17 V
+XMT1 tail1 vbn vss vss sg13_lv_nmos w=292u l=0.5u ng=73 ad=56.08p as=56.08p pd=324u ps=324u
+
+* ----------------------------------------------------------------------------
+* Second pair
+* ----------------------------------------------------------------------------
+* 2.5 mA a side in 70 um (35 uA/um, gm/ID 8.6, fT 38 GHz), gain 2.5 into 133 ohm.
+* The 130 um buffer input makes this the slowest node, so its gain is kept low.
+XM2A outn midp tail2 vss sg13_lv_nmos w=70u l=0.13u ng=14 ad=13.3p as=14.8p pd=75.32u ps=85.92u
+XM2B outp midn tail2 vss sg13_lv_nmos w=70u l=0.13u ng=14 ad=13.3p as=14.8p pd=75.32u ps=85.92u
+XR2A vdd outn vss rppd w=6u l=2.81u b=0
+XR2B vdd outp vss rppd w=6u l=2.81u b=0
+
+* 30 fF against 42 fF of gate-drain capacitance
+XC2A midp outp cap_cmim w=4.5u l=4.5u
+XC2B midn outn cap_cmim w=4.5u l=4.5u
+
+* The tail sits at 0.09 V (0.08 V at ss_cold), below saturation, because the
+* first pair drops 0.47 V. There 89 units carry 4.9 mA, 55 uA each, and the
+* current follows the headroom more than vbn.
+XMT2 tail2 vbn vss vss sg13_lv_nmos w=356u l=0.5u ng=89 ad=68.24p as=68.24p pd=394.1u ps=394.1u
+
+.ends gain_stage
