@@ -3,12 +3,13 @@
 # ============================================================================
 
 PYTHON  ?= python3
+VENV    ?= build/venv
 CONFIG  := signoff/guidewave.toml
 BENCH   ?= ac
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all rtl tables prbs sim test logic signoff rs-sweep range-run plots crossings clean
+.PHONY: all rtl layout layout-venv tables prbs sim test logic signoff rs-sweep range-run plots crossings clean
 
 all: rtl
 
@@ -20,6 +21,19 @@ rtl: $(BUILD)/gw_sequencer.vvp
 $(BUILD)/gw_sequencer.vvp: rtl/gw_sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# Needs gdstk (pinned in LAYOUT_PACKAGES) in the venv, and the kit's PCells
+# through $$PYTHON_EXE, a Python with the klayout module
+LAYOUT_PACKAGES := gdstk==1.0.2
+
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.py
+	$(VENV)/bin/python layout/core.py $@
+
+layout-venv:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check $(LAYOUT_PACKAGES)
 
 tables:
 	$(PYTHON) tools/gmid.py --out $(BUILD)/tables --corner tt
