@@ -52,6 +52,12 @@ CAP = {
     "cvg":    (20.0, 20.0,  ("vcg", "vss"),         ("vcg", "vss")),
 }
 
+# Tracks of the bus band between the capacitors and the resistors, from the
+# bottom. Grounded tracks keep the gain nodes apart, because every coupling
+# between them is multiplied by a stage gain.
+BAND = [["ina", "inb"], ["cga", "cgb"], ["vss"], ["midn"], ["vss"], ["midp"],
+        ["vss"], ["gain_n"], ["vss"], ["gain_p"], ["vss"], ["vcg"]]
+
 # Vertical Metal4 trunks, side A nets at -x and side B nets at +x. Shared
 # nets get one trunk on each side.
 TRUNKS_A = ["ina", "cga", "midn", "gain_n"]
@@ -227,10 +233,30 @@ class Core:
         self.buses = []          # (net, y centre, x0, x1)
         self.rings = []          # (x0, x1, y centre) of horizontal ring sides
         self.stubs = []          # (net, x, y) of Metal2 stubs to the passive band
+        self.taps = {}
 
     def bus(self, net, y, x0, x1):
-        self.draw.box(METAL[3], x0, y, x1, y + BUS_W)
         self.buses.append((net, y + BUS_W / 2, x0, x1))
+        self.taps[(net, round(y, 4))] = []
+
+    def tap(self, net, y, x):
+        """Via2 from a Metal2 strap or stub down onto the bus of net at y."""
+        self.draw.via(2, x, y + BUS_W / 2)
+        self.taps[(net, round(y, 4))].append(x)
+
+    def finish_buses(self, trunk_x):
+        # each bus runs only between its outermost taps and trunks
+        trimmed = []
+        for net, yc, x0, x1 in self.buses:
+            xs = self.taps[(net, round(yc - BUS_W / 2, 4))]
+            xs = xs + [tx for tx in trunk_x.get(net, []) if x0 < tx < x1]
+            if net == "vss":
+                xs += [x0 + 1.0, x1 - 1.0]
+            left, right = min(xs) - 0.6, max(xs) + 0.6
+            assert x0 - 0.7 <= left and right <= x1 + 0.7, (net, left, right)
+            self.draw.box(METAL[3], left, yc - BUS_W / 2, right, yc + BUS_W / 2)
+            trimmed.append((net, yc, left, right))
+        self.buses = trimmed
 
     # ------------------------------------------------------------------------
     # Transistor row
@@ -312,7 +338,7 @@ class Core:
             draw.box(METAL[2], x + strips[0] - 0.105, y, x + strips[-1] + 0.105, y + BUS_W)
             others = [x + s for k, s in enumerate(strips) if k % 2 != parity]
             for sx in others[::2]:
-                draw.via(2, sx, y + BUS_W / 2)
+                self.tap(net, y, sx)
 
         # gate bar over the finger ends
         top = y0 + width
@@ -336,7 +362,7 @@ class Core:
             gx = left + (right - left) * (k + 0.5) / count
             draw.via(1, gx, top + 0.33)
             draw.box(METAL[2], gx - 0.15, top + 0.33 - 0.145, gx + 0.15, y + BUS_W)
-            draw.via(2, gx, y + BUS_W / 2)
+            self.tap(gate, y, gx)
 
     def ring_side(self, x0, y0, x1, y1, horizontal):
         draw = self.draw
@@ -376,26 +402,23 @@ class Core:
                 self.stubs.append((top_net, tx, stack_y))
                 x += width + 2.0
 
-        # bus band
-        nets = []
-        for entry in list(CAP.values()):
-            for pair in entry[2:]:
-                for net in pair:
-                    if net not in nets:
-                        nets.append(net)
-        for entry in RES.values():
-            for net in entry[2:]:
-                if net not in nets:
-                    nets.append(net)
+        # bus band, with side A and side B nets sharing a track
         band_y = {}
-        for k, net in enumerate(nets):
-            band_y[net] = stack_y + 0.9 + k * BUS_PITCH
-            self.bus(net, band_y[net], -half_width, half_width)
-        band_top = stack_y + 0.9 + len(nets) * BUS_PITCH
+        for k, track in enumerate(BAND):
+            y = stack_y + 0.9 + k * BUS_PITCH
+            for index, net in enumerate(track):
+                band_y.setdefault(net, y)
+                if len(track) == 1:
+                    self.bus(net, y, -half_width, half_width)
+                elif index == 0:
+                    self.bus(net, y, -half_width, -0.1)
+                else:
+                    self.bus(net, y, 0.1, half_width)
+        band_top = stack_y + 0.9 + len(BAND) * BUS_PITCH
         for net, sx, sy in self.stubs:
             y = band_y[net]
             draw.box(METAL[2], sx - 0.25, sy, sx + 0.25, y + BUS_W)
-            draw.via(2, sx, y + BUS_W / 2)
+            self.tap(net, y, sx)
 
         # resistors, low ends down to the band, high ends to the vdd rail
         res_y = band_top + 1.2
@@ -408,12 +431,22 @@ class Core:
                 net = RES[name][index]
                 left = x if sign > 0 else -x - width
                 draw.place(self.cells["rppd_%s" % name], left, res_y)
+                # low end strapped in Metal2, with its stubs kept inside the
+                # trunks' reach so that they never meet a capacitor stub
+                low = res_y - 0.28
+                draw.box(METAL[2], left + 0.1, low - 0.15, left + width - 0.1, low + 0.15)
+                for k in range(int(width) + 1):
+                    draw.via(1, left + 0.4 + k * (width - 0.8) / int(width), low)
+                reach = self.x_band + 1.0
                 for fraction in (0.25, 0.75):
                     sx = left + width * fraction
-                    low = res_y - 0.28
-                    draw.via(1, sx, low)
+                    if abs(sx) > reach:
+                        sx = sign * (reach - (1.0 if fraction < 0.5 else 0.0))
+                    assert left + 0.3 < sx < left + width - 0.3, name
                     draw.box(METAL[2], sx - 0.25, band_y[net], sx + 0.25, low + 0.15)
-                    draw.via(2, sx, band_y[net] + BUS_W / 2)
+                    self.tap(net, band_y[net], sx)
+                for fraction in (0.25, 0.75):
+                    sx = left + width * fraction
                     high = res_y + length + 0.28
                     draw.via(1, sx, high)
                     draw.box(METAL[2], sx - 0.25, high - 0.15, sx + 0.25, rail_y + BUS_W)
@@ -485,6 +518,7 @@ def build():
     cap_half = x_band + 2.0 + sum(entry[0] + 2.0 for entry in CAP.values())
     half_width = max(half_width, cap_half)
     rail_y = core.passives(y0 - RING_GAP + 1.0, half_width)
+    core.finish_buses(trunk_x)
     core.trunks(trunk_x)
 
     # port labels on metal
