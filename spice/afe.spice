@@ -8,7 +8,7 @@
 .subckt afe inp inn outp outn ibias pd_pin clk_pin ready_pin
 + fltp fltn gatep gaten
 + seq_clk seq_pd seq_comp seq_code0 seq_code1 seq_code2 seq_code3 seq_code4 seq_code5
-+ seq_bypass seq_strobe seq_ready vdd vss
++ seq_bypass seq_strobe seq_ready vdd vss core_wires=1
 
 * ----------------------------------------------------------------------------
 * Digital interface
@@ -60,10 +60,12 @@ xcomp     outp outn strobe compq compqb vdd vss                 comparator
 * ----------------------------------------------------------------------------
 * Wire load estimates
 * ----------------------------------------------------------------------------
-cw_ina    ina    vss 20f
-cw_inb    inb    vss 20f
-cw_cga    cga    vss 10f
-cw_cgb    cgb    vss 10f
+* Nets wholly inside the drawn core take core_wires = 0 where the core is
+* simulated from its extraction. The others also run to other blocks.
+cw_ina    ina    vss {20f*core_wires}
+cw_inb    inb    vss {20f*core_wires}
+cw_cga    cga    vss {10f*core_wires}
+cw_cgb    cgb    vss {10f*core_wires}
 cw_gp     gain_p vss 10f
 cw_gn     gain_n vss 10f
 cw_outp   outp   vss 30f
