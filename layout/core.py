@@ -58,11 +58,11 @@ CAP = {
 BAND = [["ina", "inb"], ["cga", "cgb"], ["vss"], ["midn"], ["vss"], ["midp"],
         ["vss"], ["gain_n"], ["vss"], ["gain_p"], ["vss"], ["vcg"]]
 
-# Vertical Metal4 trunks, side A nets at -x and side B nets at +x. Shared
-# nets get one trunk on each side.
-TRUNKS_A = ["ina", "cga", "midn", "gain_n"]
-TRUNKS_B = ["inb", "cgb", "midp", "gain_p"]
-TRUNKS_SHARED = ["tail1", "tail2", "vcg", "vbn", "vss"]
+# Vertical Metal4 trunks from the centre outwards, side A at -x and side B
+# at +x. Shared nets have a trunk on each side and sit between the gain
+# nodes as shields.
+TRUNKS_A = ["ina", "cga", "vcg", "midn", "vss", "gain_n", "vbn", "tail1", "tail2"]
+TRUNKS_B = ["inb", "cgb", "vcg", "midp", "vss", "gain_p", "vbn", "tail1", "tail2"]
 
 PORTS = ["ina", "inb", "cga", "cgb", "gain_p", "gain_n", "midp", "midn",
          "vcg", "vbn", "pd", "vdd", "vss"]
@@ -80,9 +80,12 @@ GAP = 0.30            # Activ to Activ between instances
 RING_GAP = 0.60       # device Activ to guard ring Activ
 RING_W = 0.50
 BUS_W = 0.50
-BUS_PITCH = 0.80
+BUS_PITCH = 0.80      # least pitch of the Metal3 buses
+WIDE_PITCH = 1.60     # most pitch inside a device row
+GATE_PITCH = 1.30
+BAND_PITCH = 1.30
 TRUNK_W = 0.80
-TRUNK_PITCH = 1.60
+TRUNK_PITCH = 2.00
 CONT_PITCH = 0.50
 VIA_SIZE = 0.19
 CONT_SIZE = 0.16
@@ -284,11 +287,25 @@ class Core:
             gate = instance_nets(device, side)[1]
             if gate not in upper:
                 upper.append(gate)
+        # spread the buses as far as the shortest device on each allows,
+        # because sidewall coupling falls with spacing
+        pitch = WIDE_PITCH
+        while pitch > BUS_PITCH:
+            fits = True
+            for device, side in items:
+                for net in instance_nets(device, side):
+                    if net in lower:
+                        # clear of the gate stubs, which start 0.185 um above
+                        top = 0.30 + lower.index(net) * pitch + BUS_W + 0.025
+                        fits = fits and top <= MOS[device][0]
+            if fits:
+                break
+            pitch -= 0.05
         bus_y = {}
         for k, net in enumerate(lower):
-            bus_y[net] = y0 + 0.30 + k * BUS_PITCH
+            bus_y[net] = y0 + 0.30 + k * pitch
         for k, net in enumerate(upper):
-            bus_y[net] = y0 + row_w + 0.75 + k * BUS_PITCH
+            bus_y[net] = y0 + row_w + 0.75 + k * GATE_PITCH
         x0 = min(-span / 2 - 2.0, -self.x_band - 1.0)
         for net, y in bus_y.items():
             self.bus(net, y, x0, -x0)
@@ -405,7 +422,7 @@ class Core:
         # bus band, with side A and side B nets sharing a track
         band_y = {}
         for k, track in enumerate(BAND):
-            y = stack_y + 0.9 + k * BUS_PITCH
+            y = stack_y + 0.9 + k * BAND_PITCH
             for index, net in enumerate(track):
                 band_y.setdefault(net, y)
                 if len(track) == 1:
@@ -414,7 +431,7 @@ class Core:
                     self.bus(net, y, -half_width, -0.1)
                 else:
                     self.bus(net, y, 0.1, half_width)
-        band_top = stack_y + 0.9 + len(BAND) * BUS_PITCH
+        band_top = stack_y + 0.9 + len(BAND) * BAND_PITCH
         for net, sx, sy in self.stubs:
             y = band_y[net]
             draw.box(METAL[2], sx - 0.25, sy, sx + 0.25, y + BUS_W)
@@ -503,11 +520,11 @@ def build():
 
     # trunk positions, mirrored about x = 0
     trunk_x = {}
-    for k, net in enumerate(TRUNKS_A + TRUNKS_SHARED):
+    for k, net in enumerate(TRUNKS_A):
         trunk_x.setdefault(net, []).append(-(1.2 + k * TRUNK_PITCH))
-    for k, net in enumerate(TRUNKS_B + TRUNKS_SHARED):
+    for k, net in enumerate(TRUNKS_B):
         trunk_x.setdefault(net, []).append(1.2 + k * TRUNK_PITCH)
-    x_band = 1.2 + (len(TRUNKS_A) + len(TRUNKS_SHARED)) * TRUNK_PITCH
+    x_band = 1.2 + len(TRUNKS_A) * TRUNK_PITCH
 
     core = Core(cells, x_band)
     y0, half_width = 0.0, x_band
