@@ -1,0 +1,226 @@
+.. ============================================================================
+.. notes_core.rst    Drawn core: layout, failures and extracted figures
+.. ============================================================================
+
+======================
+guidewave drawn core
+======================
+
+1 Layout
+========
+
+The core is one cell, ``core``, drawn by layout/core.py from the kit's
+PCells. Its schematic is spice/core.spice, which holds both input stages and
+the gain stage. Every device size and net is kept in the tables at the top
+of the script, and the GDS is rebuilt with ``make layout``.
+
+The NMOS devices stand in six rows, each closed by its own ptap guard ring.
+The rows share their ring sides, so the rings form one grounded mesh. Each
+matched device is split into two multi-finger instances a side and placed
+A B B A, with a shorted dummy finger at each end of the row. The rows are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - Row
+     - Instances, left to right
+     - Notes
+   * - sink
+     - A 28, B 27, B 28, A 27 units of 4/0.5 um
+     - 55 units a side cannot split evenly, so the centroids differ by half
+       a unit
+   * - cg
+     - A 55, B 55, clamp A, clamp B, B 55, A 55 fingers of 5/0.13 um
+     - the clamps are mirrored about the centre line
+   * - pair1
+     - A 9, B 9, B 9, A 9 fingers of 5/0.13 um
+     - L = 0.13 um
+   * - tail1
+     - 73 fingers of 4/0.5 um
+     - shared, centred
+   * - pair2
+     - A 7, B 7, B 7, A 7 fingers of 5/0.13 um
+     - L = 0.13 um
+   * - tail2
+     - 89 fingers of 4/0.5 um
+     - shared, centred
+
+Sources and drains are strapped in Metal2 over each instance and tapped onto
+Metal3 buses that run along the row, gates are joined by a poly bar with a
+Metal1 strap above the fingers, and sources on VSS run straight down in
+Metal1 to the ring. Vertical Metal4 trunks join the rows and the passives.
+Side A trunks lie left of the centre line and side B trunks mirror them on
+the right. Shared nets (vcg, vss, vbn, tail1, tail2) have a trunk on each
+side and stand between the gain nodes as shields.
+
+The capacitors (cap_cmim) sit above the rows, the side A set left and the
+side B set right, with each plate brought down through a kit via stack. A
+band of Metal3 tracks joins them and the rppd loads above it to the trunks.
+Tracks of the gain nodes are separated by grounded tracks, and side A and
+side B nets that never cross the centre share a track.
+
+Every port is labelled on metal in the top cell: the trunk nets on Metal4,
+pd on its Metal3 bus, vdd on its Metal2 rail. The core measures
+133.8 x 94.0 um (core.area_um2 = 12573).
+
+2 Checks
+========
+
+signoff/core.toml checks the cell with the kit's KLayout deck, Magic and
+netgen, and runs its one row on the whole front end with the core extracted
+(benches/core_ac.sp, the other blocks from their schematics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result
+   * - DRC
+     - no violation
+   * - LVS
+     - 134 devices and 13 ports match
+   * - Extraction
+     - capacitance only, 820 fF of wiring in all (first layout)
+   * - Layout fault
+     - tests/faults/core_finger_swap.patch, caught by LVS
+
+3 Design failures
+=================
+
+The failures below were met while the core was drawn. DRC and LVS are from
+``signoff run signoff/core.toml --only drc,lvs``, and bandwidth figures from
+``signoff sim signoff/core.toml ac --corner tt`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Figure and run
+   * - 40 Cnt.g, 34 Cnt.h and M1.a, M1.c, M1.c1, M1.d, V1.c1 errors
+     - Single 0.13 um fingers (the clamps and the dummies of the 0.13 um
+       rows) got a gate bar no wider than the gate, so their contacts stood
+       outside the poly and Metal1.
+     - The gate bar and its strap reach 0.2 um beyond the outer contacts.
+     - 0 errors, drc.
+   * - 28 V3.c1 errors
+     - The Metal3 pad under the VSS trunk's pair of Via3 was 0.5 um wide.
+     - Pad widened to 0.8 um.
+     - 0 errors, drc.
+   * - V1.a and V2.a, one error each
+     - Via corners were snapped to the grid one by one, which made a
+       0.185 um via.
+     - The centre is snapped first.
+     - 0 errors, drc.
+   * - LVS short between cga and gain_p, and between cgb and gain_n
+     - Once the buses were trimmed, a Metal2 stub of the rd load met the
+       Metal2 stub of a c2 plate in the band.
+     - The low end of each load is strapped in Metal2 along its pin, and its
+       stubs stay inside the trunks' reach, clear of every capacitor stub.
+     - match, lvs.
+   * - One M2.b error at the clamp
+     - With the buses spread, the clamp's inb strap came within 0.085 um of
+       its own gate stub.
+     - The spread is limited so that every strap clears the gate stubs.
+     - 0 errors, drc.
+   * - Bandwidth 1.94 GHz extracted against 3.78 GHz on the schematic
+     - Every bus ran the full width of the core, and the band put gain nodes
+       side by side (cga to gain_n 19 fF, across a gain of about 9).
+     - Buses trimmed to their outermost taps, grounded tracks between the
+       gain nodes in the band.
+     - 2.62 GHz, core ac, tt, extracted.
+   * - Bandwidth 2.66 GHz extracted
+     - Buses 0.3 um apart in the rows (ina to inb 20 fF, cga to cgb 11 fF)
+       and trunks of the gain nodes side by side.
+     - Row buses spread as far as the shortest device allows, band tracks
+       1.3 um apart, trunks 2.0 um apart with shared nets between the gain
+       nodes.
+     - 2.84 GHz, core ac, tt, extracted.
+
+4 Extracted figures
+===================
+
+The whole front end was run with the core extracted and the other blocks
+from their schematics, once through signoff/guidewave.toml with a layout key
+for core (a copy, with the core's own wire estimates dropped) and once
+through signoff/core.toml. Both give the same figures. The schematic column
+is signoff/guidewave.toml as committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - zt_dbohm schematic
+     - zt_dbohm extracted
+     - bw_ghz schematic
+     - bw_ghz extracted
+   * - tt
+     - 61.13
+     - 61.13
+     - 3.78
+     - 2.84
+   * - ss_cold
+     - 58.26
+     - 58.26
+     - 2.83
+     - 2.12
+   * - ss_hot
+     - 56.22
+     - 56.22
+     - 2.89
+     - 2.13
+   * - ff_cold
+     - 64.34
+     - 64.34
+     - 4.17
+     - 3.71
+
+The table below gives the wiring capacitance of each core net in the
+extraction (all of it, to every other net), against the estimate that
+spice/afe.spice carries today. The pair-1 outputs carry no estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 44
+
+   * - Net
+     - Estimate (fF)
+     - Extracted (fF)
+     - Largest part
+   * - ina, inb
+     - 20
+     - 129, 122
+     - cga 69 fF, cgb 67 fF
+   * - cga, cgb
+     - 10
+     - 112, 107
+     - ina 69 fF, inb 67 fF
+   * - gain_n, gain_p
+     - 10
+     - 29, 28
+     - vss 12 fF, tail2 10 fF
+   * - vcg
+     - 50
+     - 116
+     - vss 67 fF
+   * - vbn
+     - 100
+     - 193
+     - vss 141 fF
+   * - midn, midp
+     - none
+     - 44, 43
+     - vss 18 fF, tail1 12 fF
+
+Most of the coupling between cga and ina lies in the common-gate device
+itself. Its Metal1 source and drain strips stand 0.35 um apart along all
+550 um of each side's fingers, and Magic counts about 0.1 fF/um there, so
+about 55 fF of it does not depend on the wiring. The extracted bandwidth is
+therefore about 25% below the schematic at every corner, and the transimpedance
+is unchanged.

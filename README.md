@@ -36,7 +36,7 @@ The table gives the figures of the latest `signoff run signoff/guidewave.toml` o
 | Power-down current, light on | pd | | 20.5 uA (ff_cold, 85 C) | at most 10 uA (stretch) | missed |
 | Sequencer outputs unknown after reset | logic | 0 | | 0 | met |
 
-The bandwidth is open after four recorded attempts, with its best figure and reason in signoff/pending. So are the parts not built yet: the Verilog-A model, the cocotb bench of the sequencer, its OpenROAD flow, the drawn core and the planted faults. The datasheet is doc/datasheet.rst, the review findings and their coverage are in doc/design_review.rst, and the design failures met on the way are in doc/design_notes.rst.
+The bandwidth is open after four recorded attempts, with its best figure and reason in signoff/pending. So are the parts not built yet: the Verilog-A model, the cocotb bench of the sequencer, its OpenROAD flow and the remaining planted faults. The drawn core is built and signed off on its own (signoff/core.toml), but signoff/guidewave.toml still simulates its schematic, for the reason given in signoff/pending. The datasheet is doc/datasheet.rst, the review findings and their coverage are in doc/design_review.rst, and the design failures met on the way are in doc/design_notes.rst.
 
 ## Running it
 
@@ -47,7 +47,7 @@ make signoff
 make test
 ```
 
-`make signoff` builds the sequencer image for Icarus and runs `signoff run signoff/guidewave.toml`. `make test` runs the sequencer's Icarus benches and the Python tests of the measurements. `make sim BENCH=ac CORNER=tt` runs one bench at one corner, `make tables` writes the gm/ID and standard-cell delay tables under build/tables, and `make rs-sweep` records bandwidth against the photodiode's series resistance in runs/rs_sweep.txt. `make crossings` and `make range-run` record the corner crossings and the eye at every mismatch sample in runs/, and `make plots` draws doc/plots/. `bash .ci/run` builds, tests and signs off from a fresh clone.
+`make signoff` builds the sequencer image for Icarus and runs `signoff run signoff/guidewave.toml`. `make layout` writes the drawn core to build/layout/core.gds, which `signoff run signoff/core.toml` checks (DRC, LVS, extraction and the transimpedance row with the core extracted). `make test` runs the sequencer's Icarus benches and the Python tests of the measurements. `make sim BENCH=ac CORNER=tt` runs one bench at one corner, `make tables` writes the gm/ID and standard-cell delay tables under build/tables, and `make rs-sweep` records bandwidth against the photodiode's series resistance in runs/rs_sweep.txt. `make crossings` and `make range-run` record the corner crossings and the eye at every mismatch sample in runs/, and `make plots` draws doc/plots/. `bash .ci/run` builds, tests and signs off from a fresh clone.
 
 ## Tools
 
@@ -61,5 +61,7 @@ The project needs the following tools, all present on the design machines:
 | IHP SG13G2 PDK under $PDK_ROOT | device models and the sg13g2_stdcell netlists |
 | Python 3 with numpy and pytest | measurements, tables and tests (CI installs numpy and pytest into build/venv) |
 | matplotlib | `make plots` only, which draws doc/plots/ |
+| gdstk 1.0.2 | `make layout`, installed into build/venv (`make layout-venv`) |
+| KLayout with its Python module | the kit's PCells for `make layout`, run through $PYTHON_EXE, and the layout picture |
 
-cocotb, OpenVAF, gdstk and OpenROAD are named by the specification for parts that are not built yet.
+cocotb, OpenVAF and OpenROAD are named by the specification for parts that are not built yet.
