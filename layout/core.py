@@ -29,12 +29,12 @@ MOS = {
 
 # Rows from the bottom, instances from left to right (C: a shared device)
 ROWS = [
+    "tail2:C",
+    "tail1:C",
     "sink:A sink:B sink:B sink:A",
     "cg:A cg:B clamp:A clamp:B cg:B cg:A",
     "pair1:A pair1:B pair1:B pair1:A",
-    "tail1:C",
     "pair2:A pair2:B pair2:B pair2:A",
-    "tail2:C",
 ]
 
 #   resistor   W     L      side A (low end)  side B
