@@ -13,18 +13,27 @@ import gdstk
 # ----------------------------------------------------------------------------
 # Device table
 # ----------------------------------------------------------------------------
-# W is the finger width and fingers the total for one side, split evenly over
-# that side's instances in ROWS. Nets are (drain, gate, source) for sides A
-# and B. Shared devices have one set of nets. Must match spice/core.spice.
-MOS = {
-#   device     W     L     fingers  side A (d, g, s)              side B (d, g, s)
-    "cg":     (5.0,  0.13, 110,     ("cga", "vcg", "ina"),        ("cgb", "vcg", "inb")),
-    "clamp":  (2.0,  0.13,   1,     ("ina", "pd", "vss"),         ("inb", "pd", "vss")),
-    "sink":   (4.0,  0.50,  55,     ("ina", "vbn", "vss"),        ("inb", "vbn", "vss")),
-    "pair1":  (5.0,  0.13,  18,     ("midn", "cga", "tail1"),     ("midp", "cgb", "tail1")),
-    "pair2":  (5.0,  0.13,  14,     ("gain_n", "midp", "tail2"),  ("gain_p", "midn", "tail2")),
-    "tail1":  (4.0,  0.50,  73,     ("tail1", "vbn", "vss"),      None),
-    "tail2":  (4.0,  0.50,  89,     ("tail2", "vbn", "vss"),      None),
+# Every size of the layout, to be kept equal to spice/core.spice. For nmos, W
+# is the finger width, fingers the total of one side and instances the number
+# of instances a side in ROWS, over which the fingers are split evenly. Nets
+# are (drain, gate, source) for nmos, (high, low) for rppd and (top, bottom)
+# for cmim. A shared device has one set of nets.
+DEVICES = {
+#   device    kind    W      L      fingers  instances  side A nets                   side B nets
+    "cg":     ("nmos", 5.0,  0.13,  110,     2,  ("cga", "vcg", "ina"),        ("cgb", "vcg", "inb")),
+    "clamp":  ("nmos", 2.0,  0.13,  1,       1,  ("ina", "pd", "vss"),         ("inb", "pd", "vss")),
+    "sink":   ("nmos", 4.0,  0.50,  55,      2,  ("ina", "vbn", "vss"),        ("inb", "vbn", "vss")),
+    "pair1":  ("nmos", 5.0,  0.13,  18,      2,  ("midn", "cga", "tail1"),     ("midp", "cgb", "tail1")),
+    "pair2":  ("nmos", 5.0,  0.13,  14,      2,  ("gain_n", "midp", "tail2"),  ("gain_p", "midn", "tail2")),
+    "tail1":  ("nmos", 4.0,  0.50,  73,      1,  ("tail1", "vbn", "vss"),      None),
+    "tail2":  ("nmos", 4.0,  0.50,  89,      1,  ("tail2", "vbn", "vss"),      None),
+    "rd":     ("rppd", 10.0, 2.57,  1,       1,  ("vdd", "cga"),               ("vdd", "cgb")),
+    "r1":     ("rppd", 6.0,  3.52,  1,       1,  ("vdd", "midn"),              ("vdd", "midp")),
+    "r2":     ("rppd", 6.0,  2.81,  1,       1,  ("vdd", "gain_n"),            ("vdd", "gain_p")),
+    "c2":     ("cmim", 4.5,  4.5,   1,       1,  ("midp", "gain_p"),           ("midn", "gain_n")),
+    "c1":     ("cmim", 5.2,  5.2,   1,       1,  ("cga", "midp"),              ("cgb", "midn")),
+    "cin":    ("cmim", 8.0,  8.0,   1,       1,  ("ina", "vss"),               ("inb", "vss")),
+    "cvg":    ("cmim", 20.0, 20.0,  1,       1,  ("vcg", "vss"),               ("vcg", "vss")),
 }
 
 # Rows from the bottom, instances from left to right (C: a shared device)
@@ -37,20 +46,20 @@ ROWS = [
     "pair2:A pair2:B pair2:B pair2:A",
 ]
 
-#   resistor   W     L      side A (low end)  side B
-RES = {
-    "rd":     (10.0, 2.57,  "cga",            "cgb"),
-    "r1":     (6.0,  3.52,  "midn",           "midp"),
-    "r2":     (6.0,  2.81,  "gain_n",         "gain_p"),
-}
-
-#   capacitor  W     L      side A (top, bottom)    side B (top, bottom)
-CAP = {
-    "c2":     (4.5,  4.5,   ("midp", "gain_p"),     ("midn", "gain_n")),
-    "c1":     (5.2,  5.2,   ("cga", "midp"),        ("cgb", "midn")),
-    "cin":    (8.0,  8.0,   ("ina", "vss"),         ("inb", "vss")),
-    "cvg":    (20.0, 20.0,  ("vcg", "vss"),         ("vcg", "vss")),
-}
+MOS = {name: (entry[1], entry[2], entry[3], entry[5], entry[6])
+       for name, entry in DEVICES.items() if entry[0] == "nmos"}
+RES = {name: (entry[1], entry[2], entry[5][1], entry[6][1])
+       for name, entry in DEVICES.items() if entry[0] == "rppd"}
+CAP = {name: (entry[1], entry[2], entry[5], entry[6])
+       for name, entry in DEVICES.items() if entry[0] == "cmim"}
+for name, entry in DEVICES.items():
+    if entry[0] == "nmos":
+        for side in ("A", "B", "C"):
+            placed = sum(row.split().count("%s:%s" % (name, side)) for row in ROWS)
+            expected = entry[4] if (side == "C") == (entry[6] is None) else 0
+            assert placed == expected, (name, side, placed)
+    else:
+        assert entry[5][0] == "vdd" or entry[0] == "cmim", name
 
 # Tracks of the bus band between the capacitors and the resistors, from the
 # bottom. Grounded tracks keep the gain nodes apart, because every coupling
