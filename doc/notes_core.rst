@@ -11,14 +11,14 @@ guidewave drawn core
 
 The core is one cell, ``core``, drawn by layout/core.py from the kit's
 PCells. Its schematic is spice/core.spice, which holds both input stages and
-the gain stage. Every device size and net is kept in the tables at the top
+the gain stage. Every device size and net is kept in one table at the top
 of the script, and the GDS is rebuilt with ``make layout``.
 
-The NMOS devices stand in six rows, each closed by its own ptap guard ring.
-The rows share their ring sides, so the rings form one grounded mesh. Each
-matched device is split into two multi-finger instances a side and placed
-A B B A, with a shorted dummy finger at each end of the row. The rows are
-listed below.
+The NMOS devices stand in six rows, listed below from the bottom, each closed
+by its own ptap guard ring. The rows share their ring sides, so the rings
+form one grounded mesh. Each matched device is split into two multi-finger
+instances a side and placed A B B A, with a shorted dummy finger at each end
+of the row.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +27,14 @@ listed below.
    * - Row
      - Instances, left to right
      - Notes
+   * - tail2
+     - 89 fingers of 4/0.5 um
+     - shared, centred
+   * - tail1
+     - 73 fingers of 4/0.5 um
+     - shared, centred
    * - sink
-     - A 28, B 27, B 28, A 27 units of 4/0.5 um
+     - A 28, B 28, B 27, A 27 units of 4/0.5 um
      - 55 units a side cannot split evenly, so the centroids differ by half
        a unit
    * - cg
@@ -37,15 +43,9 @@ listed below.
    * - pair1
      - A 9, B 9, B 9, A 9 fingers of 5/0.13 um
      - L = 0.13 um
-   * - tail1
-     - 73 fingers of 4/0.5 um
-     - shared, centred
    * - pair2
      - A 7, B 7, B 7, A 7 fingers of 5/0.13 um
-     - L = 0.13 um
-   * - tail2
-     - 89 fingers of 4/0.5 um
-     - shared, centred
+     - L = 0.13 um, next to the passives
 
 Sources and drains are strapped in Metal2 over each instance and tapped onto
 Metal3 buses that run along the row, gates are joined by a poly bar with a
