@@ -69,12 +69,11 @@ BAND = [["ina", "inb"], ["cga", "cgb"], ["vss"], ["midn"], ["vss"], ["midp"],
 
 # Vertical Metal4 trunks from the centre outwards, side A at -x and side B
 # at +x. Shared nets have a trunk on each side and sit between the gain
-# nodes as shields.
+# nodes as shields. A net that joins two rows, or a row and the passives,
+# needs a trunk here.
 TRUNKS_A = ["ina", "cga", "vcg", "midn", "vss", "gain_n", "vbn", "tail1", "tail2"]
 TRUNKS_B = ["inb", "cgb", "vcg", "midp", "vss", "gain_p", "vbn", "tail1", "tail2"]
 
-PORTS = ["ina", "inb", "cga", "cgb", "gain_p", "gain_n", "midp", "midn",
-         "vcg", "vbn", "pd", "vdd", "vss"]
 
 # ----------------------------------------------------------------------------
 # Layers and rules
@@ -101,6 +100,7 @@ CONT_SIZE = 0.16
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "layout")
+SCHEMATIC = os.path.join(ROOT, "spice", "core.spice")
 
 
 def snap(value):
@@ -143,7 +143,9 @@ def kit_cells(specs):
         spec_file = os.path.join(BUILD, "kit_cells_%s.json" % digest)
         with open(spec_file, "w") as handle:
             json.dump(specs, handle)
-        python = os.environ.get("PYTHON_EXE", "python3")
+        python = os.environ.get("PYTHON_EXE")
+        if not python:
+            sys.exit("core.py: PYTHON_EXE must name a Python with the klayout module")
         env = dict(os.environ)
         env.setdefault("KLAYOUT_PATH", os.path.join(os.environ["PDK_ROOT"],
                                                     "ihp-sg13g2/libs.tech/klayout"))
@@ -230,6 +232,7 @@ def instance_nets(device, side):
 
 
 def mos_geometry(width, length, fingers):
+    """Strip and gate centres and the Activ width of the kit's nmos PCell."""
     pitch = length + 0.38
     strips = [0.07 + k * pitch + 0.08 for k in range(fingers + 1)]
     gates = [0.34 + k * pitch + length / 2 for k in range(fingers)]
@@ -274,7 +277,6 @@ class Core:
     # Transistor row
     # ------------------------------------------------------------------------
     def row(self, row, sizes, y0):
-        draw = self.draw
         items = [item.split(":") for item in row.split()]
         row_w = max(MOS[device][0] for device, _ in items)
         first, last = MOS[items[0][0]], MOS[items[-1][0]]
@@ -503,6 +505,16 @@ class Core:
                     draw.via(3, tx + 0.21, y)
 
 
+def schematic_ports():
+    with open(SCHEMATIC) as handle:
+        text = handle.read().replace("\n+", " ")
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "core"]:
+            return [field for field in fields[2:] if "=" not in field]
+    sys.exit("core.py: no .subckt core in " + SCHEMATIC)
+
+
 def build():
     sizes = split_fingers()
     specs = []
@@ -547,9 +559,9 @@ def build():
     core.finish_buses(trunk_x)
     core.trunks(trunk_x)
 
-    # port labels on metal
+    # port labels on metal, for every port of the schematic
     draw = core.draw
-    for net in PORTS:
+    for net in schematic_ports():
         if net in trunk_x:
             tx = trunk_x[net][0]
             ys = [y for name, y, x0, x1 in core.buses if name == net and x0 < tx < x1]
