@@ -36,14 +36,16 @@ DEVICES = {
     "cvg":    ("cmim", 20.0, 20.0,  1,       1,  ("vcg", "vss"),               ("vcg", "vss")),
 }
 
-# Rows from the bottom, instances from left to right (C: a shared device)
+# Rows from the bottom, instances from left to right (C: a shared device).
+# The side at the ends of a row gets the longer buses, so the rows alternate
+# to give each pair of nets the same wiring.
 ROWS = [
     "tail2:C",
     "tail1:C",
-    "sink:A sink:B sink:B sink:A",
+    "sink:B sink:A sink:A sink:B",
     "cg:A cg:B clamp:A clamp:B cg:B cg:A",
-    "pair1:A pair1:B pair1:B pair1:A",
-    "pair2:A pair2:B pair2:B pair2:A",
+    "pair1:B pair1:A pair1:A pair1:B",
+    "pair2:B pair2:A pair2:A pair2:B",
 ]
 
 MOS = {name: (entry[1], entry[2], entry[3], entry[5], entry[6])
