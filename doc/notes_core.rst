@@ -17,8 +17,10 @@ of the script, and the GDS is rebuilt with ``make layout``.
 The NMOS devices stand in six rows, listed below from the bottom, each closed
 by its own ptap guard ring. The rows share their ring sides, so the rings
 form one grounded mesh. Each matched device is split into two multi-finger
-instances a side and placed A B B A, with a shorted dummy finger at each end
-of the row.
+instances a side and placed in common-centroid order, with a shorted dummy
+finger at each end of the row. The side at the ends of a row gets the longer
+buses, so the order alternates between rows (A B B A in the cg row, B A A B
+in the others) and each pair of nets carries about the same wiring.
 
 .. list-table::
    :header-rows: 1
@@ -34,17 +36,17 @@ of the row.
      - 73 fingers of 4/0.5 um
      - shared, centred
    * - sink
-     - A 28, B 28, B 27, A 27 units of 4/0.5 um
+     - B 28, A 28, A 27, B 27 units of 4/0.5 um
      - 55 units a side cannot split evenly, so the centroids differ by half
        a unit
    * - cg
      - A 55, B 55, clamp A, clamp B, B 55, A 55 fingers of 5/0.13 um
      - the clamps are mirrored about the centre line
    * - pair1
-     - A 9, B 9, B 9, A 9 fingers of 5/0.13 um
+     - B 9, A 9, A 9, B 9 fingers of 5/0.13 um
      - L = 0.13 um
    * - pair2
-     - A 7, B 7, B 7, A 7 fingers of 5/0.13 um
+     - B 7, A 7, A 7, B 7 fingers of 5/0.13 um
      - L = 0.13 um, next to the passives
 
 Sources and drains are strapped in Metal2 over each instance and tapped onto
@@ -83,7 +85,7 @@ netgen, and runs its one row on the whole front end with the core extracted
    * - LVS
      - 134 devices and 13 ports match
    * - Extraction
-     - capacitance only, 820 fF of wiring in all (first layout)
+     - capacitance only, 750 fF of wiring in all
    * - Layout fault
      - tests/faults/core_finger_swap.patch, caught by LVS
 
@@ -141,15 +143,24 @@ The failures below were met while the core was drawn. DRC and LVS are from
        1.3 um apart, trunks 2.0 um apart with shared nets between the gain
        nodes.
      - 2.84 GHz, core ac, tt, extracted.
+   * - Eye 33.6% at ss_cold and 35.1% at ss_hot with the core extracted,
+       against 50%
+     - The layout adds about 100 fF to cga and cgb and 40 fF to the pair-1
+       outputs, half of it inside the common-gate device, so the bandwidth
+       falls from 2.83 to 2.13 GHz at ss_cold.
+     - None in the layout. The layout key stays out of the models
+       configuration until the schematic has the margin.
+     - eye, ss_cold and ss_hot, extracted (make core-extracted).
 
 4 Extracted figures
 ===================
 
 The whole front end was run with the core extracted and the other blocks
-from their schematics, once through signoff/guidewave.toml with a layout key
-for core (a copy, with the core's own wire estimates dropped) and once
-through signoff/core.toml. Both give the same figures. The schematic column
-is signoff/guidewave.toml as committed.
+from their schematics through ``make core-extracted``, which gives a copy of
+signoff/guidewave.toml the core's layout key and drops the core's own wire
+estimates (runs/core_extracted.txt). signoff/core.toml gives the same
+transimpedance. The schematic figures are from signoff/guidewave.toml as
+committed, with the wire estimates in place. The table below compares them.
 
 .. list-table::
    :header-rows: 1
@@ -164,22 +175,48 @@ is signoff/guidewave.toml as committed.
      - 61.13
      - 61.13
      - 3.78
-     - 2.84
+     - 2.86
    * - ss_cold
      - 58.26
      - 58.26
      - 2.83
-     - 2.12
+     - 2.13
    * - ss_hot
      - 56.22
      - 56.22
      - 2.89
-     - 2.13
+     - 2.14
    * - ff_cold
      - 64.34
      - 64.34
      - 4.17
-     - 3.71
+     - 3.72
+
+The transimpedance does not move, and the bandwidth falls by about a quarter
+at every corner. The eye bench shows what that costs, as in the table below.
+The core's layout key therefore stays out of signoff/guidewave.toml, and the
+margin must first be won on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 26 28
+
+   * - Corner
+     - opening_pct schematic
+     - opening_pct extracted
+     - Limit
+   * - ss_cold
+     - 51.9
+     - 33.6
+     - at least 50
+   * - ss_hot
+     - 53.3
+     - 35.1
+     - at least 50
+
+The extracted core also makes each transient run slower, because every
+finger becomes a device of its own. The eye bench took 256 s of CPU at
+ss_cold against 92 s on the schematic. WAKE_LINE
 
 The table below gives the wiring capacitance of each core net in the
 extraction (all of it, to every other net), against the estimate that
@@ -195,32 +232,32 @@ spice/afe.spice carries today. The pair-1 outputs carry no estimate.
      - Largest part
    * - ina, inb
      - 20
-     - 129, 122
-     - cga 69 fF, cgb 67 fF
+     - 125, 126
+     - cga 68 fF, cgb 67 fF
    * - cga, cgb
      - 10
-     - 112, 107
-     - ina 69 fF, inb 67 fF
+     - 109, 107
+     - ina 68 fF, inb 67 fF
    * - gain_n, gain_p
      - 10
-     - 29, 28
-     - vss 12 fF, tail2 10 fF
+     - 27, 28
+     - vss 12 fF, tail2 9 fF
    * - vcg
      - 50
-     - 116
+     - 113
      - vss 67 fF
    * - vbn
      - 100
-     - 193
-     - vss 141 fF
+     - 186
+     - vss 136 fF
    * - midn, midp
      - none
-     - 44, 43
-     - vss 18 fF, tail1 12 fF
+     - 41, 42
+     - vss 16 fF, tail1 11 fF
 
 Most of the coupling between cga and ina lies in the common-gate device
 itself. Its Metal1 source and drain strips stand 0.35 um apart along all
 550 um of each side's fingers, and Magic counts about 0.1 fF/um there, so
-about 55 fF of it does not depend on the wiring. The extracted bandwidth is
-therefore about 25% below the schematic at every corner, and the transimpedance
-is unchanged.
+about 55 fF of it does not depend on the wiring. The vcg and vbn figures
+hold only the wiring inside the core, while their estimates also cover the
+way to the bias block.
