@@ -216,7 +216,8 @@ margin must first be won on the schematic.
 
 The extracted core also makes each transient run slower, because every
 finger becomes a device of its own. The eye bench took 256 s of CPU at
-ss_cold against 92 s on the schematic. WAKE_LINE
+ss_cold against 92 s on the schematic. A wake run at tt (nominal) took 682 s against 255 s, so
+the 36 wake runs of CI would grow from about 150 to about 410 CPU-minutes.
 
 The table below gives the wiring capacitance of each core net in the
 extraction (all of it, to every other net), against the estimate that
@@ -261,3 +262,45 @@ itself. Its Metal1 source and drain strips stand 0.35 um apart along all
 about 55 fF of it does not depend on the wiring. The vcg and vbn figures
 hold only the wiring inside the core, while their estimates also cover the
 way to the bias block.
+
+5 Fingers in the extracted netlist
+==================================
+
+Magic gives every finger as a device of its own (ng = 1) with its share of
+the junction areas. With the kit's PSP model such a device carries more
+drain capacitance than the same fingers as one instance. A deck of the
+common-gate device alone (tt, drain at 0.8 V, gate at 0.8 V, source at
+0.2 V, 1 GHz) gives 326 fF at the drain for one instance with ng = 110 and
+437 fF for 110 instances with ng = 1, at the same total areas and the same
+11.4 mA. The kit's model notes that an extractor must adjust given areas
+for ng itself.
+
+The extracted fingers were merged back into one instance per device in a
+copy, with every sink unit kept apart and all of Magic's wiring kept. The
+table below compares the two netlists on the whole front end at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Core netlist
+     - bw_ghz
+     - opening_pct
+     - Eye run, CPU s
+   * - schematic with wire estimates
+     - 2.83
+     - 51.9
+     - 92
+   * - Magic's extraction, one device a finger
+     - 2.13
+     - 33.6
+     - 256
+   * - same, fingers merged
+     - 2.37
+     - 40.9
+     - 112
+
+signoff takes a project's own netlist through the extracted key if it
+matches the schematic and holds at least half of Magic's capacitance. That
+is not done here, and every extracted figure above is from signoff's own
+extraction. Neither netlist meets the eye limit at ss_cold.
