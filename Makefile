@@ -23,12 +23,12 @@ $(BUILD)/gw_sequencer.vvp: rtl/gw_sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # Needs gdstk (pinned in LAYOUT_PACKAGES) in the venv, and the kit's PCells
-# through $$PYTHON_EXE, a Python with the klayout module
+# through PYTHON_EXE, a Python with the klayout module
 LAYOUT_PACKAGES := gdstk==1.0.2
 
 layout: $(BUILD)/layout/core.gds
 
-$(BUILD)/layout/core.gds: layout/core.py
+$(BUILD)/layout/core.gds: layout/core.py spice/core.spice
 	$(VENV)/bin/python layout/core.py $@
 
 layout-venv:
