@@ -409,11 +409,12 @@ class Core:
     # ------------------------------------------------------------------------
     # Capacitors, passive bus band and resistors
     # ------------------------------------------------------------------------
-    def passives(self, y0, half_width):
+    def passives(self, y0, rows_top, half_width):
         draw = self.draw
         cap_h = max(entry[1] for entry in CAP.values())
         mim_top = y0 + 0.6 + cap_h
         stack_y = mim_top + 1.6
+        band_y0 = max(stack_y + 0.9, rows_top + 1.0)
         for sign, index in ((-1, 2), (1, 3)):
             x = self.x_band + 2.0
             for name, entry in CAP.items():
@@ -435,7 +436,7 @@ class Core:
         # bus band, with side A and side B nets sharing a track
         band_y = {}
         for k, track in enumerate(BAND):
-            y = stack_y + 0.9 + k * BAND_PITCH
+            y = band_y0 + k * BAND_PITCH
             for index, net in enumerate(track):
                 band_y.setdefault(net, y)
                 if len(track) == 1:
@@ -444,7 +445,7 @@ class Core:
                     self.bus(net, y, -half_width, -0.1)
                 else:
                     self.bus(net, y, 0.1, half_width)
-        band_top = stack_y + 0.9 + len(BAND) * BAND_PITCH
+        band_top = band_y0 + len(BAND) * BAND_PITCH
         for net, sx, sy in self.stubs:
             y = band_y[net]
             draw.box(METAL[2], sx - 0.25, sy, sx + 0.25, y + BUS_W)
@@ -550,14 +551,18 @@ def build():
     x_band = 1.2 + len(TRUNKS_A) * TRUNK_PITCH
 
     core = Core(cells, x_band)
-    y0, half_width = 0.0, x_band
+    # the capacitors stand beside the rows that are narrower than the trunks'
+    # reach, above the last row that is wider
+    y0, half_width, cap_y = 0.0, x_band, 0.0
     for row, row_sizes in zip(ROWS, sizes):
         ring_top, span = core.row(row, row_sizes, y0)
         half_width = max(half_width, span / 2 + 2.0)
+        if span / 2 + RING_GAP + RING_W > x_band + 1.0:
+            cap_y = ring_top + RING_W + 1.0
         y0 = ring_top + RING_W + RING_GAP
     cap_half = x_band + 2.0 + sum(entry[0] + 2.0 for entry in CAP.values())
     half_width = max(half_width, cap_half)
-    rail_y = core.passives(y0 - RING_GAP + 1.0, half_width)
+    rail_y = core.passives(cap_y, y0 - RING_GAP, half_width)
     core.finish_buses(trunk_x)
     core.trunks(trunk_x)
 
