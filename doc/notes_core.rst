@@ -57,15 +57,17 @@ Side A trunks lie left of the centre line and side B trunks mirror them on
 the right. Shared nets (vcg, vss, vbn, tail1, tail2) have a trunk on each
 side and stand between the gain nodes as shields.
 
-The capacitors (cap_cmim) sit above the rows, the side A set left and the
-side B set right, with each plate brought down through a kit via stack. A
-band of Metal3 tracks joins them and the rppd loads above it to the trunks.
+The capacitors (cap_cmim) stand beside the two pair rows, which are
+narrower than the trunks' reach, the side A set left and the side B set
+right, with each plate brought down through a kit via stack. A band of
+Metal3 tracks above them joins them and the rppd loads above it to the
+trunks.
 Tracks of the gain nodes are separated by grounded tracks, and side A and
 side B nets that never cross the centre share a track.
 
 Every port is labelled on metal in the top cell: the trunk nets on Metal4,
 pd on its Metal3 bus, vdd on its Metal2 rail. The core measures
-133.8 x 94.0 um (core.area_um2 = 12573).
+133.8 x 75.9 um (core.area_um2 = 10151).
 
 2 Checks
 ========
@@ -85,7 +87,7 @@ netgen, and runs its one row on the whole front end with the core extracted
    * - LVS
      - 134 devices and 13 ports match
    * - Extraction
-     - capacitance only, 750 fF of wiring in all
+     - capacitance only, 738 fF of wiring in all
    * - Layout fault
      - tests/faults/core_finger_swap.patch, caught by LVS
 
@@ -143,11 +145,11 @@ The failures below were met while the core was drawn. DRC and LVS are from
        1.3 um apart, trunks 2.0 um apart with shared nets between the gain
        nodes.
      - 2.84 GHz, core ac, tt, extracted.
-   * - Eye 33.6% at ss_cold and 35.1% at ss_hot with the core extracted,
+   * - Eye 34.2% at ss_cold and 35.6% at ss_hot with the core extracted,
        against 50%
      - The layout adds about 100 fF to cga and cgb and 40 fF to the pair-1
        outputs, half of it inside the common-gate device, so the bandwidth
-       falls from 2.83 to 2.13 GHz at ss_cold.
+       falls from 2.83 to 2.14 GHz at ss_cold.
      - None in the layout. The layout key stays out of the models
        configuration until the schematic has the margin.
      - eye, ss_cold and ss_hot, extracted (make core-extracted).
@@ -175,22 +177,22 @@ committed, with the wire estimates in place. The table below compares them.
      - 61.13
      - 61.13
      - 3.78
-     - 2.86
+     - 2.88
    * - ss_cold
      - 58.26
      - 58.26
      - 2.83
-     - 2.13
+     - 2.14
    * - ss_hot
      - 56.22
      - 56.22
      - 2.89
-     - 2.14
+     - 2.15
    * - ff_cold
      - 64.34
      - 64.34
      - 4.17
-     - 3.72
+     - 3.73
 
 The transimpedance does not move, and the bandwidth falls by about a quarter
 at every corner. The eye bench shows what that costs, as in the table below.
@@ -207,17 +209,19 @@ margin must first be won on the schematic.
      - Limit
    * - ss_cold
      - 51.9
-     - 33.6
+     - 34.2
      - at least 50
    * - ss_hot
      - 53.3
-     - 35.1
+     - 35.6
      - at least 50
 
 The extracted core also makes each transient run slower, because every
 finger becomes a device of its own. The eye bench took 256 s of CPU at
-ss_cold against 92 s on the schematic. A wake run at tt (nominal) took 682 s against 255 s, so
-the 36 wake runs of CI would grow from about 150 to about 410 CPU-minutes.
+ss_cold against 92 s on the schematic, and a wake run at tt (nominal) took
+682 s against 255 s, so the 36 wake runs of CI would grow from about 150 to
+about 410 CPU-minutes. These times were taken on the layout before the
+capacitors moved beside the pair rows, with the same devices.
 
 The table below gives the wiring capacitance of each core net in the
 extraction (all of it, to every other net), against the estimate that
@@ -233,28 +237,28 @@ spice/afe.spice carries today. The pair-1 outputs carry no estimate.
      - Largest part
    * - ina, inb
      - 20
-     - 125, 126
-     - cga 68 fF, cgb 67 fF
+     - 123, 124
+     - cga 67 fF, cgb 66 fF
    * - cga, cgb
      - 10
-     - 109, 107
-     - ina 68 fF, inb 67 fF
+     - 108, 105
+     - ina 67 fF, inb 66 fF
    * - gain_n, gain_p
      - 10
-     - 27, 28
-     - vss 12 fF, tail2 9 fF
+     - 26, 27
+     - vss 10 fF, tail2 9 fF
    * - vcg
      - 50
-     - 113
-     - vss 67 fF
+     - 110
+     - vss 66 fF
    * - vbn
      - 100
      - 186
      - vss 136 fF
    * - midn, midp
      - none
-     - 41, 42
-     - vss 16 fF, tail1 11 fF
+     - 39, 40
+     - vss 15 fF, tail1 11 fF
 
 Most of the coupling between cga and ina lies in the common-gate device
 itself. Its Metal1 source and drain strips stand 0.35 um apart along all
@@ -292,13 +296,13 @@ table below compares the two netlists on the whole front end at ss_cold.
      - 51.9
      - 92
    * - Magic's extraction, one device a finger
-     - 2.13
-     - 33.6
+     - 2.14
+     - 34.2
      - 256
    * - same, fingers merged
-     - 2.37
-     - 40.9
-     - 112
+     - 2.38
+     - 41.4
+     - 105
 
 signoff takes a project's own netlist through the extracted key if it
 matches the schematic and holds at least half of Magic's capacitance. That
