@@ -47,7 +47,7 @@ in the others) and each pair of nets carries about the same wiring.
      - L = 0.13 um
    * - pair2
      - B 7, A 7, A 7, B 7 fingers of 5/0.13 um
-     - L = 0.13 um, next to the passives
+     - L = 0.13 um, beside the capacitors
 
 Sources and drains are strapped in Metal2 over each instance and tapped onto
 Metal3 buses that run along the row, gates are joined by a poly bar with a
@@ -60,10 +60,9 @@ side and stand between the gain nodes as shields.
 The capacitors (cap_cmim) stand beside the two pair rows, which are
 narrower than the trunks' reach, the side A set left and the side B set
 right, with each plate brought down through a kit via stack. A band of
-Metal3 tracks above them joins them and the rppd loads above it to the
-trunks.
-Tracks of the gain nodes are separated by grounded tracks, and side A and
-side B nets that never cross the centre share a track.
+Metal3 tracks above them joins them and the rppd loads above the band to
+the trunks. Tracks of the gain nodes are separated by grounded tracks, and
+side A and side B nets that never cross the centre share a track.
 
 Every port is labelled on metal in the top cell: the trunk nets on Metal4,
 pd on its Metal3 bus, vdd on its Metal2 rail. The core measures
@@ -147,9 +146,11 @@ The failures below were met while the core was drawn. DRC and LVS are from
      - 2.84 GHz, core ac, tt, extracted.
    * - Eye 34.2% at ss_cold and 35.6% at ss_hot with the core extracted,
        against 50%
-     - The layout adds about 100 fF to cga and cgb and 40 fF to the pair-1
-       outputs, half of it inside the common-gate device, so the bandwidth
-       falls from 2.83 to 2.14 GHz at ss_cold.
+     - The wiring adds about 100 fF to cga and cgb, half of it in the
+       common-gate device's own strips, and 40 fF to the pair-1 outputs.
+       The extraction's one device a finger adds drain capacitance in the
+       kit's model as well (section 5). The bandwidth falls from 2.83 to
+       2.14 GHz at ss_cold.
      - None in the layout. The layout key stays out of the models
        configuration until the schematic has the margin.
      - eye, ss_cold and ss_hot, extracted (make core-extracted).
