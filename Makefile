@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl tables prbs sim test logic signoff rs-sweep range-run plots crossings clean
+.PHONY: all venv rtl layout core-extracted tables prbs sim test logic signoff rs-sweep range-run plots crossings clean
 
 all: rtl
 
@@ -35,6 +35,12 @@ $(BUILD)/gw_sequencer.vvp: rtl/gw_sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
+# The kit's PCells come through PYTHON_EXE, a Python with the klayout module
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.py spice/core.spice $(VENV)/installed
+	$(PYTHON) layout/core.py $@
+
 tables: venv
 	$(PYTHON) tools/gmid.py --out $(BUILD)/tables --corner tt
 
@@ -53,7 +59,7 @@ test: venv logic
 logic:
 	SIGNOFF_DIR=$(BUILD)/tb bash tb/run.sh
 
-signoff: venv rtl
+signoff: venv rtl layout
 	status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -93,3 +99,25 @@ range-run: venv rtl
 	mkdir -p runs
 	{ echo "# make range-run: signoff sim $(CONFIG) eye --corner tt --samples 8"; \
 	  signoff sim $(CONFIG) eye --corner tt --samples 8; } 2>&1 | grep -v '^Not a sign-off' | tee runs/range_run.txt
+
+# Whole front end with the core extracted, recorded with its command. The copy
+# in build/ gives the models configuration the core's layout key and drops the
+# core's own wire estimates, as the committed one will once the eye allows it.
+EXTRACTED := $(BUILD)/core_extracted
+core-extracted: rtl layout
+	rm -rf $(EXTRACTED)
+	mkdir -p $(EXTRACTED)/build/layout runs
+	git ls-files | tar -cf - -T - | tar -xf - -C $(EXTRACTED)
+	cp $(BUILD)/layout/core.gds $(EXTRACTED)/build/layout/
+	cp $(BUILD)/gw_sequencer.vvp $(EXTRACTED)/build/
+	sed -i 's/core_wires=1/core_wires=0/' $(EXTRACTED)/spice/afe.spice
+	printf '\n[[cell]]\nname       = "core"\nlayout     = "build/layout/core.gds"\nparasitics = "c"\n' \
+	  >> $(EXTRACTED)/signoff/guidewave.toml
+	{ echo "# make core-extracted: signoff sim signoff/guidewave.toml BENCH --corner CORNER, core extracted"; \
+	  cd $(EXTRACTED); \
+	  for corner in tt ss_cold ss_hot ff_cold; do \
+	    signoff sim signoff/guidewave.toml ac --corner $$corner; \
+	  done; \
+	  for corner in ss_cold ss_hot; do \
+	    signoff sim signoff/guidewave.toml eye --corner $$corner; \
+	  done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/core_extracted.txt

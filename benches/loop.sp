@@ -29,15 +29,13 @@ vproben   gaten flt_n dc 0 ac 0.5 180
 * ----------------------------------------------------------------------------
 * Tail replica loops
 * ----------------------------------------------------------------------------
-* A second bias block drives its own gain stage and buffer, which load the
-* vt nets as in the macro. The first pair's inputs sit at 0.8 V, within
-* 60 mV of the common-gate output at every corner.
+* A second bias block drives its own core and buffer, which load the vt
+* nets as in the macro and set every stage's input at its own level.
 xrsource  rib   0                                               ibias_source
 xrbias    rib 0 vdd rvcg rvbn rvt1 rvt2 rvtb rvr1 rvr2 rvrb
 +         rcgp rcgn rmidp rmidn rgainp rgainn vdd 0             bias
-vrcgp     rcgp  0 0.8
-vrcgn     rcgn  0 0.8
-xrgain    rcgp rcgn rgainp rgainn rmidp rmidn rvt1 rvt2 vdd 0    gain_stage
+xrcore    rina rinb rcgp rcgn rgainp rgainn rmidp rmidn rvcg rvbn rvt1 rvt2
++         0 vdd 0                                               core
 xrbuffer  rgainp rgainn routp routn rvtb 0                      out_buffer
 rrloadp   routp vterm 50
 rrloadn   routn vterm 50
