@@ -21,7 +21,7 @@ cready    ready 0 20f
 
 .control
 save xdut.cga xdut.cgb xdut.ina xdut.inb outp outn vdd#branch vterm#branch
-+    xdut.xgain.tail1 xdut.xgain.tail2 xdut.xbuffer.tail
++    xdut.xcore.xgain.tail1 xdut.xcore.xgain.tail2 xdut.xbuffer.tail
 run
 meas tran cga  avg v(xdut.cga) from=350n to=400n
 meas tran cgb  avg v(xdut.cgb) from=350n to=400n
@@ -29,8 +29,8 @@ meas tran ina  avg v(xdut.ina) from=350n to=400n
 meas tran outcm avg v(outp) from=350n to=400n
 meas tran idd  avg i(vdd)   from=350n to=400n
 meas tran iterm avg i(vterm) from=350n to=400n
-meas tran tail1 avg v(xdut.xgain.tail1)  from=350n to=400n
-meas tran tail2 avg v(xdut.xgain.tail2)  from=350n to=400n
+meas tran tail1 avg v(xdut.xcore.xgain.tail1)  from=350n to=400n
+meas tran tail2 avg v(xdut.xcore.xgain.tail2)  from=350n to=400n
 meas tran tailb avg v(xdut.xbuffer.tail) from=350n to=400n
 let low = min(cga, cgb)
 let tail_low = min(min(tail1, tail2), tailb)
