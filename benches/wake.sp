@@ -21,11 +21,17 @@ rpd       pds   pd 50
 vclk      clks  0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 rclk      clks  clk 50
 
-.tran 0.1n 1.6u
+* A 0.5 ns cap is enough for the 100 MHz clock and the trim steps. The
+* sequencer's output delay is longer than the cap, so d_cosim never has to
+* cut back a step that Icarus has already passed.
+.tran 0.1n 1.6u 0 0.5n
 
 .control
-save outp outn ready xdut.xafe.strobe
+save outp outn ready xdut.xafe.strobe xdut.xafe.compq
++ xdut.xafe.d0 xdut.xafe.d1 xdut.xafe.d2 xdut.xafe.d3 xdut.xafe.d4 xdut.xafe.d5
 run
 wrdata wake_wave.txt v(outp) v(outn) v(ready) v(xdut.xafe.strobe)
+wrdata wake_code.txt v(xdut.xafe.compq) v(xdut.xafe.d0) v(xdut.xafe.d1)
++ v(xdut.xafe.d2) v(xdut.xafe.d3) v(xdut.xafe.d4) v(xdut.xafe.d5)
 .endc
 .end

@@ -20,8 +20,14 @@ ACLK   [clk pd comp] [dclk dpd dcomp] seq_in
 * Port order follows the module: inputs clk pd comp, outputs code[5:0] MSB
 * first, then bypass, strobe and ready. Build the image with
 * iverilog -g2012 -o build/gw_sequencer.vvp rtl/gw_sequencer.sv
+*
+* The 1 ns output delay must stay longer than the largest time step of any
+* deck (0.5 ns). An output that Icarus makes inside a step is then posted
+* at its own time plus the delay, after the step. With a shorter delay
+* d_cosim cuts the step back to the output, a rejected retry can land before
+* Icarus's time, and the run stops on a time reversal.
 ASEQ   [dclk dpd dcomp] [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dbypass dstrobe dready] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/gw_sequencer.vvp"] delay=10p
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/gw_sequencer.vvp"] delay=1n
 
 * ----------------------------------------------------------------------------
 * Output bridges
