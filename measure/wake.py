@@ -1,7 +1,7 @@
 # ============================================================================
 # wake.py    Wake-up time and offsets of the power-down release run
 # ============================================================================
-"""Wake-up time, offset after trim and offset before trim.
+"""Wake-up time, offsets before and after trim, and the first trim step.
 
 The deck writes the outputs, ready and the comparator strobe with
 ``wrdata wake_wave.txt v(outp) v(outn) v(ready) v(strobe)``
@@ -21,6 +21,7 @@ from measure import MeasureError, data_path, interpolate, read_wrdata, run
 WINDOW = 100e-9
 BAND = 5e-3
 READY_MARGIN = 500e-9
+STROBE_GAP = 20e-9
 
 
 def rising_edge(times, values, after, name):
@@ -66,8 +67,26 @@ def last_excursion(times, values, centre, band, after):
     return after
 
 
+def first_step(times, diff, first, second):
+    """(final change, peak, glitch) of the output between two strobes.
+
+    The peak is the largest distance from the level at the first strobe.
+    The glitch is the largest excursion outside the span from that level to
+    the level at the second strobe, on either side.
+    """
+    start = interpolate(times, diff, first)
+    end = interpolate(times, diff, second)
+    low, high = min(start, end), max(start, end)
+    peak, glitch = high - low, 0.0
+    for time, value in zip(times, diff):
+        if first < time < second:
+            peak = max(peak, abs(value - start))
+            glitch = max(glitch, low - value, value - high)
+    return abs(end - start), peak, glitch
+
+
 def measure(times, diff, ready, strobe, release):
-    """(wake_s, offset_v, offset_before_v) of one run."""
+    """(wake_s, offset_v, offset_before_v, step) of one run."""
     if not times[0] <= release < times[-1]:
         raise MeasureError("release at %.4g s lies outside the data" % release)
 
@@ -81,7 +100,9 @@ def measure(times, diff, ready, strobe, release):
     settled = last_excursion(times, diff, final, BAND, release)
     strobe_at = rising_edge(times, strobe, release, "strobe")
     before = interpolate(times, diff, strobe_at)
-    return settled - release, abs(final), abs(before)
+    second_at = rising_edge(times, strobe, strobe_at + STROBE_GAP, "second strobe")
+    step = first_step(times, diff, strobe_at, second_at)
+    return settled - release, abs(final), abs(before), step
 
 
 def main(argv=None):
@@ -93,9 +114,11 @@ def main(argv=None):
 
     times, (outp, outn, ready, strobe) = read_wrdata(data_path(args.file), 4)
     diff = [p - n for p, n in zip(outp, outn)]
-    wake, offset, before = measure(times, diff, ready, strobe, args.release)
+    wake, offset, before, step = measure(times, diff, ready, strobe, args.release)
+    change, peak, glitch = step
     return [("wake_us", wake * 1e6), ("offset_mv", offset * 1e3),
-            ("offset_before_mv", before * 1e3)]
+            ("offset_before_mv", before * 1e3), ("step_mv", change * 1e3),
+            ("step_peak_mv", peak * 1e3), ("step_glitch_mv", glitch * 1e3)]
 
 
 if __name__ == "__main__":

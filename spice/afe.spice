@@ -18,18 +18,33 @@ xpdinv    pdb       pd         vdd vss sg13g2_inv_4
 xpdseq    seq_pd    pd_pin     vdd vss sg13g2_buf_1
 xclkbuf   seq_clk   clk_pin    vdd vss sg13g2_buf_2
 
-xcode0    d0        seq_code0  vdd vss sg13g2_buf_1
-xcode1    d1        seq_code1  vdd vss sg13g2_buf_1
-xcode2    d2        seq_code2  vdd vss sg13g2_buf_1
-xcode3    d3        seq_code3  vdd vss sg13g2_buf_1
-xcode4    d4        seq_code4  vdd vss sg13g2_buf_1
-xcode5    d5        seq_code5  vdd vss sg13g2_buf_1
-xcodeb0   d0b       d0         vdd vss sg13g2_inv_1
-xcodeb1   d1b       d1         vdd vss sg13g2_inv_1
-xcodeb2   d2b       d2         vdd vss sg13g2_inv_1
-xcodeb3   d3b       d3         vdd vss sg13g2_inv_1
-xcodeb4   d4b       d4         vdd vss sg13g2_inv_1
-xcodeb5   d5b       d5         vdd vss sg13g2_inv_1
+xcode0    c0        seq_code0  vdd vss sg13g2_buf_1
+xcode1    c1        seq_code1  vdd vss sg13g2_buf_1
+xcode2    c2        seq_code2  vdd vss sg13g2_buf_1
+xcode3    c3        seq_code3  vdd vss sg13g2_buf_1
+xcode4    c4        seq_code4  vdd vss sg13g2_buf_1
+xcode5    c5        seq_code5  vdd vss sg13g2_buf_1
+xcodeb0   c0b       c0         vdd vss sg13g2_inv_1
+xcodeb1   c1b       c1         vdd vss sg13g2_inv_1
+xcodeb2   c2b       c2         vdd vss sg13g2_inv_1
+xcodeb3   c3b       c3         vdd vss sg13g2_inv_1
+xcodeb4   c4b       c4         vdd vss sg13g2_inv_1
+xcodeb5   c5b       c5         vdd vss sg13g2_inv_1
+
+* Make-before-break steering gates. Each NAND pair lets a switch gate fall
+* only once the other gate is high, so a DAC unit is never left open.
+xmbba0    d0        c0b  d0b   vdd vss sg13g2_nand2_1
+xmbbb0    d0b       c0   d0    vdd vss sg13g2_nand2_1
+xmbba1    d1        c1b  d1b   vdd vss sg13g2_nand2_1
+xmbbb1    d1b       c1   d1    vdd vss sg13g2_nand2_1
+xmbba2    d2        c2b  d2b   vdd vss sg13g2_nand2_1
+xmbbb2    d2b       c2   d2    vdd vss sg13g2_nand2_1
+xmbba3    d3        c3b  d3b   vdd vss sg13g2_nand2_1
+xmbbb3    d3b       c3   d3    vdd vss sg13g2_nand2_1
+xmbba4    d4        c4b  d4b   vdd vss sg13g2_nand2_1
+xmbbb4    d4b       c4   d4    vdd vss sg13g2_nand2_1
+xmbba5    d5        c5b  d5b   vdd vss sg13g2_nand2_1
+xmbbb5    d5b       c5   d5    vdd vss sg13g2_nand2_1
 
 xbypbuf   byp       seq_bypass vdd vss sg13g2_buf_2
 xbypinv   bypb      byp        vdd vss sg13g2_inv_2

@@ -87,3 +87,35 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("\n".join(text) + "\n")
     with pytest.raises(MeasureError):
         wake.main(["--file", str(path), "--release", str(RELEASE)])
+
+
+# The sampled strobe crosses mid-swing 0.5 ns before each step to high, so
+# the second strobe reads the tail 9.5 ns after 400 ns (25.3 mV). A spike
+# down is counted from that level and a spike up from 30 mV.
+TRIAL_END = 3.0 + 27.0 * math.exp(-9.5e-9 / 50e-9)
+
+
+def test_first_step_without_glitch(tmp_path):
+    figures = measure(tmp_path)
+    change = 30.0 - TRIAL_END
+    assert figures["step_mv"] == pytest.approx(change, abs=0.01)
+    assert figures["step_peak_mv"] == pytest.approx(change, abs=0.01)
+    assert figures["step_glitch_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("height, peak, glitch", [
+    (20e-3, 20.0, 20.0),
+    (-40e-3, 40.0, TRIAL_END + 10.0),
+])
+def test_first_step_glitch_either_sign(tmp_path, height, peak, glitch):
+    figures = measure(tmp_path, spikes=((360e-9, height),))
+    assert figures["step_peak_mv"] == pytest.approx(peak, abs=0.01)
+    assert figures["step_glitch_mv"] == pytest.approx(glitch, abs=0.01)
+
+
+def test_single_strobe_fails(tmp_path):
+    rows = [row[:4] + (row[4] if row[0] < 400e-9 else 0.0,) for row in waveform()]
+    path = tmp_path / "wake_wave.txt"
+    write(path, rows)
+    with pytest.raises(MeasureError):
+        wake.main(["--file", str(path), "--release", str(RELEASE)])
