@@ -45,11 +45,16 @@ XM6    xp    xn    vdd   vdd  sg13_lv_pmos w=6u   l=0.35u ng=2 ad=0.9p   as=1.8p
 * Precharge
 * ----------------------------------------------------------------------------
 * The inner nodes are precharged too, so no memory is left from the last
-* decision.
-XMRXN  xn    clk   vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.6p   as=0.6p   pd=4.6u  ps=4.6u   ; small clk load, 70 ns to reset
-XMRXP  xp    clk   vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.6p   as=0.6p   pd=4.6u  ps=4.6u
-XMRDN  dp    clk   vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.6p   as=0.6p   pd=4.6u  ps=4.6u
-XMRDP  dn    clk   vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.6p   as=0.6p   pd=4.6u  ps=4.6u
+* decision. The devices are long and large although the nodes precharge in
+* well under a nanosecond: at 1.08 V the input pair leaves the latch little
+* gain, and 2u/0.13u devices (4 mV threshold draw, 1.5 % length draw) gave
+* 5 mV rms of offset at ss_hot against 1.7 mV at tt. At 16u/1u (0.55 mV
+* draw) the same eight samples at ss_hot give 1.8 mV rms. W/L is kept, so
+* the precharge is as fast as before.
+XMRXN  xn    clk   vdd   vdd  sg13_lv_pmos w=16u  l=1u    ng=4 ad=2.4p   as=3.6p   pd=17.2u ps=25.8u
+XMRXP  xp    clk   vdd   vdd  sg13_lv_pmos w=16u  l=1u    ng=4 ad=2.4p   as=3.6p   pd=17.2u ps=25.8u
+XMRDN  dp    clk   vdd   vdd  sg13_lv_pmos w=16u  l=1u    ng=4 ad=2.4p   as=3.6p   pd=17.2u ps=25.8u
+XMRDP  dn    clk   vdd   vdd  sg13_lv_pmos w=16u  l=1u    ng=4 ad=2.4p   as=3.6p   pd=17.2u ps=25.8u
 
 * ----------------------------------------------------------------------------
 * Output buffers
