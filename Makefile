@@ -8,7 +8,7 @@ BENCH   ?= ac
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all rtl tables prbs sim test logic signoff rs-sweep range-run plots crossings clean
+.PHONY: all rtl tables prbs sim test logic signoff rs-sweep range-run plots crossings offset-spread clean
 
 all: rtl
 
@@ -74,3 +74,17 @@ range-run: rtl
 	mkdir -p runs
 	{ echo "# make range-run: signoff sim $(CONFIG) eye --corner tt --samples 8"; \
 	  signoff sim $(CONFIG) eye --corner tt --samples 8; } 2>&1 | grep -v '^Not a sign-off' | tee runs/range_run.txt
+
+# Offset after trim on the wake bench's 8 fixed-seed samples at each corner,
+# with the search of every sample
+SPREAD_CORNERS := tt ss_cold ss_hot ff_cold
+SPREAD_JOBS    ?= 3
+offset-spread: rtl
+	mkdir -p runs
+	{ for corner in $(SPREAD_CORNERS); do \
+	    echo "# signoff sim -j $(SPREAD_JOBS) --out $(BUILD)/offset_spread/$$corner $(CONFIG) wake --corner $$corner --samples 8"; \
+	    signoff sim -j $(SPREAD_JOBS) --out $(BUILD)/offset_spread/$$corner $(CONFIG) wake --corner $$corner --samples 8; \
+	  done; \
+	  echo "# $(PYTHON) measure/offset_spread.py $(addprefix $(BUILD)/offset_spread/,$(SPREAD_CORNERS))"; \
+	  $(PYTHON) measure/offset_spread.py $(addprefix $(BUILD)/offset_spread/,$(SPREAD_CORNERS)); \
+	} 2>&1 | grep -v '^Not a sign-off' | tee runs/offset_spread.txt
