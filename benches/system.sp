@@ -2,9 +2,16 @@ guidewave system: wake, calibrate, then receive PRBS7 at 10 Gb/s
 * ============================================================================
 * system.sp    Whole sequence from power-down to data, typical corner
 * ============================================================================
-* Dark until ready (about 860 ns), then the pattern's mean (50 uA) for 1 us
+* Dark until ready (about 860 ns), then the pattern's mean (50 uA) for 3 us
 * so that the loop, now with its full filter, takes the mean photocurrent
 * before the pattern starts. Bits are judged by the sign of OUTP - OUTN.
+*
+* The full filter settles with the loop's closed-loop time constant, about
+* 0.3 us at tt and 0.7 us at ss_hot with wcs passives, so 1 us of mean light
+* left a fifth of the light's step at ss_hot. 3 us is over four time
+* constants at every corner. light_drift_mv is the change of the mean
+* output over the last 500 ns before the pattern, against the light's first
+* step (light_step_mv). t_start is also the eye measurement's --start.
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/afe.spice
 .include $ROOT/spice/sequencer.spice
@@ -12,7 +19,7 @@ guidewave system: wake, calibrate, then receive PRBS7 at 10 Gb/s
 .include $ROOT/benches/prbs7.spice
 
 .param t_light = 0.9u
-.param t_start = 1.9u
+.param t_start = 3.9u
 
 vdd       vdd   0 {vdd}
 vterm     vterm 0 {vterm}
@@ -37,6 +44,19 @@ let ready_level = v(ready) / v(vdd)
 meas tran ready_at when ready_level=0.5 rise=1
 let ready_ns = ready_at * 1e9
 echo "ready_ns = $&ready_ns"
+
+* Mean light's step and the drift left when the pattern starts. The
+* control section does not expand parameters, so the times of t_light and
+* t_start are written out.
+let diff = v(outp) - v(outn)
+meas tran dark avg diff from=0.85u to=0.9u
+meas tran lit avg diff from=0.91u to=0.92u
+meas tran early avg diff from=3.3u to=3.4u
+meas tran late avg diff from=3.8u to=3.9u
+let light_step = abs(lit - dark) * 1e3
+let light_drift = abs(late - early) * 1e3
+echo "light_step_mv = $&light_step"
+echo "light_drift_mv = $&light_drift"
 wrdata eye_wave.txt v(outp) v(outn)
 .endc
 .end
