@@ -20,7 +20,8 @@ XMU5   u5    vbn   vss   vss  sg13_lv_nmos w=9.6u l=5u ng=32  ad=1.87p  as=1.87p
 * Steering switches, bit high to side A
 * ----------------------------------------------------------------------------
 * Switch width scales with the bit, so every unit finger sees the same
-* drain voltage and the midscale step stays within 0.1 LSB.
+* drain voltage and the midscale step stays within 0.1 LSB. The analog top
+* drives dK and dKb make-before-break, so no unit is ever left open.
 XSA0   dioa  d0    u0    vss  sg13_lv_nmos w=0.3u l=0.13u       ad=0.102p as=0.102p pd=1.28u  ps=1.28u
 XSB0   diob  d0b   u0    vss  sg13_lv_nmos w=0.3u l=0.13u       ad=0.102p as=0.102p pd=1.28u  ps=1.28u
 XSA1   dioa  d1    u1    vss  sg13_lv_nmos w=0.6u l=0.13u       ad=0.204p as=0.204p pd=1.88u  ps=1.88u
