@@ -1,0 +1,287 @@
+.. ============================================================================
+.. notes_offset.rst    Design failures of the trim path and wake run
+.. ============================================================================
+
+====================================
+Trim path and wake run design notes
+====================================
+
+1 Design failures
+=================
+
+The failures below were met on the trim path, the comparator and the wake
+and system benches. Every figure is from the schematic (transistor level
+with estimated wire loads) and from ``signoff sim`` of the bench and corner
+named. Sample N is the run with the fixed mismatch seed N.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 28 22
+
+   * - Failure
+     - Cause
+     - Fix
+     - Figure and run
+   * - Offset after trim 4.5 mV rms at ss_hot against about 2 mV at tt,
+       worst 6.7 mV (wake, ss_hot, sample 4, 4.0 mV before trim)
+     - The comparator's own offset at ss_hot. In every sample the search's
+       decisions give one consistent threshold, and the offset after trim
+       lies inside that threshold's bracket, so the search ends where the
+       comparator flips. The code each sample ends on is off the ideal
+       code (from the offset before trim and the measured LSB) by the
+       threshold over the LSB, up to 8 codes. Eight fixed-seed samples of
+       the comparator alone at the macro's common mode give 4.9 mV rms at
+       ss_hot.
+       At 1.08 V the input pair gives the latch little gain, so the 2u/0.13u
+       precharge devices (4.3 mV threshold draw) dominate.
+     - Precharge devices 16u/1u at the same W/L. Latch devices of four
+       times the area, an input pair of four times the area, a 16 um tail
+       and a tail delayed behind the precharge were tried on the comparator
+       alone and gave 4.0 to 7.8 mV rms on 4 to 8 samples.
+     - Comparator alone (comparator_offset, ss_hot, cmdrop 0.185 V, 8
+       samples): 4.9 to 1.8 mV rms. Wake, ss_hot, same 8 samples: 4.5 to
+       1.35 mV rms, worst 6.7 to 2.57 mV (section 2).
+   * - Memory from the last decision suspected
+     - The precharge was thought to need 70 ns.
+     - None needed. The nodes precharge in under 1 ns, and the threshold
+       after a high and after a low decision agree within the bisection's
+       0.19 mV step in every sample.
+     - comparator_offset, ss_hot, 8 samples, memory_mv = 0. Ramp of
+       +-6 mV up and down at tt: same flip point within 0.24 mV.
+   * - Trials not settled at ss_hot
+     - The DAC current enters after the loop filter, so each code step
+       first moves the output by about (1 + T) times its final change and
+       then settles with the search loop's time constant, 5.5 ns at tt but
+       18 ns at ss_hot, where the bypass gates are weakest. 60 ns leave up
+       to a third of a 16 LSB step at the strobe.
+     - Open. In all 32 samples the offset after trim still lies inside the
+       threshold bracket read at the strobes, so no sample ended on another
+       code because of it, and the last trials settle within 0.6 mV. A
+       bypass whose resistance is set by an rppd resistor, with the gates
+       only switching it, would hold the search loop's speed over the
+       corners.
+     - wake, ss_hot, sample 1: code 56 read -4.9 mV at its strobe and
+       settles at -3.1 mV.
+   * - DAC step 12 times its final change at tt (step_peak_mv 178 for
+       step_mv 14.7, wake, tt, sample 1)
+     - Not a switching glitch. The output follows the DAC current through
+       the mirrors within 2 ns, before the bypassed filter can respond, and
+       the peak over the final change follows the loop gain (about 14 at
+       tt, 5 at ss_hot, 25 at ff_cold). With the drive made make-before-break the peak is still
+       13 to 17 times the step over the 8 tt samples (12 to 16 before), so
+       the switching itself is not what shows.
+     - Switch gates from a cross-coupled NAND pair per bit, so one switch
+       closes before the other opens. The plan's target (glitch no larger
+       than the final change) is not met, and needs the DAC ahead of the
+       filter's pole.
+     - wake, tt and ss_hot, step_mv and step_peak_mv in section 2.
+   * - Wake run 3.4 CPU-minutes
+     - ``.tran 0.1n 1.6u`` without a step cap takes tstep as the cap.
+     - Cap 0.5 ns. On one tt sample, where the 0.5 ns cap took 123 s, a 1 ns
+       cap took 119 s, Gear integration 130 s and more, KLU 121 s, trtol 7
+       130 s and a smooth clock with no breakpoints 135 s. About 60 % of the Newton iterations follow the clock's
+       320 edges (6056 iterations in the first 300 ns with the clock, 2263
+       without), so the 1.5 CPU-minute aim is missed.
+     - wake, tt, 8 samples: 204 s to 130 s a run, results in
+       runs/wake_step.txt. Final circuit 160 s (section 2.2).
+   * - d_cosim stopped on a time reversal with a 0.5 ns cap
+     - With a 10 ps output delay, an output that Icarus makes inside a
+       longer step makes d_cosim cut the step back to it. When the retry
+       also fails, ngspice lands before Icarus's time.
+     - Sequencer output delay 1 ns, longer than any step, so the output is
+       posted after the step and no step is cut back.
+     - No "time reversal" and no "XSPICE time is behind vtime" in any wake
+       or system run since (section 2). Before, 2 to 19 messages of the
+       latter in every 0.1 ns run.
+   * - Mean light too short in the system bench
+     - 1 us of mean light is 1.5 closed-loop time constants of the full
+       filter at ss_hot (about 0.7 us with wcs passives, an estimate from
+       the loop gain and R_F C_F), so about a fifth of the light's step was
+       left when the pattern started.
+     - 3 us of mean light.
+     - system, every corner, light_drift_mv in section 2.
+
+2 Results
+=========
+
+2.1 Offset after trim
+---------------------
+
+``make offset-spread`` runs the wake bench at the four corners, each with
+its nominal run and 8 fixed-seed mismatch samples, and writes every
+sample's search to runs/offset_spread.txt. The signed offsets after trim
+are summarised below (wake, schematic). The threshold bracket of every
+sample contains its offset after trim, and no sample's decisions disagree
+with each other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset after trim, rms
+     - Worst
+     - Worst before trim
+     - Worst wake-up
+   * - tt
+     - 1.91 mV
+     - 3.83 mV
+     - 17.0 mV
+     - 0.664 us
+   * - ss_cold
+     - 1.88 mV
+     - 3.97 mV
+     - 16.7 mV
+     - 0.663 us
+   * - ss_hot
+     - 1.35 mV
+     - 2.57 mV
+     - 16.7 mV
+     - 0.663 us
+   * - ff_cold
+     - 2.08 mV
+     - 4.00 mV
+     - 16.2 mV
+     - 0.661 us
+
+Over all 32 samples the offset after trim is 1.82 mV rms and 4.00 mV at
+worst, against the specification's 10 mV (before this work 2.8 mV rms and
+7.0 mV at worst). The 12 NAND cells of the
+make-before-break drive change the order of the mismatch draws, so sample
+N at tt, ss_cold and ff_cold is not the circuit of the same seed before
+this work. At ss_hot the draws were taken after that change, so the
+comparator's precharge is the only difference between the two sets below
+(wake, ss_hot, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Before trim (mV)
+     - After trim, 2u/0.13u precharge (mV)
+     - After trim, 16u/1u precharge (mV)
+   * - 1
+     - 16.71
+     - -2.08
+     - -0.52
+   * - 2
+     - -11.14
+     - -0.78
+     - -0.78
+   * - 3
+     - 7.01
+     - 5.67
+     - 2.57
+   * - 4
+     - 4.02
+     - 6.74
+     - 0.07
+   * - 5
+     - -12.81
+     - 2.14
+     - 2.14
+   * - 6
+     - -1.78
+     - 5.88
+     - -0.24
+   * - 7
+     - 0.67
+     - -5.97
+     - -1.17
+   * - 8
+     - 10.28
+     - -2.54
+     - -0.99
+
+2.2 Wake run cost
+-----------------
+
+The wake run was timed on the 8 tt samples at the same circuit, before
+and after the step cap, while other simulations shared the machine
+(runs/wake_step.txt). wake_us moved by at most 1 ns (the sequencer's new
+output delay), offset_mv by 0.1 uV and offset_before_mv by 10 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU time a run
+     - Co-simulation messages
+   * - ``.tran 0.1n 1.6u``, 10 ps output delay
+     - 204 s
+     - 2 to 19 "XSPICE time is behind vtime" a run
+   * - ``.tran 0.1n 1.6u 0 0.5n``, 1 ns output delay
+     - 130 s
+     - none
+
+A run of the final circuit, with the make-before-break cells and the larger
+precharge devices, took 160 s at tt (nominal run, on the same shared
+machine). The 1.5 CPU-minute aim is missed, because the clock's edges, not
+the cap, now set the step.
+
+2.3 System bench
+----------------
+
+Each corner was run once (system, schematic). light_step_mv is the output's
+first step when the mean light comes on, and light_drift_mv its change over
+the last 500 ns before the pattern. The 2 us of extra mean light cost 4 to 5
+CPU-minutes a run more than before (runs/system_corners.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bit_errors
+     - opening_pct
+     - light_step_mv
+     - light_drift_mv
+     - CPU time
+   * - tt
+     - 0
+     - 56.8
+     - 54.7
+     - 0.002
+     - 386 s
+   * - ss_cold
+     - 0
+     - 50.6
+     - 40.7
+     - 0.445
+     - 521 s
+   * - ss_hot
+     - 0
+     - 52.4
+     - 32.3
+     - 0.381
+     - 467 s
+   * - ff_cold
+     - 0
+     - 57.5
+     - 72.0
+     - 0.000
+     - 499 s
+
+2.4 First trim step
+-------------------
+
+step_mv is the output's change over the first trial (code 32 to 48 or 16)
+and step_peak_mv its largest distance from the starting level (wake,
+nominal run of each corner, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - step_mv
+     - step_peak_mv
+   * - tt
+     - 15.3
+     - 226.4
+   * - ss_cold
+     - 13.3
+     - 110.4
+   * - ss_hot
+     - 15.9
+     - 90.6
+   * - ff_cold
+     - 16.6
+     - 424.5
