@@ -223,8 +223,9 @@ the cap, now set the step.
 
 Each corner was run once (system, schematic). light_step_mv is the output's
 first step when the mean light comes on, and light_drift_mv its change over
-the last 500 ns before the pattern. The 2 us of extra mean light cost 4 to 5
-CPU-minutes a run more than before (runs/system_corners.txt).
+the last 500 ns before the pattern. A run now takes 6.4 to 8.7
+CPU-minutes against 2.8 before, most of it for the 2 us of extra mean light
+(runs/system_corners.txt).
 
 .. list-table::
    :header-rows: 1
