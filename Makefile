@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout core-extracted tables prbs sim test logic signoff rs-sweep range-run plots crossings clean
+.PHONY: all venv rtl layout core-extracted tables prbs sim test logic signoff rs-sweep range-run plots crossings offset-spread clean
 
 all: rtl
 
@@ -121,3 +121,17 @@ core-extracted: rtl layout
 	  for corner in ss_cold ss_hot; do \
 	    signoff sim signoff/guidewave.toml eye --corner $$corner; \
 	  done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/core_extracted.txt
+
+# Offset after trim on the wake bench's 8 fixed-seed samples at each corner,
+# with the search of every sample
+SPREAD_CORNERS := tt ss_cold ss_hot ff_cold
+SPREAD_JOBS    ?= 3
+offset-spread: venv rtl
+	mkdir -p runs
+	{ for corner in $(SPREAD_CORNERS); do \
+	    echo "# signoff sim -j $(SPREAD_JOBS) --out $(BUILD)/offset_spread/$$corner $(CONFIG) wake --corner $$corner --samples 8"; \
+	    signoff sim -j $(SPREAD_JOBS) --out $(BUILD)/offset_spread/$$corner $(CONFIG) wake --corner $$corner --samples 8; \
+	  done; \
+	  echo "# $(PYTHON) measure/offset_spread.py $(addprefix $(BUILD)/offset_spread/,$(SPREAD_CORNERS))"; \
+	  $(PYTHON) measure/offset_spread.py $(addprefix $(BUILD)/offset_spread/,$(SPREAD_CORNERS)); \
+	} 2>&1 | grep -v '^Not a sign-off' | tee runs/offset_spread.txt
