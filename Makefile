@@ -89,7 +89,7 @@ crossings: venv rtl
 	mkdir -p runs
 	{ echo "# make crossings: signoff sim tools/crossings.toml BENCH --corner CORNER"; \
 	  for corner in $(CROSSINGS); do \
-	    for bench in ac startup loop_block comparator; do \
+	    for bench in ac startup loop_block comparator range eye; do \
 	      signoff sim tools/crossings.toml $$bench --corner $$corner; \
 	    done; \
 	  done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/crossings.txt
