@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout core-extracted tables prbs sim test logic signoff rs-sweep range-run plots crossings clean
+.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff rs-sweep range-run plots crossings clean
 
 all: rtl
 
@@ -41,6 +41,14 @@ layout: $(BUILD)/layout/core.gds
 $(BUILD)/layout/core.gds: layout/core.py spice/core.spice $(VENV)/installed
 	$(PYTHON) layout/core.py $@
 
+# signoff's extraction of the core, with each multi-finger device merged back
+# into one instance, for the configurations' extracted key
+extracted: $(BUILD)/extracted/core_merged.spice
+
+$(BUILD)/extracted/core_merged.spice: $(BUILD)/layout/core.gds spice/core.spice layout/merge_fingers.py
+	signoff extract -D core_netlist= --to $(BUILD)/extracted/magic signoff/core.toml core
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/magic/core.spice spice/core.spice $@
+
 tables: venv
 	$(PYTHON) tools/gmid.py --out $(BUILD)/tables --corner tt
 
@@ -59,7 +67,7 @@ test: venv logic
 logic:
 	SIGNOFF_DIR=$(BUILD)/tb bash tb/run.sh
 
-signoff: venv rtl layout
+signoff: venv rtl layout extracted
 	status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
