@@ -19,7 +19,7 @@ iphoto    0     a dc 0 ac 1
 xboard    a inp inn outp outn ibias vterm 0                     board
 xcontrol  pd clk c0 c1 c2 c3 c4 c5 byp stb 0                    static_controls code=32
 xdut      inp inn outp outn ibias pd clk ready flt_p flt_n flt_p flt_n
-+         seq_clk seq_pd seq_comp c0 c1 c2 c3 c4 c5 byp stb 0 vdd 0 afe core_wires=0
++         seq_clk seq_pd seq_comp c0 c1 c2 c3 c4 c5 byp stb 0 vdd 0 afe
 cready    ready 0 20f
 
 .ac dec 40 1e6 30e9

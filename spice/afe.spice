@@ -8,7 +8,7 @@
 .subckt afe inp inn outp outn ibias pd_pin clk_pin ready_pin
 + fltp fltn gatep gaten
 + seq_clk seq_pd seq_comp seq_code0 seq_code1 seq_code2 seq_code3 seq_code4 seq_code5
-+ seq_bypass seq_strobe seq_ready vdd vss core_wires=1
++ seq_bypass seq_strobe seq_ready vdd vss
 
 * ----------------------------------------------------------------------------
 * Digital interface
@@ -62,23 +62,30 @@ xcomp     outp outn strobe compq compqb vdd vss                 comparator
 * ----------------------------------------------------------------------------
 * Wire load estimates
 * ----------------------------------------------------------------------------
-* Nets wholly inside the drawn core take core_wires = 0 where the core is
-* simulated from its extraction. The others also run to other blocks.
-cw_ina    ina    vss {20f*core_wires}
-cw_inb    inb    vss {20f*core_wires}
-cw_cga    cga    vss {10f*core_wires}
-cw_cgb    cgb    vss {10f*core_wires}
-cw_midp   midp   vss {10f*core_wires}
-cw_midn   midn   vss {10f*core_wires}
-cw_gp     gain_p vss 10f
-cw_gn     gain_n vss 10f
-cw_outp   outp   vss 30f
-cw_outn   outn   vss 30f
-cw_vcg    vcg    vss 50f
-cw_vbn    vbn    vss 100f
-cw_vt1    vt1    vss 30f
-cw_vt2    vt2    vss 30f
-cw_vtb    vtb    vss 30f
-cw_dioa   dioa   vss 10f
-cw_diob   diob   vss 10f
+* The core's own wiring, from its extraction, counts only where core_wires = 1.
+* spice/core.spice sets it to 1 and the merged extracted netlist to 0, because
+* the extraction already holds that wiring. Most of the ina to cga coupling is
+* the common-gate device's own source and drain strips. It must stay a coupling
+* capacitor, since the stage's gain of about +3.4 turns it negative at ina.
+cw_ina    ina    vss    {55f*core_wires}
+cw_inb    inb    vss    {55f*core_wires}
+cw_incga  ina    cga    {67f*core_wires}
+cw_incgb  inb    cgb    {67f*core_wires}
+cw_cga    cga    vss    {40f*core_wires}
+cw_cgb    cgb    vss    {40f*core_wires}
+cw_midp   midp   vss    {40f*core_wires}
+cw_midn   midn   vss    {40f*core_wires}
+cw_gp     gain_p vss    {10f + 27f*core_wires}
+cw_gn     gain_n vss    {10f + 27f*core_wires}
+cw_vcg    vcg    vss    {50f + 110f*core_wires}
+cw_vbn    vbn    vss    {100f + 75f*core_wires}
+cw_vt1    vt1    vss    {30f + 50f*core_wires}
+cw_vt2    vt2    vss    {30f + 40f*core_wires}
+
+* Outside the core
+cw_outp   outp   vss    30f
+cw_outn   outn   vss    30f
+cw_vtb    vtb    vss    30f
+cw_dioa   dioa   vss    10f
+cw_diob   diob   vss    10f
 .ends afe

@@ -2,6 +2,9 @@
 * core.spice    Drawn core: both input stages and the gain stage
 * ============================================================================
 
+* The core's wire estimates in spice/afe.spice apply to this schematic only
+.param core_wires = 1
+
 .subckt core ina inb cga cgb gain_p gain_n midp midn vcg vbn vt1 vt2 pd vdd vss
 
 * ----------------------------------------------------------------------------
