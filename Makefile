@@ -108,24 +108,12 @@ range-run: venv rtl
 	{ echo "# make range-run: signoff sim $(CONFIG) eye --corner tt --samples 8"; \
 	  signoff sim $(CONFIG) eye --corner tt --samples 8; } 2>&1 | grep -v '^Not a sign-off' | tee runs/range_run.txt
 
-# Whole front end with the core extracted, recorded with its command. The copy
-# in build/ gives the models configuration the core's layout key and drops the
-# core's own wire estimates, as the committed one will once the eye allows it.
-EXTRACTED := $(BUILD)/core_extracted
-core-extracted: rtl layout
-	rm -rf $(EXTRACTED)
-	mkdir -p $(EXTRACTED)/build/layout runs
-	git ls-files | tar -cf - -T - | tar -xf - -C $(EXTRACTED)
-	cp $(BUILD)/layout/core.gds $(EXTRACTED)/build/layout/
-	cp $(BUILD)/gw_sequencer.vvp $(EXTRACTED)/build/
-	sed -i 's/core_wires=1/core_wires=0/' $(EXTRACTED)/spice/afe.spice
-	printf '\n[[cell]]\nname       = "core"\nlayout     = "build/layout/core.gds"\nparasitics = "c"\n' \
-	  >> $(EXTRACTED)/signoff/guidewave.toml
-	{ echo "# make core-extracted: signoff sim signoff/guidewave.toml BENCH --corner CORNER, core extracted"; \
-	  cd $(EXTRACTED); \
+# The core's benches on the whole front end, extracted and from the schematic,
+# recorded with their command
+core-extracted: rtl layout extracted
+	mkdir -p runs
+	{ echo "# make core-extracted: signoff sim -j 2 $(CONFIG) ac eye --corner CORNER [--schematic]"; \
 	  for corner in tt ss_cold ss_hot ff_cold; do \
-	    signoff sim signoff/guidewave.toml ac --corner $$corner; \
-	  done; \
-	  for corner in ss_cold ss_hot; do \
-	    signoff sim signoff/guidewave.toml eye --corner $$corner; \
+	    signoff sim -j 2 $(CONFIG) ac eye --corner $$corner; \
+	    signoff sim -j 2 $(CONFIG) ac eye --corner $$corner --schematic; \
 	  done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/core_extracted.txt

@@ -67,8 +67,8 @@ xcomp     outp outn strobe compq compqb vdd vss                 comparator
 * the extraction already holds that wiring. Most of the ina to cga coupling is
 * the common-gate device's own source and drain strips. It must stay a coupling
 * capacitor, since the stage's gain of about +3.4 turns it negative at ina.
-cw_ina    ina    vss    {55f*core_wires}
-cw_inb    inb    vss    {55f*core_wires}
+cw_ina    ina    vss    {58f*core_wires}
+cw_inb    inb    vss    {58f*core_wires}
 cw_incga  ina    cga    {67f*core_wires}
 cw_incgb  inb    cgb    {67f*core_wires}
 cw_cga    cga    vss    {40f*core_wires}

@@ -101,9 +101,10 @@ XMS55 in vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 * 2 um holds INA within 50 mV of VSS at 100 uA of photocurrent, 1.4 fF of drain
 XMCL in pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* 0.1 pF completes the ladder's last shunt arm beside about 0.78 pF of CG
-* source, sinks and wire
-XCIN in vss cap_cmim w=8u l=8u
+* 0.35 pF brings the input node back to the ladder's 1.27 pF at tt in the
+* extracted core. The extraction holds 67 fF from in to out, mostly the CG
+* device's own strips, which the stage's gain of +3.4 turns negative at in.
+XCIN in vss cap_cmim w=15u l=15u
 
 .ends input_stage
 
