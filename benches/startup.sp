@@ -27,19 +27,11 @@ XBIAS  ibias   pd     pdb    vcg    vbn    vt1    vt2    vtb
 * ----------------------------------------------------------------------------
 * Next-stage loads
 * ----------------------------------------------------------------------------
-* 130 UN gates on vbn (sinks, loop and DAC), the two 550 um common-gate
-* devices and their two decoupling caps on vcg
-XLBN   0       vbn    0      0      sg13_lv_nmos w=520u l=0.5u ng=130 ad=98.8p as=98.8p pd=570.3u ps=570.3u
-XLCG   0       vcg    0      0      sg13_lv_nmos w=1100u l=0.13u ng=220 ad=194p as=215p pd=1.4m ps=1.54m
-XLCA   vcg     0      cap_cmim w=20u l=20u
-XLCB   vcg     0      cap_cmim w=20u l=20u
-
-* The gain stage and buffer themselves load vt1, vt2 and vtb. The first
-* pair's inputs ramp with the supply to 0.8 V, within 60 mV of the
-* common-gate output at every corner.
-VCGP   cgp     0      pwl(0 0 10n 0.8)
-VCGN   cgn     0      pwl(0 0 10n 0.8)
-XGAIN  cgp     cgn    gainp  gainn  midp   midn   vt1    vt2    vdd    0    gain_stage
+* The core itself loads vcg, vbn, vt1 and vt2. The 20 UN gates of the loop and
+* the DAC add to vbn.
+XLBN   0       vbn    0      0      sg13_lv_nmos w=80u l=0.5u ng=20 ad=15.2p as=15.2p pd=87.7u ps=87.7u
+XCORE  ina     inb    cgp    cgn    gainp  gainn  midp   midn   vcg    vbn
++      vt1     vt2    pd     vdd    0      core
 XBUF   gainp   gainn  outp   outn   vtb    0      out_buffer
 RTP    outp    vdd    50
 RTN    outn    vdd    50
@@ -57,10 +49,17 @@ VSB    ibk     ibias  0
 * One tail unit per stage, its drain held at that stage's tail voltage,
 * carries one unit's share of the tail. Scaled by the unit count it gives
 * the tail current.
-ES1    fs1     0      xgain.tail1  0  1
+* The tails are inner nets of the core, spelt xgain.tail1 in the schematic and
+* xgain_tail1 in the extracted netlist, which sets core_wires = 0
+.if (core_wires == 1)
+ES1    fs1     0      xcore.xgain.tail1  0  1
+ES2    fs2     0      xcore.xgain.tail2  0  1
+.else
+ES1    fs1     0      xcore.xgain_tail1  0  1
+ES2    fs2     0      xcore.xgain_tail2  0  1
+.endif
 VS1    fs1     st1    0
 XS1    st1     vt1    0      0      sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-ES2    fs2     0      xgain.tail2  0  1
 VS2    fs2     st2    0
 XS2    st2     vt2    0      0      sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 ESBF   fsb     0      xbuf.tail    0  1
