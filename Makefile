@@ -114,6 +114,8 @@ core-extracted: rtl layout extracted
 	mkdir -p runs
 	{ echo "# make core-extracted: signoff sim -j 2 $(CONFIG) ac eye --corner CORNER [--schematic]"; \
 	  for corner in tt ss_cold ss_hot ff_cold; do \
+	    echo "# $$corner, core extracted"; \
 	    signoff sim -j 2 $(CONFIG) ac eye --corner $$corner; \
+	    echo "# $$corner, core from its schematic with wire estimates"; \
 	    signoff sim -j 2 $(CONFIG) ac eye --corner $$corner --schematic; \
 	  done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/core_extracted.txt
