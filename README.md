@@ -36,7 +36,7 @@ The table gives the figures of the latest `signoff run signoff/guidewave.toml` o
 | Power-down current, light on | pd | | 20.5 uA (ff_cold, 85 C) | at most 10 uA (stretch) | missed |
 | Sequencer outputs unknown after reset | logic | 0 | | 0 | met |
 
-The bandwidth is open after four recorded attempts, with its best figure and reason in signoff/pending. So are the parts not built yet: the Verilog-A model, the cocotb bench of the sequencer, its OpenROAD flow and the remaining planted faults. The drawn core is built and signed off on its own (signoff/core.toml), but signoff/guidewave.toml still simulates its schematic, for the reason given in signoff/pending. The datasheet is doc/datasheet.rst, the review findings and their coverage are in doc/design_review.rst, and the design failures met on the way are in doc/design_notes.rst.
+The bandwidth is open after four recorded attempts, with its best figure and reason in signoff/pending. So are the parts not built yet: the Verilog-A model, the cocotb bench of the sequencer, its OpenROAD flow and the remaining planted faults. The drawn core is signed off on its own (signoff/core.toml), and signoff/guidewave.toml now simulates it from its layout, with the figures of both netlists in the design notes of the drawn core. The datasheet is doc/datasheet.rst, the review findings and their coverage are in doc/design_review.rst, and the design failures met on the way are in doc/design_notes.rst.
 
 ## Running it
 
@@ -47,7 +47,7 @@ make signoff
 make test
 ```
 
-`make signoff` builds the sequencer image for Icarus and runs `signoff run signoff/guidewave.toml`. `make layout` writes the drawn core to build/layout/core.gds, which `signoff run signoff/core.toml` checks (DRC, LVS, extraction and the transimpedance row with the core extracted). `make test` runs the sequencer's Icarus benches and the Python tests of the measurements. `make sim BENCH=ac CORNER=tt` runs one bench at one corner, `make tables` writes the gm/ID and standard-cell delay tables under build/tables, and `make rs-sweep` records bandwidth against the photodiode's series resistance in runs/rs_sweep.txt. `make crossings` and `make range-run` record the corner crossings and the eye at every mismatch sample in runs/, and `make plots` draws doc/plots/. `bash .ci/run` builds, tests and signs off from a fresh clone.
+`make signoff` builds the sequencer image for Icarus and runs `signoff run signoff/guidewave.toml`. `make layout` writes the drawn core to build/layout/core.gds, which `signoff run signoff/core.toml` checks (DRC, LVS, extraction and the transimpedance row with the core extracted). `make extracted` writes the core's sign-off netlist, signoff's extraction with each multi-finger device merged back into one instance, which both configurations simulate; `make signoff` and `.ci/run` build it first. `signoff sim signoff/guidewave.toml BENCH --schematic` simulates the core's schematic with its wire estimates instead, and `make core-extracted` records ac and eye both ways at every corner in runs/core_extracted.txt. `make test` runs the sequencer's Icarus benches and the Python tests of the measurements. `make sim BENCH=ac CORNER=tt` runs one bench at one corner, `make tables` writes the gm/ID and standard-cell delay tables under build/tables, and `make rs-sweep` records bandwidth against the photodiode's series resistance in runs/rs_sweep.txt. `make crossings` and `make range-run` record the corner crossings and the eye at every mismatch sample in runs/, and `make plots` draws doc/plots/. `bash .ci/run` builds, tests and signs off from a fresh clone.
 
 ## Tools
 
