@@ -373,6 +373,44 @@ The table below compares the two netlists with C_int at 8 um, at tt.
      - 105
      - 290
 
+With C_int at 15 um, Magic's netlist as it is gives the figures below on
+the whole front end (``-D core_netlist=`` with a copy of it that sets
+core_wires = 0), against the merged netlist of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - bw_ghz, one device a finger
+     - bw_ghz, merged
+     - opening_pct, one device a finger
+     - opening_pct, merged
+   * - tt
+     - 2.90
+     - 3.97
+     -
+     - 61.3
+   * - ss_cold
+     - 2.16
+     - 3.21
+     - 36.1
+     - 55.8
+   * - ss_hot
+     - 2.15
+     - 3.24
+     - 36.8
+     - 57.4
+   * - ff_cold
+     - 3.78
+     - 4.29
+     -
+     - 60.1
+
+The eye runs of Magic's netlist took 239 and 205 s of CPU at ss_cold and
+ss_hot, against 126 and 112 s merged. The transimpedance is the same within
+0.01 dB.
+
 The merged netlist costs 3% more CPU than the schematic in an eye run and
 5% more in a wake run (nominal, tt), against 2.1 and 2.3 times for Magic's
 netlist. The wake run's cost is set by the wake deck's 0.1 ns step, as
