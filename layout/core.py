@@ -32,7 +32,7 @@ DEVICES = {
     "r2":     ("rppd", 6.0,  2.52,  1,       1,  ("vdd", "gain_n"),            ("vdd", "gain_p")),
     "c2":     ("cmim", 5.0,  5.0,   1,       1,  ("midp", "gain_p"),           ("midn", "gain_n")),
     "c1":     ("cmim", 5.7,  5.7,   1,       1,  ("cga", "midp"),              ("cgb", "midn")),
-    "cin":    ("cmim", 15.0, 15.0,   1,       1,  ("ina", "vss"),               ("inb", "vss")),
+    "cin":    ("cmim", 11.25, 20.0, 1,       1,  ("ina", "vss"),               ("inb", "vss")),
     "cvg":    ("cmim", 20.0, 20.0,  1,       1,  ("vcg", "vss"),               ("vcg", "vss")),
 }
 

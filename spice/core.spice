@@ -104,7 +104,7 @@ XMCL in pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 * 0.35 pF brings the input node back to the ladder's 1.27 pF at tt in the
 * extracted core. The extraction holds 67 fF from in to out, mostly the CG
 * device's own strips, which the stage's gain of +3.4 turns negative at in.
-XCIN in vss cap_cmim w=15u l=15u
+XCIN in vss cap_cmim w=11.25u l=20u
 
 .ends input_stage
 
