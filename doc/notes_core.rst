@@ -66,8 +66,9 @@ side A and side B nets that never cross the centre share a track.
 
 Every port is labelled on metal in the top cell: the trunk nets on Metal4,
 pd, vt1 and vt2 on their Metal3 buses, vdd on its Metal2 rail. The core
-measures 149.8 x 75.5 um (core.area_um2 = 11310). The C_int capacitors
-(15 um square) widen it by 14 um against the first landing.
+measures 142.3 x 75.5 um (core.area_um2 = 10744). The C_int capacitors,
+drawn 11.25 x 20 um to stand as tall as the gate decoupling capacitors,
+widen it by 7 um against the first landing.
 
 2 Checks
 ========
@@ -89,7 +90,7 @@ that it simulates is signoff's extraction with the fingers merged
    * - LVS
      - 134 devices and 15 ports match
    * - Extraction
-     - capacitance only, 712 fF of wiring in all
+     - capacitance only, 711 fF of wiring in all
    * - Layout fault
      - tests/faults/core_finger_swap.patch, caught by LVS
 
@@ -196,7 +197,8 @@ The failures below were met while the core was drawn. DRC and LVS are from
        device's source overlap (about 75 fF) off the node as well.
      - C_int from 8 to 15 um square (1.27 pF at tt, drive). The eye rose
        from 53.3 to 55.8% at ss_cold and from 54.9 to 57.4% at ss_hot
-       (12 um gave 54.7 and 56.2%). The core grew from 10253 to 11310 um2.
+       (12 um gave 54.7 and 56.2%). The core grew from 10253 to 11310 um2,
+       and to 10744 um2 once the same area was drawn 11.25 x 20 um.
      - eye, ss_cold and ss_hot, extracted.
    * - Bias and start-up benches stopped on the extracted core
      - The bias bench probed the gain tails at their place before the core
@@ -347,7 +349,7 @@ sink units keep their own mismatch draws, and every wiring capacitor,
 resistor, capacitor and dummy of Magic's netlist is kept as it is. The
 netlist also sets core_wires = 0. The core's configurations name it by
 their extracted key, and signoff checks that it matches the schematic and
-holds at least half of Magic's capacitance (it holds all 712 fF).
+holds at least half of Magic's capacitance (it holds all 711 fF).
 tests/test_merge_fingers.py checks the merge on a known netlist.
 
 The table below compares the two netlists with C_int at 8 um, at tt.
@@ -373,9 +375,9 @@ The table below compares the two netlists with C_int at 8 um, at tt.
      - 105
      - 290
 
-With C_int at 15 um, Magic's netlist as it is gives the figures below on
-the whole front end (``-D core_netlist=`` with a copy of it that sets
-core_wires = 0), against the merged netlist of section 4.
+With C_int at 15 um square (the area drawn now), Magic's netlist as it is
+gives the figures below on the whole front end (``-D core_netlist=`` with a
+copy of it that sets core_wires = 0), against the merged netlist.
 
 .. list-table::
    :header-rows: 1
@@ -389,7 +391,7 @@ core_wires = 0), against the merged netlist of section 4.
    * - tt
      - 2.90
      - 3.97
-     -
+     - not run
      - 61.3
    * - ss_cold
      - 2.16
@@ -404,7 +406,7 @@ core_wires = 0), against the merged netlist of section 4.
    * - ff_cold
      - 3.78
      - 4.29
-     -
+     - not run
      - 60.1
 
 The eye runs of Magic's netlist took 239 and 205 s of CPU at ss_cold and
