@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout core-extracted tables prbs sim test logic signoff rs-sweep range-run plots crossings offset-spread clean
+.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff rs-sweep range-run plots crossings offset-spread clean
 
 all: rtl
 
@@ -41,6 +41,14 @@ layout: $(BUILD)/layout/core.gds
 $(BUILD)/layout/core.gds: layout/core.py spice/core.spice $(VENV)/installed
 	$(PYTHON) layout/core.py $@
 
+# signoff's extraction of the core, with each multi-finger device merged back
+# into one instance, for the configurations' extracted key
+extracted: $(BUILD)/extracted/core_merged.spice
+
+$(BUILD)/extracted/core_merged.spice: $(BUILD)/layout/core.gds spice/core.spice layout/merge_fingers.py
+	signoff extract -D core_netlist= --to $(BUILD)/extracted/magic signoff/core.toml core
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/magic/core.spice spice/core.spice $@
+
 tables: venv
 	$(PYTHON) tools/gmid.py --out $(BUILD)/tables --corner tt
 
@@ -59,7 +67,7 @@ test: venv logic
 logic:
 	SIGNOFF_DIR=$(BUILD)/tb bash tb/run.sh
 
-signoff: venv rtl layout
+signoff: venv rtl layout extracted
 	status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -100,26 +108,16 @@ range-run: venv rtl
 	{ echo "# make range-run: signoff sim $(CONFIG) eye --corner tt --samples 8"; \
 	  signoff sim $(CONFIG) eye --corner tt --samples 8; } 2>&1 | grep -v '^Not a sign-off' | tee runs/range_run.txt
 
-# Whole front end with the core extracted, recorded with its command. The copy
-# in build/ gives the models configuration the core's layout key and drops the
-# core's own wire estimates, as the committed one will once the eye allows it.
-EXTRACTED := $(BUILD)/core_extracted
-core-extracted: rtl layout
-	rm -rf $(EXTRACTED)
-	mkdir -p $(EXTRACTED)/build/layout runs
-	git ls-files | tar -cf - -T - | tar -xf - -C $(EXTRACTED)
-	cp $(BUILD)/layout/core.gds $(EXTRACTED)/build/layout/
-	cp $(BUILD)/gw_sequencer.vvp $(EXTRACTED)/build/
-	sed -i 's/core_wires=1/core_wires=0/' $(EXTRACTED)/spice/afe.spice
-	printf '\n[[cell]]\nname       = "core"\nlayout     = "build/layout/core.gds"\nparasitics = "c"\n' \
-	  >> $(EXTRACTED)/signoff/guidewave.toml
-	{ echo "# make core-extracted: signoff sim signoff/guidewave.toml BENCH --corner CORNER, core extracted"; \
-	  cd $(EXTRACTED); \
+# The core's benches on the whole front end, extracted and from the schematic,
+# recorded with their command
+core-extracted: rtl layout extracted
+	mkdir -p runs
+	{ echo "# make core-extracted: signoff sim -j 2 $(CONFIG) ac eye --corner CORNER [--schematic]"; \
 	  for corner in tt ss_cold ss_hot ff_cold; do \
-	    signoff sim signoff/guidewave.toml ac --corner $$corner; \
-	  done; \
-	  for corner in ss_cold ss_hot; do \
-	    signoff sim signoff/guidewave.toml eye --corner $$corner; \
+	    echo "# $$corner, core extracted"; \
+	    signoff sim -j 2 $(CONFIG) ac eye --corner $$corner; \
+	    echo "# $$corner, core from its schematic with wire estimates"; \
+	    signoff sim -j 2 $(CONFIG) ac eye --corner $$corner --schematic; \
 	  done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/core_extracted.txt
 
 # Offset after trim on the wake bench's 8 fixed-seed samples at each corner,
