@@ -173,3 +173,148 @@ simulation. Each held and is entered below.
        within range. The rule is stated in the datasheet's pin table.
      - No bench. The ``wake`` and ``system`` benches start with PD high, as
        the rule requires.
+
+3 Findings on the first landing
+===============================
+
+The first landing was run whole from a clean clone, its netlists and
+measurement code were read, and its wake, eye and system waveforms were
+plotted. The findings below came from that reading, from a hand reading of
+the plan for the work ahead, and from the first whole run with every
+corner's mismatch samples. R9 and R11 belong to the model and its fault,
+which are not built yet. Figures are from the schematic unless they are
+marked extracted (the drawn core simulated from its layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R1
+     - The offset row ran its mismatch samples at tt only.
+     - serious
+     - The row and the before-trim row list all four corners, 8 samples
+       each.
+     - offset row of ``wake`` at every corner (36 runs in CI), met.
+       ``make offset-spread`` records every sample's search in
+       runs/offset_spread.txt.
+   * - R2
+     - The every-corner main-function row ran with ideal sources in place
+       of the sequencer.
+     - serious
+     - receive takes bit errors from the ``system`` bench (wake,
+       calibration through d_cosim, mean light, PRBS7). The mean light is
+       held 3 us so that the full filter settles at every corner.
+     - receive row at every corner, met with no bit error;
+       runs/system_corners.txt gives each corner's eye and the light's
+       residual drift.
+   * - R3
+     - The bandwidth row is out of reach with this architecture.
+     - serious
+     - Four attempts recorded in runs/bandwidth_attempt_1.txt to _4.txt.
+       The ``drive`` bench drives INA directly and prints each amplifier
+       node's corner and the input node's R and C. No further attempt.
+     - bandwidth row, out of reach and pending with its best figure. The
+       analysis is in the design notes, section 2.1.
+   * - R4
+     - Gain spread 8.1 dB over the corners, 0.2 dB of margin at ss_hot.
+     - serious
+     - A second constant-gm cell at the pairs' own density, slaved to the
+       master's start-up, and a tail replica per stage on that stage's own
+       inputs set every tail (vt1, vt2, vtb). Gains re-split with the
+       drops of R5.
+     - transimpedance row at every corner: 58.26, 58.37, 56.79 and
+       59.11 dBohm at tt, ss_cold, ss_hot and ff_cold (extracted), a
+       2.3 dB spread. ``make crossings`` (runs/crossings.txt).
+   * - R5
+     - The second pair's tail was in triode (0.08 V at ss_cold).
+     - serious
+     - Drops redistributed with the gain split of R4.
+     - tail_headroom, a row of the project's own on ``bias``.tail_min_v,
+       met with 0.147 V at ss_cold.
+   * - R6
+     - The trim DAC glitches at each code step.
+     - minor
+     - R6_FIX
+     - R6_COVER
+   * - R7
+     - The loop-polarity fault was left out, because the latched loop made
+       measure/loop.py stop.
+     - serious
+     - measure/loop.py gives -180 deg to a loop whose gain at its lowest
+       frequency lies within 45 deg of the negative real axis, with tests
+       (tests/test_loop.py).
+     - fault loop_polarity listed in signoff/guidewave.toml and caught by
+       loop_stability at every corner (-180 deg at all four in a patched
+       copy).
+   * - R8
+     - A crossing was judged on a stand-in only (loop_block's range of 0 at
+       ff, 1.08 V, 85 C).
+     - minor
+     - The ``range`` bench sweeps the mean photocurrent on the whole front
+       end and finds where the closed loop's slope doubles. It runs at the
+       crossings too, with the eye.
+     - loop_range, a row of the project's own (at least 200 uA), met at
+       every corner. runs/crossings.txt: 590 to 1050 uA at the crossings,
+       so the stand-in's finding does not hold on the whole front end.
+   * - R9
+     - The common-gate bias fault could not be caught.
+     - serious
+     - A slip that the block fits cannot absorb, with the model.
+     - Not built yet; pending.
+   * - R10
+     - The layout's allowance ignored the eye's margin.
+     - serious
+     - Wire estimates on every amplifier node (midp and midn made ports of
+       the gain stage), eye margin won on the schematic (51.9 to 52.2% at
+       ss_cold), the eye run on the extracted core before its layout key
+       went in, and C_int resized for the extracted input node.
+     - eye row at every corner on the extracted core: 55.8% at ss_cold and
+       57.4% at ss_hot (runs/core_extracted.txt). The schematic with the
+       extraction's wire estimates gives 43.1% and 43.9% there, because the
+       kit's pre_layout switch keeps a gate overlap that Magic's extraction
+       does not replace; pending as core_schematic_eye.
+   * - R11
+     - The model's fit would lose its blocks once the core is swapped in.
+     - serious
+     - The core is one block, fitted from its extraction.
+     - Not built yet; pending.
+   * - R12
+     - The CI budget assumed 2 CPU-minutes a wake run.
+     - serious
+     - Step cap 0.5 ns with the sequencer's output delay at 1 ns (R15).
+     - A wake run took 3.4 CPU-minutes before and 2.2 after on the same
+       circuit (runs/wake_step.txt); the 1.5 CPU-minute aim is missed and
+       pending. .ci/run prints its wall time.
+   * - R13
+     - The gain-tracking repair adds bias loops with no start-up or
+       stability cover.
+     - serious
+     - The new cell's start-up is pulled from the master's PMOS gate net.
+       The startup bench prints every tail's current from a zero state and
+       from power-down release. The loop bench opens each tail replica
+       loop on a second bias block that drives its own core and buffer.
+     - startup row (at most 80 ns over the corners) and
+       tail_replica_stability, a row of the project's own on
+       ``loop``.pm_tail_deg (at least 93 deg).
+   * - R14
+     - The offset after trim spread wider than the comparator's own
+       offset.
+     - serious
+     - The comparator's precharge devices (2u/0.13u, a 4.3 mV threshold
+       draw that the weak latch gain at 1.08 V lets through) became
+       16u/1u. Memory from the last decision was measured and ruled out.
+     - offset row at every corner; ``make offset-spread`` over 32 samples,
+       R14_FIGURE (runs/offset_spread.txt).
+   * - R15
+     - A coarser step let d_cosim reverse time.
+     - serious
+     - The sequencer's output delay is 1 ns, longer than any step, so
+       d_cosim never cuts a step back to an output event.
+     - No "time reversal" and no "XSPICE time is behind vtime" in any of
+       the 36 wake and 4 system runs of ``make offset-spread`` and the
+       system record; signoff voids any run that stops on it in CI.
