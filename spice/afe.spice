@@ -70,8 +70,9 @@ xbuffer   gain_p gain_n outp outn vtb vss                       out_buffer
 * ----------------------------------------------------------------------------
 * Offset loop, trim and comparator
 * ----------------------------------------------------------------------------
-xloop     outp outn fltp fltn gatep gaten ina inb dioa diob byp bypb vbn vdd vss offset_loop
-xdac      dioa diob d0 d1 d2 d3 d4 d5 d0b d1b d2b d3b d4b d5b vbn vss trim_dac
+xloop     outp outn fltp fltn gatep gaten ina inb dioa diob sena senb byp bypb vbn vdd vss
++         offset_loop
+xdac      sena senb d0 d1 d2 d3 d4 d5 d0b d1b d2b d3b d4b d5b vbn vss trim_dac
 xcomp     outp outn strobe compq compqb vdd vss                 comparator
 
 * ----------------------------------------------------------------------------

@@ -1,7 +1,23 @@
 * ============================================================================
 * offset_loop.spice    Offset loop filter, sensing pair and sinks
 * ============================================================================
-.subckt offset_loop senp senn fltp fltn gatep gaten ina inb dioa diob byp bypb vbn vdd vss
+.subckt offset_loop senp senn fltp fltn gatep gaten ina inb dioa diob sena senb byp bypb vbn vdd vss
+
+* ----------------------------------------------------------------------------
+* Trim resistors
+* ----------------------------------------------------------------------------
+* The trim DAC sinks its units from sena and senb. Filter and gates draw no
+* DC current, so the DAC current flows in these resistors only and shifts
+* the sensed output ahead of the filter. A code step then settles with the
+* loop's own response instead of driving INA directly.
+* Each resistor is a PMOS in triode (gate at VSS, well at VDD), not an
+* rppd. The DAC unit follows the constant-gm bias, and unit current times
+* an rppd spreads 1.7 to 1 over the corners. The triode resistance rises
+* where the unit current falls, which narrows the LSB's spread to 1.45 to 1.
+* It also follows the output common mode, so the stand-in bench must sit at
+* the macro's level. About 370 ohm at tt, with VDS under 30 mV at any code.
+XRTA   sena  vss   senp  vdd  sg13_lv_pmos w=42u l=0.5u ng=6 ad=8.3p  as=8.3p  pd=47.4u ps=47.4u
+XRTB   senb  vss   senn  vdd  sg13_lv_pmos w=42u l=0.5u ng=6 ad=8.3p  as=8.3p  pd=47.4u ps=47.4u
 
 * ----------------------------------------------------------------------------
 * Filter and bypass
@@ -9,18 +25,18 @@
 * RF is 290 squares of rhigh (400 kohm), above the usual 220 kohm, so that
 * the closed-loop corner stays under 1 MHz at ff_cold with bcs passives.
 * CF is 10.3 pF of cmim, 0.014 mm2 for both sides.
-XRFA   senp  fltp  vss   rhigh w=0.5u l=135u b=0
-XRFB   senn  fltn  vss   rhigh w=0.5u l=135u b=0
+XRFA   sena  fltp  vss   rhigh w=0.5u l=135u b=0
+XRFB   senb  fltn  vss   rhigh w=0.5u l=135u b=0
 XCFA   fltp  vss   cap_cmim w=83u l=83u
 XCFB   fltn  vss   cap_cmim w=83u l=83u
 
 * Bypass gates. The PMOS carries most of the current near 1 V. 1.0 um sets
 * the search crossing low enough for 68 deg at ff_cold, where the signal
 * path's gain is highest, and still settles a trial within 60 ns at ss_hot.
-XTPA   senp  bypb  fltp  vdd  sg13_lv_pmos w=1.0u l=0.5u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XTNA   senp  byp   fltp  vss  sg13_lv_nmos w=1.0u l=0.5u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XTPB   senn  bypb  fltn  vdd  sg13_lv_pmos w=1.0u l=0.5u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XTNB   senn  byp   fltn  vss  sg13_lv_nmos w=1.0u l=0.5u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XTPA   sena  bypb  fltp  vdd  sg13_lv_pmos w=1.0u l=0.5u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XTNA   sena  byp   fltp  vss  sg13_lv_nmos w=1.0u l=0.5u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XTPB   senb  bypb  fltn  vdd  sg13_lv_pmos w=1.0u l=0.5u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XTNB   senb  byp   fltn  vss  sg13_lv_nmos w=1.0u l=0.5u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ----------------------------------------------------------------------------
 * Sensing pair
@@ -47,9 +63,9 @@ XMT4   tail  vbn   vss   vss  sg13_lv_nmos w=4u  l=0.5u  ad=1.36p as=1.36p pd=8.
 * ----------------------------------------------------------------------------
 * Half-size copy of the pair at the same density, two units on each gate.
 * Its tail sits within 3 mV of the main tail and its current holds no
-* differential signal. XMPRA and XMPRB return each side's pair current, so
-* the mirrors carry only the DAC current and the signal. This holds each
-* sink at 3.2 to 3.9 UN units over the corners.
+* differential signal. XMPRA and XMPRB return 80 % of each side's pair
+* current, and the rest is the PMOS diode's standing bias. This holds each
+* sink near 340 uA at tt.
 XMRA1  rep   gatep rtail vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
 XMRA2  rep   gatep rtail vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
 XMRB1  rep   gaten rtail vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
@@ -59,14 +75,15 @@ XMRT2  rtail vbn   vss   vss  sg13_lv_nmos w=4u  l=0.5u  ad=1.36p as=1.36p pd=8.
 
 * 2 uA/um at L=0.26, VSG 0.51 V at ss_cold
 XMPR   rep   rep   vdd   vdd  sg13_lv_pmos w=100u l=0.26u ng=20 ad=19.8p as=19.8p pd=112.9u ps=112.9u
-XMPRA  dioa  rep   vdd   vdd  sg13_lv_pmos w=100u l=0.26u ng=20 ad=19.8p as=19.8p pd=112.9u ps=112.9u
-XMPRB  diob  rep   vdd   vdd  sg13_lv_pmos w=100u l=0.26u ng=20 ad=19.8p as=19.8p pd=112.9u ps=112.9u
+XMPRA  dioa  rep   vdd   vdd  sg13_lv_pmos w=80u  l=0.26u ng=16 ad=15.8p as=15.8p pd=90.3u  ps=90.3u
+XMPRB  diob  rep   vdd   vdd  sg13_lv_pmos w=80u  l=0.26u ng=16 ad=15.8p as=15.8p pd=90.3u  ps=90.3u
 
 * ----------------------------------------------------------------------------
 * PMOS fold, 1 to 1
 * ----------------------------------------------------------------------------
 * About 40 uA in 40 um gives VSG 0.44 V (0.48 V at ss_cold), so the pair
-* keeps 0.34 V of drain-source voltage at 1.08 V
+* keeps 0.34 V of drain-source voltage at 1.08 V. dioa and diob are ports
+* only to carry the analog top's wire estimate.
 XMPDA  dioa  dioa  vdd   vdd  sg13_lv_pmos w=40u  l=0.26u ng=4  ad=9.1p  as=9.1p  pd=51.82u ps=51.82u
 XMPMA  mira  dioa  vdd   vdd  sg13_lv_pmos w=40u  l=0.26u ng=4  ad=9.1p  as=9.1p  pd=51.82u ps=51.82u
 XMPDB  diob  diob  vdd   vdd  sg13_lv_pmos w=40u  l=0.26u ng=4  ad=9.1p  as=9.1p  pd=51.82u ps=51.82u
