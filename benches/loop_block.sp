@@ -38,8 +38,9 @@ BD0    d0b     0      v = {vdd} - v(d0)
 * ----------------------------------------------------------------------------
 * Devices under test
 * ----------------------------------------------------------------------------
-XLOOP  senp senn fltp fltn gatep gaten ina inb dioa diob byp bypb vbn vdd 0 offset_loop
-XDAC   dioa diob d0 d1 d2 d3 d4 d5 d0b d1b d2b d3b d4b d5b vbn 0 trim_dac
+XLOOP  senp senn fltp fltn gatep gaten ina inb dioa diob sena senb byp bypb vbn vdd 0
++      offset_loop
+XDAC   sena senb d0 d1 d2 d3 d4 d5 d0b d1b d2b d3b d4b d5b vbn 0 trim_dac
 
 * Both filter paths broken together, probes in antiphase
 VPA    gatep   fltp   dc 0   ac 0.5
@@ -51,6 +52,8 @@ VPB    gaten   fltn   dc 0   ac 0.5 180
 * Stand-in only, not a product block. The inputs sit at 0.2 V behind
 * 21 ohm, and the differential sink current reaches OUTP and OUTN
 * through 950 ohm with a 5 GHz pole. vchain = 0 opens the loop.
+* The outputs sit 0.42 V below VTERM, inside the macro's 0.32 to 0.49 V,
+* because the trim resistors are PMOS in triode and follow that level.
 VHA    holda   0      0.2
 RHA    holda   ina    21
 VHB    holdb   0      0.2
@@ -59,8 +62,8 @@ VCHAIN kchain  0      1
 BZT    0       zt     i = v(kchain) * (i(vha) - i(vhb))
 RZT    zt      0      950
 CZT    zt      0      33.5f
-ESP    senp    0      vol = {vterm - 0.23} + 0.5 * v(zt)
-ESN    senn    0      vol = {vterm - 0.23} - 0.5 * v(zt)
+ESP    senp    0      vol = {vterm - 0.42} + 0.5 * v(zt)
+ESN    senn    0      vol = {vterm - 0.42} - 0.5 * v(zt)
 
 .options method=gear reltol=1e-4
 
@@ -79,6 +82,7 @@ echo "sink_a_ua = $&sink_a_ua"
 echo "sink_b_ua = $&sink_b_ua"
 echo "gate_cm_v = $&v(gatep)"
 echo "dioa_v = $&v(dioa)"
+echo "sena_v = $&v(sena)"
 
 * ----------------------------------------------------------------------------
 * Loop gain, full filter and bypassed
