@@ -52,8 +52,8 @@ VPB    gaten   fltn   dc 0   ac 0.5 180
 * Stand-in only, not a product block. The inputs sit at 0.2 V behind
 * 21 ohm, and the differential sink current reaches OUTP and OUTN
 * through 950 ohm with a 5 GHz pole. vchain = 0 opens the loop.
-* The outputs sit 0.42 V below VTERM, inside the macro's 0.32 to 0.49 V,
-* because the trim resistors are PMOS in triode and follow that level.
+* The outputs sit at the macro's level, 0.74 V at 1.08 V to 0.84 V at
+* 1.32 V, because the trim resistors are PMOS in triode and follow it.
 VHA    holda   0      0.2
 RHA    holda   ina    21
 VHB    holdb   0      0.2
@@ -62,8 +62,8 @@ VCHAIN kchain  0      1
 BZT    0       zt     i = v(kchain) * (i(vha) - i(vhb))
 RZT    zt      0      950
 CZT    zt      0      33.5f
-ESP    senp    0      vol = {vterm - 0.42} + 0.5 * v(zt)
-ESN    senn    0      vol = {vterm - 0.42} - 0.5 * v(zt)
+ESP    senp    0      vol = {0.4 * vterm + 0.308} + 0.5 * v(zt)
+ESN    senn    0      vol = {0.4 * vterm + 0.308} - 0.5 * v(zt)
 
 .options method=gear reltol=1e-4
 

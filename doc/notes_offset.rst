@@ -75,6 +75,66 @@ named. Sample N is the run with the fixed mismatch seed N.
        than the final change) is not met, and needs the DAC ahead of the
        filter's pole.
      - wake, tt and ss_hot, step_mv and step_peak_mv in section 2.
+   * - DAC step still 13 to 17 times its final change with the
+       make-before-break drive
+     - The DAC current entered at the PMOS diodes, after the loop filter,
+       as found above.
+     - The DAC units now sink from nodes sena and senb, which sit behind a
+       trim resistor from each output and ahead of the filter. Filter and
+       sensing gates draw no DC current, so the DAC current flows in the
+       trim resistors only and shifts the sensed output. A code step then
+       enters like a reference step and settles with the loop's own
+       response. A bit's high current goes to side B, so a higher code
+       still lowers OUTP.
+     - Peak within 0.6 % of the final change at every corner (wake,
+       nominal run of each corner, section 2.4).
+   * - Loop sinks at 619 uA a side at tt (342 uA before) and no loop range
+       once the DAC left the PMOS diodes
+     - The replica returned the whole pair current, so the DAC's mid-code
+       current had been the diodes' standing bias. Returning 60 % of the
+       pair current left 69 uA in each diode, nine times that in each sink,
+       and the sinks out of saturation.
+     - The replica's return devices are 80 um of the replica diode's 100
+       um, which leaves 20 % of the pair current in each diode.
+     - Sinks 619 uA a side and range 0 with 60 um, 338 uA and 549 uA
+       with 80 um (loop_block, tt, schematic, outputs 0.23 V below
+       VTERM).
+   * - LSB from 0.70 mV (ss_cold) to 1.19 mV (ff_cold) with an rppd trim
+       resistor, span 44 mV at ss_cold
+     - The DAC unit follows the constant-gm bias, whose current goes as
+       1/(mu R^2), so unit current times an rppd goes as 1/(mu R). The
+       former injection, through the pair's gm, spread 0.82 to 1.04 mV
+       over the 32 samples.
+     - The trim resistor is a PMOS in triode with its gate at VSS. Its
+       resistance rises at the slow, low-supply corners, where the unit
+       current falls. With its well at VDD rather than at its source the
+       spread narrows further.
+     - loop_block, schematic, outputs 0.23 V below VTERM, dac_lsb_mv at
+       ss_cold, tt, ff_cold: rppd 2u/3u 0.70, 0.95, 1.19. PMOS 20u/0.5u,
+       well at source: 0.93, 1.07, 1.12. Well at VDD: 1.06 at ss_cold,
+       1.21 at ff_cold, 1.28 at ss_hot.
+   * - LSB 1.37 to 1.54 mV on the whole front end with the PMOS sized on
+       the stand-in (26u/0.5u)
+     - The triode resistance follows its source, the output common mode.
+       The macro's outputs sit 0.32 to 0.49 V below VTERM, the stand-in's
+       0.23 V, so the PMOS had less gate drive in the macro.
+     - PMOS 42u/0.5u. The stand-in's outputs now follow the macro's level,
+       0.74 V at 1.08 V to 0.84 V at 1.32 V. A fixed 0.42 V below VTERM
+       left them 0.1 V low at the ss corners, where loop_block then gave
+       1.24 and 1.31 mV an LSB and a 4 MHz search crossing.
+     - wake, nominal, schematic, 26u/0.5u: step_mv 24.62 at ff_cold and
+       21.85 at ss_hot for 16 LSB (peak 24.79 and 21.85).
+   * - Trim span short of 50 mV at ss_cold
+     - The LSB still spreads 1.45 to 1 over the corners (0.66 mV at
+       ss_cold, 0.95 mV at ff_cold), wider than the 1.26 to 1 that an LSB
+       of at most 1 mV with a span of at least 50 mV allows. The unit
+       current falls at ss_cold by more than the triode resistance rises.
+     - Open. The PMOS is sized for an LSB of at most 1 mV at every corner.
+       A unit current referred to a voltage that does not follow the
+       process would hold the product with an rppd trim resistor.
+     - Span 41.5 mV at ss_cold (63 times step_mv over 16, wake, nominal,
+       schematic), against 52 mV before. The worst offset before trim of
+       the 32 samples is 17 mV, inside the 20.8 mV half span.
    * - Wake run 3.4 CPU-minutes
      - ``.tran 0.1n 1.6u`` without a step cap takes tstep as the cap.
      - Cap 0.5 ns. On one tt sample, where the 0.5 ns cap took 123 s, a 1 ns
@@ -264,25 +324,133 @@ CPU-minutes against 2.8 before, most of it for the 2 us of extra mean light
 2.4 First trim step
 -------------------
 
-step_mv is the output's change over the first trial (code 32 to 48 or 16)
-and step_peak_mv its largest distance from the starting level (wake,
-nominal run of each corner, schematic).
+step_mv is the output's change over the first trial (code 32 to 48 or 16),
+step_peak_mv its largest distance from the starting level and
+step_glitch_mv its largest excursion outside the span between the two
+levels. The table gives them with the DAC at the PMOS diodes and with the
+DAC ahead of the filter (wake, nominal run of each corner, schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - step_mv
-     - step_peak_mv
+     - step_mv, at the diodes
+     - step_peak_mv, at the diodes
+     - step_mv, ahead of the filter
+     - step_peak_mv, ahead of the filter
+     - step_glitch_mv, ahead of the filter
    * - tt
      - 15.3
      - 226.4
+     - 14.26
+     - 14.27
+     - 1.63
    * - ss_cold
      - 13.3
      - 110.4
+     - 10.54
+     - 10.54
+     - 1.25
    * - ss_hot
      - 15.9
      - 90.6
+     - 13.34
+     - 13.34
+     - 1.24
    * - ff_cold
      - 16.6
      - 424.5
+     - 15.22
+     - 15.31
+     - 2.03
+
+The step now settles without overshoot beyond 0.6 % of its final change.
+The remaining glitch, 1.2 to 2.0 mV, is of the size of the moved DAC
+current in the two 50 ohm loads (2 mV at tt), which the outputs see
+directly at the instant of the step, against the final change. The wake-up
+time fell from 0.58 us to 0.42 to 0.43 us at every corner, because no trial
+leaves the output more than 5 mV from its final level after the search.
+
+2.5 Trim span and LSB
+---------------------
+
+The LSB on the whole front end is step_mv over 16 (wake, nominal, schematic)
+and the span is 63 LSB. loop_block gives the same figures on the stand-in
+signal chain with its outputs at the macro's level (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LSB, wake
+     - Span, wake
+     - dac_lsb_mv, loop_block
+     - dac_span_mv, loop_block
+   * - tt
+     - 0.89 mV
+     - 56.2 mV
+     - 0.91 mV
+     - 57.1 mV
+   * - ss_cold
+     - 0.66 mV
+     - 41.5 mV
+     - 0.78 mV
+     - 48.9 mV
+   * - ss_hot
+     - 0.83 mV
+     - 52.5 mV
+     - 0.89 mV
+     - 56.1 mV
+   * - ff_cold
+     - 0.95 mV
+     - 59.9 mV
+     - 0.95 mV
+     - 60.1 mV
+
+The LSB holds at most 1 mV at every corner, but the span at ss_cold is
+short of 50 mV on the whole front end (section 1). The stand-in's outputs
+at ss_cold sit 30 mV below the macro's, which makes its LSB there 18 %
+larger than the macro's.
+
+2.6 Loop margins
+----------------
+
+The loop bench was run at every corner with the DAC ahead of the filter
+(loop, schematic). The trim resistors add no visible pole. They add to
+the bypass gates' resistance, so the search margin at ff_cold rose from
+68 to 73 deg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dc_loop_gain
+     - pm_deg
+     - pm_search_deg
+     - pm_tail_deg
+   * - tt
+     - 13.27
+     - 94.6
+     - 86.7
+     - 93.4
+   * - ss_cold
+     - 9.64
+     - 96.2
+     - 92.6
+     - 93.7
+   * - ss_hot
+     - 7.99
+     - 97.4
+     - 94.4
+     - 97.0
+   * - ff_cold
+     - 19.64
+     - 93.1
+     - 73.2
+     - 93.1
+
+The DC loop gain stays under the target of 10 at ss_cold and ss_hot. It
+was 7.51 at ss_hot before this change (loop, ss_hot, schematic, pm_deg
+97.9), so the shortfall is not the trim path's. With the sensing-pair
+mirrors crossed (the loop polarity fault) the loop bench prints pm_deg and
+pm_search_deg of -180 deg at every corner, a failing margin.
