@@ -90,8 +90,9 @@ waits 16 cycles for the bias. It then sets each trim bit from 5 down to 0,
 waits 6 cycles, strobes the comparator and keeps the bit when OUTP is above
 OUTN. It holds the bypass for 6 more cycles after the last decision, lowers
 it, and raises READY 4 cycles later. READY rises 75 to 76 cycles after PD is
-released (755 ns at 100 MHz). A higher trim code steers more DAC current to
-side A and lowers OUTP. The comparator's inputs each pass through an rppd and
+released (755 ns at 100 MHz). The trim DAC sinks its current from the loop's
+sensing nodes, ahead of the loop filter. A higher trim code steers more of it
+to side B and lowers OUTP. The comparator's inputs each pass through an rppd and
 cap_cmim low-pass of about 52 MHz, so that the amplifier's noise is sampled
 in a narrow band.
 

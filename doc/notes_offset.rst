@@ -408,9 +408,10 @@ signal chain with its outputs at the macro's level (schematic).
      - 60.1 mV
 
 The LSB holds at most 1 mV at every corner, but the span at ss_cold is
-short of 50 mV on the whole front end (section 1). The stand-in's outputs
-at ss_cold sit 30 mV below the macro's, which makes its LSB there 18 %
-larger than the macro's.
+short of 50 mV on the whole front end (section 1). At ss_cold the
+stand-in's LSB is 18 % above the macro's. Its outputs sit 16 mV below the
+macro's there, where the triode has its least gate drive, which explains
+part of that.
 
 2.6 Loop margins
 ----------------
