@@ -12,12 +12,13 @@
 * loop's own response instead of driving INA directly.
 * Each resistor is a PMOS in triode (gate at VSS, well at VDD), not an
 * rppd. The DAC unit follows the constant-gm bias, and unit current times
-* an rppd spreads 1.7 to 1 over the corners. The triode resistance rises
-* where the unit current falls, which narrows the LSB's spread to 1.45 to 1.
-* It also follows the output common mode, so the stand-in bench must sit at
-* the macro's level. About 370 ohm at tt, with VDS under 30 mV at any code.
-XRTA   sena  vss   senp  vdd  sg13_lv_pmos w=42u l=0.5u ng=6 ad=8.3p  as=8.3p  pd=47.4u ps=47.4u
-XRTB   senb  vss   senn  vdd  sg13_lv_pmos w=42u l=0.5u ng=6 ad=8.3p  as=8.3p  pd=47.4u ps=47.4u
+* an rppd spreads 1.7 to 1 over the corners. The triode's resistance rises
+* where the unit current falls, and at minimum length the LSB holds within
+* 7 % over the corners. The short channel also keeps the gate area, which
+* loads each output, near 1.6 um2. The resistance follows the output common
+* mode, so the stand-in bench must sit at the macro's level.
+XRTA   sena  vss   senp  vdd  sg13_lv_pmos w=12.5u l=0.13u ng=2 ad=3.3p as=3.3p pd=21.5u ps=21.5u
+XRTB   senb  vss   senn  vdd  sg13_lv_pmos w=12.5u l=0.13u ng=2 ad=3.3p as=3.3p pd=21.5u ps=21.5u
 
 * ----------------------------------------------------------------------------
 * Filter and bypass
