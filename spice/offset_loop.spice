@@ -14,9 +14,10 @@
 * rppd. The DAC unit follows the constant-gm bias, and unit current times
 * an rppd spreads 1.7 to 1 over the corners. The triode's resistance rises
 * where the unit current falls, and at minimum length the LSB holds within
-* 7 % over the corners. The short channel also keeps the gate area, which
-* loads each output, near 1.6 um2. The resistance follows the output common
-* mode, so the stand-in bench must sit at the macro's level.
+* 0.86 to 0.99 mV over the corners. The short channel also keeps the gate
+* area, which loads each output, near 1.6 um2. About 380 ohm at tt. The
+* resistance follows the output common mode, so the stand-in bench must
+* sit at the macro's level.
 XRTA   sena  vss   senp  vdd  sg13_lv_pmos w=12.5u l=0.13u ng=2 ad=3.3p as=3.3p pd=21.5u ps=21.5u
 XRTB   senb  vss   senn  vdd  sg13_lv_pmos w=12.5u l=0.13u ng=2 ad=3.3p as=3.3p pd=21.5u ps=21.5u
 

@@ -7,7 +7,7 @@
 * Binary current units
 * ----------------------------------------------------------------------------
 * Unit finger 0.3u x 5u on vbn carries 1.2 uA at tt. One step moves two
-* units across the loop's trim resistors (about 370 ohm), 0.9 mV at the
+* units across the loop's trim resistors (about 380 ohm), 0.9 mV at the
 * output. Bit k is 2^k fingers.
 XMU0   u0    vbn   vss   vss  sg13_lv_nmos w=0.3u l=5u        ad=0.102p as=0.102p pd=1.28u  ps=1.28u
 XMU1   u1    vbn   vss   vss  sg13_lv_nmos w=0.6u l=5u ng=2   ad=0.159p as=0.159p pd=1.96u  ps=1.96u
