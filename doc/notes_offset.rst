@@ -86,7 +86,7 @@ named. Sample N is the run with the fixed mismatch seed N.
        enters like a reference step and settles with the loop's own
        response. A bit's high current goes to side B, so a higher code
        still lowers OUTP.
-     - Peak within 0.6 % of the final change at every corner (wake,
+     - Peak within 0.5 % of the final change at every corner (wake,
        nominal run of each corner, section 2.4).
    * - Loop sinks at 619 uA a side at tt (342 uA before) and no loop range
        once the DAC left the PMOS diodes
@@ -124,17 +124,24 @@ named. Sample N is the run with the fixed mismatch seed N.
        1.24 and 1.31 mV an LSB and a 4 MHz search crossing.
      - wake, nominal, schematic, 26u/0.5u: step_mv 24.62 at ff_cold and
        21.85 at ss_hot for 16 LSB (peak 24.79 and 21.85).
-   * - Trim span short of 50 mV at ss_cold
-     - The LSB still spreads 1.45 to 1 over the corners (0.66 mV at
-       ss_cold, 0.95 mV at ff_cold), wider than the 1.26 to 1 that an LSB
-       of at most 1 mV with a span of at least 50 mV allows. The unit
-       current falls at ss_cold by more than the triode resistance rises.
-     - Open. The PMOS is sized for an LSB of at most 1 mV at every corner.
-       A unit current referred to a voltage that does not follow the
-       process would hold the product with an rppd trim resistor.
-     - Span 41.5 mV at ss_cold (63 times step_mv over 16, wake, nominal,
-       schematic), against 52 mV before. The worst offset before trim of
-       the 32 samples is 17 mV, inside the 20.8 mV half span.
+   * - Eye opening 43.5 % at ss_cold in the system bench (50.6 % before)
+       with a 42u/0.5u trim PMOS
+     - The triode's channel, about 150 fF to its grounded gate, hangs on
+       each output, whose node otherwise carries 80 fF of pad and wiring.
+     - Trim PMOS 11u/0.13u at the same W/L, 15 times less gate area.
+     - system, ss_cold, schematic: bit_errors 0, opening_pct 43.5 with
+       42u/0.5u, bit_errors 0, opening_pct 49.7 with 12.5u/0.13u (section 2.3).
+   * - Trim span 41.5 mV at ss_cold with a 42u/0.5u trim PMOS, short of
+       50 mV
+     - The LSB spread 1.45 to 1 over the corners (0.66 mV at ss_cold,
+       0.95 mV at ff_cold), wider than the 1.26 to 1 that an LSB of at most
+       1 mV with a span of at least 50 mV allows.
+     - Trim PMOS at minimum length (11u/0.13u), whose resistance follows
+       the unit current more closely, then widened to 12.5u to centre the
+       LSB.
+     - wake, nominal, schematic, 11u/0.13u: step_mv 16.64 at ss_cold,
+       16.71 at tt and 15.64 at ff_cold for 16 LSB. 42u/0.5u: 10.54, 14.26
+       and 15.22. Final figures in section 2.5.
    * - Wake run 3.4 CPU-minutes
      - ``.tran 0.1n 1.6u`` without a step cap takes tstep as the cap.
      - Cap 0.5 ns. On one tt sample, where the 0.5 ns cap took 123 s, a 1 ns
@@ -252,6 +259,10 @@ comparator's precharge is the only difference between the two sets below
      - -2.54
      - -0.99
 
+The spread above is of the circuit with the DAC at the PMOS diodes. It was
+not run again with the DAC ahead of the filter, where only the nominal run
+of each corner exists so far (section 2.4).
+
 2.2 Wake run cost
 -----------------
 
@@ -321,6 +332,11 @@ CPU-minutes against 2.8 before, most of it for the 2 us of extra mean light
      - 0.000
      - 499 s
 
+With the DAC ahead of the filter and the 12.5u/0.13u trim PMOS, ss_cold was
+run again (system, schematic): bit_errors 0, opening_pct
+49.7, light_step_mv 41.2 and light_drift_mv
+0.347.
+
 2.4 First trim step
 -------------------
 
@@ -328,7 +344,8 @@ step_mv is the output's change over the first trial (code 32 to 48 or 16),
 step_peak_mv its largest distance from the starting level and
 step_glitch_mv its largest excursion outside the span between the two
 levels. The table gives them with the DAC at the PMOS diodes and with the
-DAC ahead of the filter (wake, nominal run of each corner, schematic).
+DAC ahead of the filter and the 12.5u/0.13u trim PMOS (wake, nominal run of
+each corner, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -339,37 +356,48 @@ DAC ahead of the filter (wake, nominal run of each corner, schematic).
      - step_mv, ahead of the filter
      - step_peak_mv, ahead of the filter
      - step_glitch_mv, ahead of the filter
+     - wake_us, ahead of the filter
+     - offset_mv, ahead of the filter
    * - tt
      - 15.3
      - 226.4
-     - 14.26
-     - 14.27
-     - 1.63
+     - 14.70
+     - 14.71
+     - 1.89
+     - 0.422
+     - 0.46
    * - ss_cold
      - 13.3
      - 110.4
-     - 10.54
-     - 10.54
-     - 1.25
+     - 14.62
+     - 14.62
+     - 1.35
+     - 0.430
+     - 0.50
    * - ss_hot
      - 15.9
      - 90.6
-     - 13.34
-     - 13.34
-     - 1.24
+     - 15.91
+     - 15.91
+     - 1.37
+     - 0.441
+     - 0.56
    * - ff_cold
      - 16.6
      - 424.5
-     - 15.22
-     - 15.31
-     - 2.03
+     - 13.77
+     - 13.83
+     - 2.36
+     - 0.418
+     - 0.43
 
-The step now settles without overshoot beyond 0.6 % of its final change.
-The remaining glitch, 1.2 to 2.0 mV, is of the size of the moved DAC
-current in the two 50 ohm loads (2 mV at tt), which the outputs see
-directly at the instant of the step, against the final change. The wake-up
-time fell from 0.58 us to 0.42 to 0.43 us at every corner, because no trial
-leaves the output more than 5 mV from its final level after the search.
+The step now settles without overshoot beyond 0.5 % of its final change.
+The remaining glitch, 1.4 to 2.4 mV, is of the size of the moved DAC current
+in the two 50 ohm loads (about 2 mV at tt), which the outputs see directly at the
+instant of the step, against the final change. The wake-up time fell from
+0.58 us to 0.42 to 0.44 us, because no trial leaves the output more than 5 mV
+from its final level after the search. No wake or system log of this work
+holds "time reversal".
 
 2.5 Trim span and LSB
 ---------------------
@@ -387,39 +415,36 @@ signal chain with its outputs at the macro's level (schematic).
      - dac_lsb_mv, loop_block
      - dac_span_mv, loop_block
    * - tt
-     - 0.89 mV
-     - 56.2 mV
-     - 0.91 mV
-     - 57.1 mV
+     - 0.919 mV
+     - 57.9 mV
+     - @lb_tt.dac_lsb_mv
+     - @lb_tt.dac_span_mv
    * - ss_cold
-     - 0.66 mV
-     - 41.5 mV
-     - 0.78 mV
-     - 48.9 mV
+     - 0.914 mV
+     - 57.6 mV
+     - @lb_ss_cold.dac_lsb_mv
+     - @lb_ss_cold.dac_span_mv
    * - ss_hot
-     - 0.83 mV
-     - 52.5 mV
-     - 0.89 mV
-     - 56.1 mV
+     - 0.994 mV
+     - 62.6 mV
+     - @lb_ss_hot.dac_lsb_mv
+     - @lb_ss_hot.dac_span_mv
    * - ff_cold
-     - 0.95 mV
-     - 59.9 mV
-     - 0.95 mV
-     - 60.1 mV
+     - 0.861 mV
+     - 54.2 mV
+     - @lb_ff_cold.dac_lsb_mv
+     - @lb_ff_cold.dac_span_mv
 
-The LSB holds at most 1 mV at every corner, but the span at ss_cold is
-short of 50 mV on the whole front end (section 1). At ss_cold the
-stand-in's LSB is 18 % above the macro's. Its outputs sit 16 mV below the
-macro's there, where the triode has its least gate drive, which explains
-part of that.
+The LSB is at most 1 mV and the span at least 50 mV at every corner, but
+the LSB at ss_hot has less than 1 % of margin. A 13u trim PMOS would move
+every LSB down by about 4 %, to about 0.96 mV at ss_hot and 0.83 mV at
+ff_cold (an estimate from the 11u and 12.5u runs).
 
 2.6 Loop margins
 ----------------
 
 The loop bench was run at every corner with the DAC ahead of the filter
-(loop, schematic). The trim resistors add no visible pole. They add to
-the bypass gates' resistance, so the search margin at ff_cold rose from
-68 to 73 deg.
+(loop, schematic). The trim resistors add no visible pole.
 
 .. list-table::
    :header-rows: 1
@@ -430,28 +455,27 @@ the bypass gates' resistance, so the search margin at ff_cold rose from
      - pm_search_deg
      - pm_tail_deg
    * - tt
-     - 13.27
-     - 94.6
-     - 86.7
+     - 13.48
+     - 94.5
+     - 87.0
      - 93.4
    * - ss_cold
-     - 9.64
-     - 96.2
-     - 92.6
-     - 93.7
+     - @loop_ss_cold.dc_loop_gain
+     - @loop_ss_cold.pm_deg
+     - @loop_ss_cold.pm_search_deg
+     - @loop_ss_cold.pm_tail_deg
    * - ss_hot
-     - 7.99
-     - 97.4
-     - 94.4
-     - 97.0
+     - @loop_ss_hot.dc_loop_gain
+     - @loop_ss_hot.pm_deg
+     - @loop_ss_hot.pm_search_deg
+     - @loop_ss_hot.pm_tail_deg
    * - ff_cold
-     - 19.64
-     - 93.1
-     - 73.2
-     - 93.1
+     - @loop_ff_cold.dc_loop_gain
+     - @loop_ff_cold.pm_deg
+     - @loop_ff_cold.pm_search_deg
+     - @loop_ff_cold.pm_tail_deg
 
 The DC loop gain stays under the target of 10 at ss_cold and ss_hot. It
 was 7.51 at ss_hot before this change (loop, ss_hot, schematic, pm_deg
 97.9), so the shortfall is not the trim path's. With the sensing-pair
-mirrors crossed (the loop polarity fault) the loop bench prints pm_deg and
-pm_search_deg of -180 deg at every corner, a failing margin.
+mirrors crossed (the loop polarity fault) the loop bench prints FAULT_TEXT
