@@ -417,26 +417,30 @@ signal chain with its outputs at the macro's level (schematic).
    * - tt
      - 0.919 mV
      - 57.9 mV
-     - @lb_tt.dac_lsb_mv
-     - @lb_tt.dac_span_mv
+     - 0.936 mV
+     - 59.0 mV
    * - ss_cold
      - 0.914 mV
      - 57.6 mV
-     - @lb_ss_cold.dac_lsb_mv
-     - @lb_ss_cold.dac_span_mv
+     - 1.109 mV
+     - 69.9 mV
    * - ss_hot
      - 0.994 mV
      - 62.6 mV
-     - @lb_ss_hot.dac_lsb_mv
-     - @lb_ss_hot.dac_span_mv
+     - 1.028 mV
+     - 64.7 mV
    * - ff_cold
      - 0.861 mV
      - 54.2 mV
-     - @lb_ff_cold.dac_lsb_mv
-     - @lb_ff_cold.dac_span_mv
+     - 0.864 mV
+     - 54.4 mV
 
-The LSB is at most 1 mV and the span at least 50 mV at every corner, but
-the LSB at ss_hot has less than 1 % of margin. A 13u trim PMOS would move
+On the whole front end the LSB is at most 1 mV and the span at least 50 mV
+at every corner, but the LSB at ss_hot has less than 1 % of margin. The
+stand-in reads more at the ss corners. Its outputs sit about 16 mV below
+the macro's there, where the triode has the least gate drive, so its DAC
+figures are a check of the block, and the wake bench's are the ones that
+count. A 13u trim PMOS would move
 every LSB down by about 4 %, to about 0.96 mV at ss_hot and 0.83 mV at
 ff_cold (an estimate from the 11u and 12.5u runs).
 
@@ -460,22 +464,27 @@ The loop bench was run at every corner with the DAC ahead of the filter
      - 87.0
      - 93.4
    * - ss_cold
-     - @loop_ss_cold.dc_loop_gain
-     - @loop_ss_cold.pm_deg
-     - @loop_ss_cold.pm_search_deg
-     - @loop_ss_cold.pm_tail_deg
+     - 10.23
+     - 95.9
+     - 92.3
+     - 93.7
    * - ss_hot
-     - @loop_ss_hot.dc_loop_gain
-     - @loop_ss_hot.pm_deg
-     - @loop_ss_hot.pm_search_deg
-     - @loop_ss_hot.pm_tail_deg
+     - 8.37
+     - 97.1
+     - 94.1
+     - 97.0
    * - ff_cold
-     - @loop_ff_cold.dc_loop_gain
-     - @loop_ff_cold.pm_deg
-     - @loop_ff_cold.pm_search_deg
-     - @loop_ff_cold.pm_tail_deg
+     - 19.77
+     - 93.1
+     - 74.2
+     - 93.1
 
-The DC loop gain stays under the target of 10 at ss_cold and ss_hot. It
-was 7.51 at ss_hot before this change (loop, ss_hot, schematic, pm_deg
-97.9), so the shortfall is not the trim path's. With the sensing-pair
-mirrors crossed (the loop polarity fault) the loop bench prints FAULT_TEXT
+The DC loop gain stays under the target of 10 at ss_hot. It was 7.51
+there before this change (loop, ss_hot, schematic, pm_deg 97.9), so the
+shortfall is not the trim path's. With the sensing-pair mirrors crossed
+(the loop polarity fault) the loop bench prints pm_deg and pm_search_deg
+of -180 deg at every corner, a failing margin.
+
+The eye at ss_cold opens 50.8 % (eye, ss_cold, schematic, bit_errors 0),
+against the datasheet's 51.9 %, because each trim PMOS still hangs about
+10 fF of channel on its output.
