@@ -96,14 +96,14 @@ named. Sample N is the run with the fixed mismatch seed N.
        and the sinks out of saturation.
      - The replica's return devices are 80 um of the replica diode's 100
        um, which leaves 20 % of the pair current in each diode.
-     - Sinks 619 uA a side and range 0 with 60 um, 338 uA and 549 uA
-       with 80 um (loop_block, tt, schematic, outputs 0.23 V below
-       VTERM).
+     - Sinks 619 uA a side and range 0 with 60 um. Sinks 338 uA and
+       range 549 uA with 80 um (loop_block, tt, schematic, outputs 0.23 V
+       below VTERM).
    * - LSB from 0.70 mV (ss_cold) to 1.19 mV (ff_cold) with an rppd trim
        resistor, span 44 mV at ss_cold
      - The DAC unit follows the constant-gm bias, whose current goes as
        1/(mu R^2), so unit current times an rppd goes as 1/(mu R). The
-       former injection, through the pair's gm, spread 0.82 to 1.04 mV
+       former injection, through the pair's gm, spread 0.82 to 1.06 mV
        over the 32 samples.
      - The trim resistor is a PMOS in triode with its gate at VSS. Its
        resistance rises at the slow, low-supply corners, where the unit
@@ -126,8 +126,8 @@ named. Sample N is the run with the fixed mismatch seed N.
        21.85 at ss_hot for 16 LSB (peak 24.79 and 21.85).
    * - Eye opening 43.5 % at ss_cold in the system bench (50.6 % before)
        with a 42u/0.5u trim PMOS
-     - The triode's channel, about 150 fF to its grounded gate, hangs on
-       each output, whose node otherwise carries 80 fF of pad and wiring.
+     - The triode's channel, about 150 fF to its grounded gate (an
+       estimate from the gate area), hangs on each output, whose node otherwise carries 80 fF of pad and wiring.
      - Trim PMOS 11u/0.13u at the same W/L, 15 times less gate area.
      - system, ss_cold, schematic: bit_errors 0, opening_pct 43.5 with
        42u/0.5u, bit_errors 0, opening_pct 49.7 with 12.5u/0.13u (section 2.3).
