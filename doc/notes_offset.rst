@@ -260,8 +260,10 @@ comparator's precharge is the only difference between the two sets below
      - -0.99
 
 The spread above is of the circuit with the DAC at the PMOS diodes. It was
-not run again with the DAC ahead of the filter, where only the nominal run
-of each corner exists so far (section 2.4).
+not run again with the DAC ahead of the filter. Only the nominal run of each
+corner (section 2.4) and samples 1 and 2 at ss_hot exist so far. These two
+samples end at 2.78 and 0.03 mV after trim (4.48 and 6.43 mV before), with
+first steps of 16.64 and 18.76 mV (wake, ss_hot, schematic).
 
 2.2 Wake run cost
 -----------------
@@ -435,8 +437,11 @@ signal chain with its outputs at the macro's level (schematic).
      - 0.864 mV
      - 54.4 mV
 
-On the whole front end the LSB is at most 1 mV and the span at least 50 mV
-at every corner, but the LSB at ss_hot has less than 1 % of margin. The
+In the nominal runs the LSB is at most 1 mV and the span at least 50 mV
+at every corner, but the LSB at ss_hot has less than 1 % of margin, and
+the two mismatch samples at ss_hot give 1.04 and 1.17 mV from their first
+steps (section 2.1), so the LSB row is still missed there. The former
+injection gave up to 1.09 mV over the same corner's samples. The
 stand-in reads more at the ss corners. Its outputs sit about 16 mV below
 the macro's there, where the triode has the least gate drive, so its DAC
 figures are a check of the block, and the wake bench's are the ones that
