@@ -440,7 +440,7 @@ signal chain with its outputs at the macro's level (schematic).
 In the nominal runs the LSB is at most 1 mV and the span at least 50 mV
 at every corner, but the LSB at ss_hot has less than 1 % of margin, and
 the two mismatch samples at ss_hot give 1.04 and 1.17 mV from their first
-steps (section 2.1), so the LSB row is still missed there. The former
+steps (section 2.1), so the LSB target is still missed there. The former
 injection gave up to 1.09 mV over the same corner's samples. The
 stand-in reads more at the ss corners. Its outputs sit about 16 mV below
 the macro's there, where the triode has the least gate drive, so its DAC
