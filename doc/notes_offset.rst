@@ -75,6 +75,73 @@ named. Sample N is the run with the fixed mismatch seed N.
        than the final change) is not met, and needs the DAC ahead of the
        filter's pole.
      - wake, tt and ss_hot, step_mv and step_peak_mv in section 2.
+   * - DAC step still 13 to 17 times its final change with the
+       make-before-break drive
+     - The DAC current entered at the PMOS diodes, after the loop filter,
+       as found above.
+     - The DAC units now sink from nodes sena and senb, which sit behind a
+       trim resistor from each output and ahead of the filter. Filter and
+       sensing gates draw no DC current, so the DAC current flows in the
+       trim resistors only and shifts the sensed output. A code step then
+       enters like a reference step and settles with the loop's own
+       response. A bit's high current goes to side B, so a higher code
+       still lowers OUTP.
+     - Peak within 0.5 % of the final change at every corner (wake,
+       nominal run of each corner, section 2.4).
+   * - Loop sinks at 619 uA a side at tt (342 uA before) and no loop range
+       once the DAC left the PMOS diodes
+     - The replica returned the whole pair current, so the DAC's mid-code
+       current had been the diodes' standing bias. Returning 60 % of the
+       pair current left 69 uA in each diode, nine times that in each sink,
+       and the sinks out of saturation.
+     - The replica's return devices are 80 um of the replica diode's 100
+       um, which leaves 20 % of the pair current in each diode.
+     - Sinks 619 uA a side and range 0 with 60 um. Sinks 338 uA and
+       range 549 uA with 80 um (loop_block, tt, schematic, outputs 0.23 V
+       below VTERM).
+   * - LSB from 0.70 mV (ss_cold) to 1.19 mV (ff_cold) with an rppd trim
+       resistor, span 44 mV at ss_cold
+     - The DAC unit follows the constant-gm bias, whose current goes as
+       1/(mu R^2), so unit current times an rppd goes as 1/(mu R). The
+       former injection, through the pair's gm, spread 0.82 to 1.06 mV
+       over the 32 samples.
+     - The trim resistor is a PMOS in triode with its gate at VSS. Its
+       resistance rises at the slow, low-supply corners, where the unit
+       current falls. With its well at VDD rather than at its source the
+       spread narrows further.
+     - loop_block, schematic, outputs 0.23 V below VTERM, dac_lsb_mv at
+       ss_cold, tt, ff_cold: rppd 2u/3u 0.70, 0.95, 1.19. PMOS 20u/0.5u,
+       well at source: 0.93, 1.07, 1.12. Well at VDD: 1.06 at ss_cold,
+       1.21 at ff_cold, 1.28 at ss_hot.
+   * - LSB 1.37 to 1.54 mV on the whole front end with the PMOS sized on
+       the stand-in (26u/0.5u)
+     - The triode resistance follows its source, the output common mode.
+       The macro's outputs sit 0.32 to 0.49 V below VTERM, the stand-in's
+       0.23 V, so the PMOS had less gate drive in the macro.
+     - PMOS 42u/0.5u. The stand-in's outputs now follow the macro's level,
+       0.74 V at 1.08 V to 0.84 V at 1.32 V. A fixed 0.42 V below VTERM
+       left them 0.1 V low at the ss corners, where loop_block then gave
+       1.24 and 1.31 mV an LSB and a 4 MHz search crossing.
+     - wake, nominal, schematic, 26u/0.5u: step_mv 24.62 at ff_cold and
+       21.85 at ss_hot for 16 LSB (peak 24.79 and 21.85).
+   * - Eye opening 43.5 % at ss_cold in the system bench (50.6 % before)
+       with a 42u/0.5u trim PMOS
+     - The triode's channel, about 150 fF to its grounded gate (an
+       estimate from the gate area), hangs on each output, whose node otherwise carries 80 fF of pad and wiring.
+     - Trim PMOS 11u/0.13u at the same W/L, 15 times less gate area.
+     - system, ss_cold, schematic: bit_errors 0, opening_pct 43.5 with
+       42u/0.5u, bit_errors 0, opening_pct 49.7 with 12.5u/0.13u (section 2.3).
+   * - Trim span 41.5 mV at ss_cold with a 42u/0.5u trim PMOS, short of
+       50 mV
+     - The LSB spread 1.45 to 1 over the corners (0.66 mV at ss_cold,
+       0.95 mV at ff_cold), wider than the 1.26 to 1 that an LSB of at most
+       1 mV with a span of at least 50 mV allows.
+     - Trim PMOS at minimum length (11u/0.13u), whose resistance follows
+       the unit current more closely, then widened to 12.5u to centre the
+       LSB.
+     - wake, nominal, schematic, 11u/0.13u: step_mv 16.64 at ss_cold,
+       16.71 at tt and 15.64 at ff_cold for 16 LSB. 42u/0.5u: 10.54, 14.26
+       and 15.22. Final figures in section 2.5.
    * - Wake run 3.4 CPU-minutes
      - ``.tran 0.1n 1.6u`` without a step cap takes tstep as the cap.
      - Cap 0.5 ns. On one tt sample, where the 0.5 ns cap took 123 s, a 1 ns
@@ -192,6 +259,12 @@ comparator's precharge is the only difference between the two sets below
      - -2.54
      - -0.99
 
+The spread above is of the circuit with the DAC at the PMOS diodes. It was
+not run again with the DAC ahead of the filter. Only the nominal run of each
+corner (section 2.4) and samples 1 and 2 at ss_hot exist so far. These two
+samples end at 2.78 and 0.03 mV after trim (4.48 and 6.43 mV before), with
+first steps of 16.64 and 18.76 mV (wake, ss_hot, schematic).
+
 2.2 Wake run cost
 -----------------
 
@@ -261,28 +334,162 @@ CPU-minutes against 2.8 before, most of it for the 2 us of extra mean light
      - 0.000
      - 499 s
 
+With the DAC ahead of the filter and the 12.5u/0.13u trim PMOS, ss_cold was
+run again (system, schematic): bit_errors 0, opening_pct
+49.7, light_step_mv 41.2 and light_drift_mv
+0.347.
+
 2.4 First trim step
 -------------------
 
-step_mv is the output's change over the first trial (code 32 to 48 or 16)
-and step_peak_mv its largest distance from the starting level (wake,
-nominal run of each corner, schematic).
+step_mv is the output's change over the first trial (code 32 to 48 or 16),
+step_peak_mv its largest distance from the starting level and
+step_glitch_mv its largest excursion outside the span between the two
+levels. The table gives them with the DAC at the PMOS diodes and with the
+DAC ahead of the filter and the 12.5u/0.13u trim PMOS (wake, nominal run of
+each corner, schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - step_mv
-     - step_peak_mv
+     - step_mv, at the diodes
+     - step_peak_mv, at the diodes
+     - step_mv, ahead of the filter
+     - step_peak_mv, ahead of the filter
+     - step_glitch_mv, ahead of the filter
+     - wake_us, ahead of the filter
+     - offset_mv, ahead of the filter
    * - tt
      - 15.3
      - 226.4
+     - 14.70
+     - 14.71
+     - 1.89
+     - 0.422
+     - 0.46
    * - ss_cold
      - 13.3
      - 110.4
+     - 14.62
+     - 14.62
+     - 1.35
+     - 0.430
+     - 0.50
    * - ss_hot
      - 15.9
      - 90.6
+     - 15.91
+     - 15.91
+     - 1.37
+     - 0.441
+     - 0.56
    * - ff_cold
      - 16.6
      - 424.5
+     - 13.77
+     - 13.83
+     - 2.36
+     - 0.418
+     - 0.43
+
+The step now settles without overshoot beyond 0.5 % of its final change.
+The remaining glitch, 1.4 to 2.4 mV, is of the size of the moved DAC current
+in the two 50 ohm loads (about 2 mV at tt), which the outputs see directly at the
+instant of the step, against the final change. The wake-up time fell from
+0.58 us to 0.42 to 0.44 us, because no trial leaves the output more than 5 mV
+from its final level after the search. No wake or system log of this work
+holds "time reversal".
+
+2.5 Trim span and LSB
+---------------------
+
+The LSB on the whole front end is step_mv over 16 (wake, nominal, schematic)
+and the span is 63 LSB. loop_block gives the same figures on the stand-in
+signal chain with its outputs at the macro's level (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LSB, wake
+     - Span, wake
+     - dac_lsb_mv, loop_block
+     - dac_span_mv, loop_block
+   * - tt
+     - 0.919 mV
+     - 57.9 mV
+     - 0.936 mV
+     - 59.0 mV
+   * - ss_cold
+     - 0.914 mV
+     - 57.6 mV
+     - 1.109 mV
+     - 69.9 mV
+   * - ss_hot
+     - 0.994 mV
+     - 62.6 mV
+     - 1.028 mV
+     - 64.7 mV
+   * - ff_cold
+     - 0.861 mV
+     - 54.2 mV
+     - 0.864 mV
+     - 54.4 mV
+
+In the nominal runs the LSB is at most 1 mV and the span at least 50 mV
+at every corner, but the LSB at ss_hot has less than 1 % of margin, and
+the two mismatch samples at ss_hot give 1.04 and 1.17 mV from their first
+steps (section 2.1), so the LSB target is still missed there. The former
+injection gave up to 1.09 mV over the same corner's samples. The
+stand-in reads more at the ss corners. Its outputs sit about 16 mV below
+the macro's there, where the triode has the least gate drive, so its DAC
+figures are a check of the block, and the wake bench's are the ones that
+count. A 13u trim PMOS would move
+every LSB down by about 4 %, to about 0.96 mV at ss_hot and 0.83 mV at
+ff_cold (an estimate from the 11u and 12.5u runs).
+
+2.6 Loop margins
+----------------
+
+The loop bench was run at every corner with the DAC ahead of the filter
+(loop, schematic). The trim resistors add no visible pole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dc_loop_gain
+     - pm_deg
+     - pm_search_deg
+     - pm_tail_deg
+   * - tt
+     - 13.48
+     - 94.5
+     - 87.0
+     - 93.4
+   * - ss_cold
+     - 10.23
+     - 95.9
+     - 92.3
+     - 93.7
+   * - ss_hot
+     - 8.37
+     - 97.1
+     - 94.1
+     - 97.0
+   * - ff_cold
+     - 19.77
+     - 93.1
+     - 74.2
+     - 93.1
+
+The DC loop gain stays under the target of 10 at ss_hot. It was 7.51
+there before this change (loop, ss_hot, schematic, pm_deg 97.9), so the
+shortfall is not the trim path's. With the sensing-pair mirrors crossed
+(the loop polarity fault) the loop bench prints pm_deg and pm_search_deg
+of -180 deg at every corner, a failing margin.
+
+The eye at ss_cold opens 50.8 % (eye, ss_cold, schematic, bit_errors 0),
+against the datasheet's 51.9 %, because each trim PMOS still hangs about
+10 fF of channel on its output.
