@@ -104,4 +104,6 @@ cw_outn   outn   vss    30f
 cw_vtb    vtb    vss    30f
 cw_dioa   dioa   vss    10f
 cw_diob   diob   vss    10f
+cw_sena   sena   vss    10f
+cw_senb   senb   vss    10f
 .ends afe
