@@ -64,13 +64,20 @@ The macro has the pins below. Digital pins swing from VSS to VDD.
 ---------------
 
 Each common-gate stage runs at about 5.2 mA from a constant-gm bias
-referenced to an rppd resistor, into a 74 ohm rppd load, with an input
-resistance near 27 ohm at tt. The two gain pairs (gains about 3.7 and 2.5)
-and the buffer (gain about 2.0 into 50 ohm) are resistively loaded NMOS pairs
-on NMOS tails. Cross-coupled capacitors no larger than the gate-drain overlap
-cancel the pairs' Miller capacitance. The buffer's open drains carry about
-5.4 mA a side into the 50 ohm loads, so OUTP and OUTN sit about 0.27 V below
-VTERM. L_int is 0.7 nH, chosen for the eye rather than the -3 dB corner.
+referenced to an rppd resistor, into a 74 ohm rppd load. The input node
+shows 20.9 ohm and 1.25 pF at tt, and 18.1 to 24.4 ohm and 1.21 to
+1.30 pF over the corners (``signoff sim signoff/guidewave.toml drive``,
+core extracted, resistance from the real part of the input admittance at
+100 MHz and capacitance from its imaginary part at 1 GHz). The two gain
+pairs (2.2 and 1.7 mA a side, gains about 2.8 and 1.8) and the buffer
+(7.9 mA a side, gain about 2.4 into 50 ohm) are resistively loaded NMOS
+pairs. Their tails follow a second constant-gm cell that runs at the pairs'
+own current density, through a tail replica per stage, so each stage's gain
+follows the rppd loads and the transimpedance spreads 2.3 dB over the
+corners. Cross-coupled capacitors no larger than the gate-drain overlap
+cancel the pairs' Miller capacitance. The buffer's open drains sit about
+0.4 V below VTERM. L_int is 0.7 nH, chosen for the eye rather than the
+-3 dB corner.
 
 3.2 Offset loop
 ---------------
@@ -132,11 +139,12 @@ R_s = 2 ohm.
 5 Electrical characteristics
 ============================
 
-The figures below come from ``signoff run signoff/guidewave.toml`` on the
-schematic (transistor level, estimated wire loads, no layout). The corners
-are tt (1.20 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C) and
-ff_cold (1.32 V, 0 C), with wcs passives at the slow corners and bcs at the
-fast one.
+The figures below come from ``signoff run signoff/guidewave.toml`` with the
+core simulated from its extraction and every other block from its schematic
+with estimated wire loads. The corners are tt (1.20 V, 27 C), ss_cold
+(1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, 0 C), with wcs
+passives at the slow corners and bcs at the fast one. The DC loop gain is
+printed by the loop bench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -148,68 +156,74 @@ fast one.
      - ff_cold
      - Limit
    * - Transimpedance at 100 MHz (dBohm)
-     - 61.1
      - 58.3
-     - 56.2
-     - 64.3
+     - 58.4
+     - 56.8
+     - 59.1
      - at least 56
    * - -3 dB bandwidth (GHz)
-     - 3.78
-     - 2.83
-     - 2.89
-     - 4.17
+     - 3.89
+     - 3.08
+     - 3.09
+     - 4.24
      - at least 5
    * - Eye opening, PRBS7 at 10 Gb/s (%)
-     - 57.8
-     - 51.9
-     - 53.3
-     - 59.1
+     - 59.4
+     - 54.0
+     - 55.5
+     - 60.0
      - at least 50
-   * - Bit errors, PRBS7
+   * - Bit errors after wake and calibration, PRBS7
      - 0
      - 0
      - 0
      - 0
      - 0
    * - Wake-up (us)
-     - 0.58
-     - 0.58
-     - 0.58
-     - 0.58
+     - 0.42
+     - 0.43
+     - 0.44
+     - 0.42
      - at most 1
    * - Loop phase margin, full filter (deg)
-     - 93.4
-     - 96.4
-     - 98.2
-     - 91.6
+     - 94.5
+     - 95.9
+     - 97.1
+     - 93.1
      - at least 60
    * - Loop phase margin, search (deg)
-     - 83.2
-     - 90.8
-     - 94.3
-     - 68.8
+     - 87.0
+     - 92.3
+     - 94.0
+     - 74.3
      - at least 60
    * - DC loop gain
-     - 17.7
-     - 9.4
-     - 7.3
-     - 34.3
+     - 19.8
+     - 10.2
+     - 8.4
+     - 13.5
      - (plan: at least 10)
-   * - Bias start-up (ns)
-     - 73
-     - 91
-     - 91
-     - 61
+   * - Bias start-up, every tail (ns)
+     - 57
+     - 69
+     - 80
+     - 48
      - at most 150
+   * - Loop range (uA)
+     - 720
+     - 400
+     - 520
+     - 1000
+     - at least 200
    * - Input-referred noise, 1 MHz to 5 GHz (uA rms)
-     - 3.03
-     - 2.51
-     - 2.85
-     - 3.45
+     - 3.10
+     - 2.54
+     - 2.89
+     - 3.49
      - at most 5
 
-The typical-only figures follow. Offsets are the worst of 8 fixed-seed
-mismatch samples at tt.
+The figures judged at one corner, and the offsets over the 8 fixed-seed
+mismatch samples of every corner, follow.
 
 .. list-table::
    :header-rows: 1
@@ -218,36 +232,45 @@ mismatch samples at tt.
      - Value
      - Limit
    * - Coil gain, tt
-     - 1.97
+     - 1.87
      - at least 1.5
    * - Active power with the buffer loaded, tt (mW)
-     - 39.4
+     - 43.8
      - at most 45
-   * - Offset after trim, tt (mV)
-     - 5.8
+   * - Offset after trim, worst of 32 samples (mV)
+     - 3.5 (ss_cold)
      - at most 10
-   * - Offset before trim, tt (mV)
-     - 13.0
+   * - Offset before trim, worst of 32 samples (mV)
+     - 20.6 (ss_cold)
      - reported
    * - Input-stage output, ss_cold (V)
      - 0.82
      - at least 0.75
+   * - Lowest tail voltage, ss_cold (V)
+     - 0.147
+     - at least 0.13
    * - Power-down current, ff at 85 C, light on (uA)
-     - 20.5
+     - 21.1
      - at most 10 (stretch)
+   * - Core area (um2)
+     - 10744
+     -
 
 The offset after trim comes from transient runs, in which ngspice devices are
 silent. The noise that the comparator samples through its input filter is
-estimated from .noise as 1.29 mV rms at the outputs (noise bench, tt, 82 MHz
-noise bandwidth). A trial decision can err only while the output lies within
-about three times that of the threshold, so the offset after trim can grow by
-up to 3.9 mV, to 9.6 mV for the worst sample.
+estimated from .noise as 0.89 mV rms at the outputs (noise bench, tt, 82 MHz
+noise bandwidth, core extracted). A trial decision can err only while the
+output lies within about three times that of the threshold, so the offset
+after trim can grow by up to 2.7 mV, to 6.2 mV for the worst sample.
 
 6 Plots
 =======
 
 The plots are drawn by ``make plots`` from typical runs on the schematic.
+Those below are from the first landing, before the gain tracking, the trim
+path's move and the drawn core. The core's layout follows them.
 
 .. image:: plots/response_tt.png
 .. image:: plots/eye_tt.png
 .. image:: plots/wake_tt.png
+.. image:: plots/core_layout.png

@@ -227,9 +227,11 @@ marked extracted (the drawn core simulated from its layout).
        master's start-up, and a tail replica per stage on that stage's own
        inputs set every tail (vt1, vt2, vtb). Gains re-split with the
        drops of R5.
-     - transimpedance row at every corner: 58.26, 58.37, 56.79 and
-       59.11 dBohm at tt, ss_cold, ss_hot and ff_cold (extracted), a
-       2.3 dB spread. ``make crossings`` (runs/crossings.txt).
+     - transimpedance row at every corner: 58.25, 58.36, 56.79 and
+       59.10 dBohm at tt, ss_cold, ss_hot and ff_cold (extracted), a
+       2.3 dB spread. ``make crossings`` (runs/crossings.txt). A further
+       crossing outside that set, ss at 85 C with bcs passives, gives
+       55.5 dBohm on the schematic and is pending.
    * - R5
      - The second pair's tail was in triode (0.08 V at ss_cold).
      - serious
@@ -239,8 +241,18 @@ marked extracted (the drawn core simulated from its layout).
    * - R6
      - The trim DAC glitches at each code step.
      - minor
-     - R6_FIX
-     - R6_COVER
+     - Each unit's two steering switches are driven make-before-break from
+       a cross-coupled NAND pair. That alone left the peak 13 to 17 times
+       the step, because the DAC current entered after the loop filter and
+       moved the output by (1 + T) times the final change at once. The DAC
+       now sinks its current from the sensing nodes through a PMOS in
+       triode (12.5u/0.13u) in each sensing path, ahead of the filter, so a
+       code step enters like a reference step and settles with the loop's
+       first-order response.
+     - ``wake`` prints step_mv and step_peak_mv of the first trial. The peak
+       lies within 0.5% of the final change at every corner (226 mV for a
+       15 mV step at tt before), and within 3% over the offset row's 32
+       samples (runs/offset_spread.txt).
    * - R7
      - The loop-polarity fault was left out, because the latched loop made
        measure/loop.py stop.
@@ -250,7 +262,7 @@ marked extracted (the drawn core simulated from its layout).
        (tests/test_loop.py).
      - fault loop_polarity listed in signoff/guidewave.toml and caught by
        loop_stability at every corner (-180 deg at all four in a patched
-       copy).
+       copy; the faults check passes in the guidewave run).
    * - R8
      - A crossing was judged on a stand-in only (loop_block's range of 0 at
        ff, 1.08 V, 85 C).
@@ -259,8 +271,9 @@ marked extracted (the drawn core simulated from its layout).
        end and finds where the closed loop's slope doubles. It runs at the
        crossings too, with the eye.
      - loop_range, a row of the project's own (at least 200 uA), met at
-       every corner. runs/crossings.txt: 590 to 1050 uA at the crossings,
-       so the stand-in's finding does not hold on the whole front end.
+       every corner with 400 uA or more. ``make crossings`` runs it at the
+       crossings (runs/crossings.txt), where the stand-in's finding does not
+       hold on the whole front end.
    * - R9
      - The common-gate bias fault could not be caught.
      - serious
@@ -273,9 +286,9 @@ marked extracted (the drawn core simulated from its layout).
        the gain stage), eye margin won on the schematic (51.9 to 52.2% at
        ss_cold), the eye run on the extracted core before its layout key
        went in, and C_int resized for the extracted input node.
-     - eye row at every corner on the extracted core: 55.8% at ss_cold and
-       57.4% at ss_hot (runs/core_extracted.txt). The schematic with the
-       extraction's wire estimates gives 43.1% and 43.9% there, because the
+     - eye row at every corner on the extracted core: 54.0% at ss_cold and
+       55.5% at ss_hot. The schematic with the
+       extraction's wire estimates gives 40.7% and 41.4% there, because the
        kit's pre_layout switch keeps a gate overlap that Magic's extraction
        does not replace; pending as core_schematic_eye.
    * - R11
@@ -288,8 +301,10 @@ marked extracted (the drawn core simulated from its layout).
      - serious
      - Step cap 0.5 ns with the sequencer's output delay at 1 ns (R15).
      - A wake run took 3.4 CPU-minutes before and 2.2 after on the same
-       circuit (runs/wake_step.txt); the 1.5 CPU-minute aim is missed and
-       pending. .ci/run prints its wall time.
+       circuit (runs/wake_step.txt), and about 3 with the core extracted.
+       The 1.5 CPU-minute aim and the 150 CPU-minute budget (about 170 in
+       the guidewave run, 24 minutes on 8 cores) are missed and pending.
+       .ci/run prints its wall time.
    * - R13
      - The gain-tracking repair adds bias loops with no start-up or
        stability cover.
@@ -309,7 +324,8 @@ marked extracted (the drawn core simulated from its layout).
        draw that the weak latch gain at 1.08 V lets through) became
        16u/1u. Memory from the last decision was measured and ruled out.
      - offset row at every corner; ``make offset-spread`` over 32 samples,
-       R14_FIGURE (runs/offset_spread.txt).
+       1.68 mV rms and 3.49 mV at worst with the core extracted, against
+       2.8 and 7.0 mV before (runs/offset_spread.txt).
    * - R15
      - A coarser step let d_cosim reverse time.
      - serious

@@ -21,7 +21,7 @@ xgain  cga  cgb  gain_p gain_n midp midn vt1 vt2 vdd vss gain_stage
 * ----------------------------------------------------------------------------
 * Common-gate device and load
 * ----------------------------------------------------------------------------
-* 110 UCG fingers at 5.2 mA (9.4 uA/um, gm/ID 13, gm + gmb 74 mS), R_in 27 ohm.
+* 110 UCG fingers at 5.2 mA (9.4 uA/um, gm/ID 13, gm + gmb 74 mS), R_in 21 ohm.
 * The drain carries 320 fF of overlap and junction, the largest part of the
 * 74 ohm node, so the width stops here although gm/ID would still rise.
 XMCG out vcg in vss sg13_lv_nmos w=550u l=0.13u ng=110 ad=104.5p as=106p pd=591.8u ps=602.4u

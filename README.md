@@ -1,42 +1,49 @@
 # guidewave
 
-guidewave is a 10 Gb/s pseudo-differential transimpedance front end in IHP SG13G2 for the receiver of a short-reach optical link. It is a hard macro on sg13_lv devices for 1.08 to 1.32 V and 0 to 85 C, with power-down, a defined wake-up and a start-up offset calibration. A photodiode of 1.5 pF drives INP and a matching dummy drives INN. The photodiode capacitance, the bond wire with the lumped coil L_int, and the input node's capacitance C_int form a third-order ladder that is terminated by the input resistance of a common-gate stage. Two resistively loaded pairs and an open-drain buffer into 50 ohm follow. An offset loop senses the outputs through an rhigh and cap_cmim low-pass and sinks the mean photocurrent at the inputs, and at wake-up a sequencer trims the loop's residual offset with a 6-bit current DAC and a StrongARM comparator.
+guidewave is a 10 Gb/s pseudo-differential transimpedance front end in IHP SG13G2 for the receiver of a short-reach optical link. It is a hard macro on sg13_lv devices for 1.08 to 1.32 V and 0 to 85 C, with power-down, a defined wake-up and a start-up offset calibration. A photodiode of 1.5 pF drives INP and a matching dummy drives INN. The photodiode capacitance, the bond wire with the lumped coil L_int, and the input node's capacitance C_int form a third-order ladder that is terminated by the input resistance of a common-gate stage. Two resistively loaded pairs and an open-drain buffer into 50 ohm follow, each on a tail that tracks the rppd loads. An offset loop senses the outputs through an rhigh and cap_cmim low-pass and sinks the mean photocurrent at the inputs. At wake-up a sequencer trims the loop's residual offset with a 6-bit current DAC, which shifts the sensed outputs ahead of the filter, and a StrongARM comparator.
 
 ```
- photodiode  Rs   bond    pad   L_int
+ photodiode  Rs   bond    pad   L_int          core (drawn)
  I, 1.5p ---/\/--UUU--+---||--+--UUU-- INA --[common gate A]--+
                                                               +--[pair]--[pair]--[buffer]--> OUTP/OUTN
  dummy 1.5p -/\/--UUU-+---||--+--UUU-- INB --[common gate B]--+                      |   (50 ohm to VTERM)
                                         ^                                            |
-          NMOS sinks <-- sensing pair <-- rhigh/cap_cmim low-pass <------------------+
-                              ^ trim DAC <-- code[5:0] -- sequencer <-- comparator <-+
+          NMOS sinks <-- sensing pair <-- rhigh/cap_cmim low-pass <-- trim R <-------+
+                                                          trim DAC --^   comparator <-+
+                                                 code[5:0] -- sequencer <-------------+
 ```
 
 ## Results
 
-The table gives the figures of the latest `signoff run signoff/guidewave.toml` on the schematic (transistor level with estimated wire loads, no layout). Each is at tt (1.20 V, 27 C) unless the column says otherwise. The worst corner is named where a row is judged at every corner.
+The table gives the figures of `signoff run signoff/guidewave.toml` as .ci/run runs it. The drawn core (both input stages with C_int, and the gain stage) is simulated from its extraction, every other block from its schematic with estimated wire loads. Figures at tt are at 1.20 V and 27 C. Where a row is judged at every corner, the worst corner is named.
 
-| Figure | Bench | tt | Worst corner | Limit | Status |
-|---|---|---|---|---|---|
-| Differential transimpedance at 100 MHz | ac | 61.1 dBohm | 56.2 dBohm (ss_hot) | at least 56 | met |
-| -3 dB bandwidth, 1.5 pF photodiode, R_s = 2 ohm | ac | 3.78 GHz | 2.83 GHz (ss_cold) | at least 5 | missed at every corner |
-| Coil gain (bandwidth with coil over coil shorted) | ladder | 1.97 | | at least 1.5 | met |
-| Eye opening, PRBS7 at 10 Gb/s, 100 uA pp | eye | 57.8% | 51.9% (ss_cold) | at least 50% | met |
-| Bit errors, PRBS7 | eye | 0 | 0 | 0 | met |
-| Bit errors after wake and calibration | system | 0 | | 0 | met |
-| Wake-up, PD release to within 5 mV of final | wake | 0.58 us | 0.58 us (tt) | at most 1 us | met |
-| Offset after trim, worst of 8 mismatch samples | wake | 5.8 mV | | at most 10 mV | met |
-| Offset before trim, worst of 8 mismatch samples | wake | 13.0 mV | | reported | |
-| Active power, buffer loaded | eye | 39.4 mW | | at most 45 mW | met |
-| Offset loop phase margin, full filter | loop | 93.4 deg | 91.6 deg (ff_cold) | at least 60 | met |
-| Offset loop phase margin, search | loop | 83.2 deg | 68.8 deg (ff_cold) | at least 60 | met |
-| Bias start-up to 95% of final current | startup | 73 ns | 91 ns (ss_hot) | at most 150 ns | met |
-| Input-stage output, lower side | bias | | 0.82 V (ss_cold) | at least 0.75 V | met |
-| Input-referred noise, 1 MHz to 5 GHz (estimate from .noise) | noise | 3.03 uA | 3.45 uA (ff_cold) | at most 5 uA (stretch) | met |
-| Power-down current, light on | pd | | 20.5 uA (ff_cold, 85 C) | at most 10 uA (stretch) | missed |
-| Sequencer outputs unknown after reset | logic | 0 | | 0 | met |
+| Figure | Bench | tt | Worst corner | Source | Limit | Status |
+|---|---|---|---|---|---|---|
+| Differential transimpedance at 100 MHz | ac | 58.3 dBohm | 56.8 dBohm (ss_hot) | extracted core | at least 56 | met |
+| -3 dB bandwidth, 1.5 pF photodiode, R_s = 2 ohm | ac | 3.89 GHz | 3.08 GHz (ss_cold) | extracted core | at least 5 | out of reach |
+| Coil gain (bandwidth with coil over coil shorted) | ladder | 1.87 | | extracted core | at least 1.5 | met |
+| Eye opening, PRBS7 at 10 Gb/s, 100 uA pp | eye | 59.4% | 54.0% (ss_cold) | extracted core | at least 50% | met |
+| Bit errors after wake, calibration, mean light and PRBS7 | system | 0 | 0 (every corner) | extracted core | 0 | met |
+| Offset after trim, 8 mismatch samples at each corner | wake | 3.1 mV | 3.5 mV (ss_cold) | extracted core | at most 10 mV | met |
+| Offset before trim, same samples | wake | 8.4 mV | 20.6 mV (ss_cold) | extracted core | reported | |
+| Wake-up, PD release to within 5 mV of final | wake | 0.42 us | 0.44 us (ss_hot) | extracted core | at most 1 us | met |
+| Active power, buffer loaded | eye | 43.8 mW | | extracted core | at most 45 mW | met |
+| Input-stage output, lower side | bias | | 0.82 V (ss_cold) | extracted core | at least 0.75 V | met |
+| Offset loop phase margin, full filter | loop | 94.5 deg | 93.1 deg (ff_cold) | extracted core | at least 60 | met |
+| Offset loop phase margin, search | loop | 87.0 deg | 74.3 deg (ff_cold) | extracted core | at least 60 | met |
+| Bias start-up to 95% of every tail's final current | startup | 57 ns | 80 ns (ss_hot) | extracted core | at most 150 ns | met |
+| Lowest tail voltage (row of the project's own) | bias | | 0.147 V (ss_cold) | extracted core | at least 0.13 V | met |
+| Tail replica loop margin (row of the project's own) | loop | 93.5 deg | 93.2 deg (ff_cold) | extracted core | at least 60 | met |
+| Loop range (row of the project's own) | range | 720 uA | 400 uA (ss_cold) | extracted core | at least 200 uA | met |
+| Input-referred noise, 1 MHz to 5 GHz (estimate from .noise) | noise | 3.10 uA | 3.49 uA (ff_cold) | extracted core | at most 5 uA (stretch) | met |
+| Power-down current, light on | pd | | 21.1 uA (ff_cold, 85 C) | extracted core | at most 10 uA (stretch) | missed |
+| Sequencer outputs unknown after reset | logic | 0 | | RTL in Icarus | 0 | met |
 
-The bandwidth is open after four recorded attempts, with its best figure and reason in signoff/pending. So are the parts not built yet: the Verilog-A model, the cocotb bench of the sequencer, its OpenROAD flow and the remaining planted faults. The drawn core is signed off on its own (signoff/core.toml), and signoff/guidewave.toml now simulates it from its layout, with the figures of both netlists in the design notes of the drawn core. The datasheet is doc/datasheet.rst, the review findings and their coverage are in doc/design_review.rst, and the design failures met on the way are in doc/design_notes.rst.
+The transimpedance spreads 2.3 dB over the four corners (56.8 to 59.1 dBohm), against 8.1 dB in the first landing. With the core from its schematic (`signoff sim signoff/guidewave.toml ac --corner C --schematic`) the bandwidth is 3.15, 2.31, 2.31 and 3.86 GHz at tt, ss_cold, ss_hot and ff_cold, against 3.89, 3.08, 3.09 and 4.24 GHz with the core extracted. The schematic carries wire estimates taken from the extraction, and it keeps the kit's pre-layout gate overlap, which the extracted netlist leaves to the extraction (design notes, section 4). On that schematic the eye is 40.7% at ss_cold and 41.4% at ss_hot, below the limit, so the real figure lies between the two netlists and signoff/pending lists it. The offset after trim is 1.7 mV rms over the 32 samples (runs/offset_spread.txt).
+
+The drawn core passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors in the kit's KLayout deck, an LVS match, transimpedance with the core extracted of at least 56.8 dBohm at every corner, and its planted layout fault caught. Its area is 10744 um2 (142.3 x 75.5 um). The core's sign-off netlist is Magic's extraction with the fingers of each multi-finger device merged back into one device with its finger count (layout/merge_fingers.py), which signoff checks against the schematic and Magic's capacitance. One device a finger overstated the drain junction and cost 2.7 times the CPU time of a wake run.
+
+The guidewave configuration ends SIGNOFF OPEN, with every failure on the pending list: the bandwidth row, which is out of reach after four recorded attempts, and the rows of parts not built yet (the Verilog-A model, the cocotb bench of the sequencer and its OpenROAD flow). signoff/pending also lists the plan's targets still missed, among them the CI time: the guidewave run took 24 minutes on 8 cores, about 170 CPU-minutes. The datasheet is doc/datasheet.rst, the review findings and their coverage are in doc/design_review.rst, and the design failures met on the way are in doc/design_notes.rst.
 
 ## Running it
 
@@ -47,7 +54,19 @@ make signoff
 make test
 ```
 
-`make signoff` builds the sequencer image for Icarus and runs `signoff run signoff/guidewave.toml`. `make layout` writes the drawn core to build/layout/core.gds, which `signoff run signoff/core.toml` checks (DRC, LVS, extraction and the transimpedance row with the core extracted). `make extracted` writes the core's sign-off netlist, signoff's extraction with each multi-finger device merged back into one instance, which both configurations simulate; `make signoff` and `.ci/run` build it first. `signoff sim signoff/guidewave.toml BENCH --schematic` simulates the core's schematic with its wire estimates instead, and `make core-extracted` records ac and eye both ways at every corner in runs/core_extracted.txt. `make test` runs the sequencer's Icarus benches and the Python tests of the measurements. `make sim BENCH=ac CORNER=tt` runs one bench at one corner, `make tables` writes the gm/ID and standard-cell delay tables under build/tables, and `make rs-sweep` records bandwidth against the photodiode's series resistance in runs/rs_sweep.txt. `make crossings` and `make range-run` record the corner crossings and the eye at every mismatch sample in runs/, and `make plots` draws doc/plots/. `bash .ci/run` builds, tests and signs off from a fresh clone.
+Both build what they need, the pinned venv in build/venv (requirements.txt) included. `make signoff` builds the sequencer image for Icarus, the core's layout and its extracted netlist, and runs `signoff run` on each configuration in signoff/. `make test` runs the sequencer's Icarus benches and the Python tests of the measurements and of the netlist merge. `make sim BENCH=ac CORNER=tt` runs one bench at one corner. `bash .ci/run` builds, tests and signs off from a fresh clone, and prints its wall time.
+
+Longer runs are make targets that record their commands and results in runs/:
+
+| Target | Record |
+|---|---|
+| `make offset-spread` | offset after trim and the search of every wake sample at the four corners |
+| `make core-extracted` | ac and eye at every corner, core extracted and from its schematic |
+| `make crossings` | each block's shortest bench, the loop range and the eye at the corner crossings |
+| `make rs-sweep` | bandwidth against the photodiode's series resistance |
+| `make range-run` | the eye with light on at every mismatch sample |
+
+`make tables` writes the gm/ID and standard-cell delay tables under build/tables, `make layout` writes build/layout/core.gds, and `make plots` draws doc/plots/.
 
 ## Tools
 
@@ -58,10 +77,9 @@ The project needs the following tools, all present on the design machines:
 | signoff | the project's sign-off command; only its last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list |
 | ngspice 45 with d_cosim | every bench, with the sequencer run in Icarus through d_cosim |
 | Icarus Verilog 13 | the sequencer's image for d_cosim and its benches |
-| IHP SG13G2 PDK under $PDK_ROOT | device models and the sg13g2_stdcell netlists |
-| Python 3 with numpy and pytest | measurements, tables and tests (CI installs numpy and pytest into build/venv) |
-| matplotlib | `make plots` only, which draws doc/plots/ |
-| gdstk 1.0.2 | `make layout`, installed into build/venv (`make layout-venv`) |
-| KLayout with its Python module | the kit's PCells for `make layout`, run through $PYTHON_EXE, and the layout picture |
+| IHP SG13G2 PDK under $PDK_ROOT | device models, PCells, DRC deck and the sg13g2_stdcell netlists |
+| KLayout with its Python module | the kit's PCells for `make layout` through $PYTHON_EXE, DRC, and the layout picture |
+| Magic and netgen | extraction and LVS, run by signoff |
+| Python 3 with the packages of requirements.txt | numpy, pytest, gdstk and matplotlib, pinned, installed into build/venv by `make venv` |
 
 cocotb, OpenVAF and OpenROAD are named by the specification for parts that are not built yet.
