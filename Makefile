@@ -93,7 +93,7 @@ plots: venv rtl
 
 # Shortest bench of each block at the corner crossings, recorded with its command
 CROSSINGS := ss_bcs ff_hot_low tt_wcs tt_bcs
-crossings: venv rtl
+crossings: venv rtl layout extracted
 	mkdir -p runs
 	{ echo "# make crossings: signoff sim tools/crossings.toml BENCH --corner CORNER"; \
 	  for corner in $(CROSSINGS); do \

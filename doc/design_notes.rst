@@ -466,37 +466,36 @@ would be needed, and the specification allows neither in this design.
 3 CPU time of the benches
 =========================
 
-The CPU time of one run of each bench is given below, measured with
-``signoff sim`` on an 8-core machine while other simulations shared its
-cores.
+The time of one run of each long bench is given below. It is the wall time
+of each run in the whole ``signoff run signoff/guidewave.toml`` with the
+core extracted, in which eight runs shared the eight cores, so it stands
+close to the CPU time. The first landing's figures were measured with
+``signoff sim`` on the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU time of one run
-   * - ac, ladder, loop, noise, bias
-     - 4 to 10 s
-   * - pd
-     - 13 s
-   * - startup
-     - 9 s
-   * - loop_block, comparator
-     - 15 to 26 s
-   * - seq_smoke
-     - 50 s
+     - First landing
+     - Now
    * - eye
      - 65 s
+     - 2.6 min
+   * - wake
+     - 2.8 min
+     - 3.0 to 3.3 min
    * - system
      - 2.8 min
-   * - wake
-     - 2.8 min (25 min for the 9 runs at tt, nominal and 8 mismatch samples)
+     - 8.1 to 8.9 min
 
-A wake run takes about 2.8 CPU-minutes, more than the 2 minutes aimed at,
-because the 1.6 us run follows every clock and strobe edge of the sequencer
-while the whole front end is solved with 10 GHz poles. A whole
-``signoff run signoff/guidewave.toml`` took 41 to 56 CPU-minutes and 6.5 to
-9 minutes on the 8 cores.
+The wake run is capped at a 0.5 ns step, which took it from 3.4 to
+2.2 CPU-minutes on the first landing's circuit (section 5.1). About 60% of
+its Newton iterations follow the sequencer's clock edges. The system run
+grew with its 3 us of mean light, which lets the full filter settle at
+every corner before the pattern starts. The whole guidewave run took
+24 minutes on the 8 cores, about 170 CPU-minutes, of which the 36 wake and
+4 system runs take about 150. The aims of 1.5 CPU-minutes a wake run and
+150 CPU-minutes for the whole of CI are missed and pending.
 
 4 Drawn core
 ============

@@ -43,7 +43,7 @@ The transimpedance spreads 2.3 dB over the four corners (56.8 to 59.1 dBohm), ag
 
 The drawn core passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors in the kit's KLayout deck, an LVS match, transimpedance with the core extracted of at least 56.8 dBohm at every corner, and its planted layout fault caught. Its area is 10744 um2 (142.3 x 75.5 um). The core's sign-off netlist is Magic's extraction with the fingers of each multi-finger device merged back into one device with its finger count (layout/merge_fingers.py), which signoff checks against the schematic and Magic's capacitance. One device a finger overstated the drain junction and cost 2.7 times the CPU time of a wake run.
 
-The guidewave configuration ends SIGNOFF OPEN, with every failure on the pending list: the bandwidth row, which is out of reach after four recorded attempts, and the rows of parts not built yet (the Verilog-A model, the cocotb bench of the sequencer and its OpenROAD flow). signoff/pending also lists the plan's targets still missed, among them the CI time: the guidewave run took 24 minutes on 8 cores, about 170 CPU-minutes. The datasheet is doc/datasheet.rst, the review findings and their coverage are in doc/design_review.rst, and the design failures met on the way are in doc/design_notes.rst.
+The guidewave configuration ends SIGNOFF OPEN, with every failure on the pending list: the bandwidth row, which is out of reach after four recorded attempts, and the rows of parts not built yet (the Verilog-A model, the cocotb bench of the sequencer and its OpenROAD flow). signoff/pending also lists the plan's targets still missed, among them the CI time: `bash .ci/run` in a fresh clone took 27 min 42 s on 8 cores (while one further simulation shared them), of which the guidewave run took 26 minutes and about 170 CPU-minutes, against the plan's 25 minutes and 150 CPU-minutes. The datasheet is doc/datasheet.rst, the review findings and their coverage are in doc/design_review.rst, and the design failures met on the way are in doc/design_notes.rst.
 
 ## Running it
 
