@@ -80,9 +80,8 @@ xcomp     outp outn strobe compq compqb vdd vss                 comparator
 * ----------------------------------------------------------------------------
 * The core's own wiring, from its extraction, counts only where core_wires = 1.
 * spice/core.spice sets it to 1 and the merged extracted netlist to 0, because
-* the extraction already holds that wiring. Most of the ina to cga coupling is
-* the common-gate device's own source and drain strips. It must stay a coupling
-* capacitor, since the stage's gain of about +3.4 turns it negative at ina.
+* the extraction already holds that wiring. The ina to cga estimate stays a
+* coupling capacitor, for the reason given at C_int in spice/core.spice.
 cw_ina    ina    vss    {58f*core_wires}
 cw_inb    inb    vss    {58f*core_wires}
 cw_incga  ina    cga    {67f*core_wires}
