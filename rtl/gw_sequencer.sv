@@ -81,10 +81,13 @@ module gw_sequencer #(
                     strobe <= 1'b0;
                 end
 
-                // A high comp means OUTP is still above OUTN, so the bit stays
+                // A high comp means OUTP is still above OUTN, so the bit stays.
+                // An unresolved comp (X or Z) takes the else branch and clears
+                // the bit, so the code never goes unknown.
                 DECIDE: begin
-                    code[bit_index] <= comp;
-                    count           <= '0;
+                    if (comp) code[bit_index] <= 1'b1;
+                    else      code[bit_index] <= 1'b0;
+                    count <= '0;
                     if (bit_index == 3'd0) begin
                         state <= SETTLE;
                     end else begin
