@@ -64,8 +64,9 @@ sim: venv rtl
 test: venv logic
 	$(PYTHON) -m pytest -q tests
 
-logic:
-	SIGNOFF_DIR=$(BUILD)/tb bash tb/run.sh
+# The cocotb search bench and the reset test, failing on any failed check
+logic: venv
+	SIGNOFF_DIR=$(BUILD)/tb sh tb/run.sh check
 
 signoff: venv rtl layout extracted
 	status=0; \
