@@ -8,7 +8,8 @@ BITS     = 6
 MID_CODE = 32
 TOP_CODE = 2**BITS - 1
 
-# Trim DAC
+# Trim DAC. The LSB spread is that of the offset row's mismatch samples, and
+# the unit mismatch on top of it is the bench's own assumption.
 LSB_NOMINAL_MV = 1.0
 LSB_SPREAD_MV  = (0.68, 1.34)
 UNIT_SIGMA     = 0.05
