@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff rs-sweep range-run plots crossings offset-spread clean
+.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff rs-sweep range-run plots crossings offset-spread flow clean
 
 all: rtl
 
@@ -80,6 +80,14 @@ rs-sweep: venv rtl
 	mkdir -p runs
 	{ echo "# make rs-sweep: signoff sim $(CONFIG) ac --corner tt --at rs=0,2,4,6,8,10"; \
 	  signoff sim $(CONFIG) ac --corner tt --at rs=0,2,4,6,8,10; } | tee runs/rs_sweep.txt
+
+# The sequencer through OpenROAD-flow-scripts to GDS and its final timing,
+# recorded with its command. The run folder is build/flow.
+flow:
+	mkdir -p runs $(BUILD)
+	sh flow/run.sh > $(BUILD)/flow.txt 2>&1; status=$$?; \
+	{ echo "# make flow: sh flow/run.sh"; cat $(BUILD)/flow.txt; } | tee runs/flow.txt; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -38,12 +38,17 @@ The table gives the figures of `signoff run signoff/guidewave.toml` as .ci/run r
 | Input-referred noise, 1 MHz to 5 GHz (estimate from .noise) | noise | 3.10 uA | 3.49 uA (ff_cold) | extracted core | at most 5 uA (stretch) | met |
 | Power-down current, light on | pd | | 21.1 uA (ff_cold, 85 C) | extracted core | at most 10 uA (stretch) | missed |
 | Sequencer outputs unknown after reset | logic | 0 | | RTL in Icarus | 0 | met |
+| Sequencer setup slack at 100 MHz, 5% derate | flow | | 4.60 ns (slow) | routed layout | at least 0 | met |
+| Sequencer hold slack, 5% derate | flow | | 0.075 ns (fast) | routed layout | at least 0 | met |
+| Sequencer detailed-route violations | flow | 0 | | routed layout | 0 | met |
 
 The transimpedance spreads 2.3 dB over the four corners (56.8 to 59.1 dBohm), against 8.1 dB in the first landing. With the core from its schematic (`signoff sim signoff/guidewave.toml ac --corner C --schematic`) the bandwidth is 3.15, 2.31, 2.31 and 3.86 GHz at tt, ss_cold, ss_hot and ff_cold, against 3.89, 3.08, 3.09 and 4.24 GHz with the core extracted. The schematic carries wire estimates taken from the extraction, and it keeps the kit's pre-layout gate overlap, which the extracted netlist leaves to the extraction (design notes, section 4). On that schematic the eye is 40.7% at ss_cold and 41.4% at ss_hot, below the limit, so the real figure lies between the two netlists and signoff/pending lists it. The offset after trim is 1.7 mV rms over the 32 samples (runs/offset_spread.txt).
 
 The drawn core passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors in the kit's KLayout deck, an LVS match, transimpedance with the core extracted of at least 56.8 dBohm at every corner, and its planted layout fault caught. Its area is 10744 um2 (142.3 x 75.5 um). The core's sign-off netlist is Magic's extraction with the fingers of each multi-finger device merged back into one device with its finger count (layout/merge_fingers.py), which signoff checks against the schematic and Magic's capacitance. One device a finger overstated the drain junction and cost 2.7 times the CPU time of a wake run.
 
-The guidewave configuration ends SIGNOFF OPEN, with every failure on the pending list: the bandwidth row, which is out of reach after four recorded attempts, and the rows of parts not built yet (the Verilog-A model, the cocotb bench of the sequencer and its OpenROAD flow). signoff/pending also lists the plan's targets still missed, among them the CI time: `bash .ci/run` in a fresh clone took 27 min 42 s on 8 cores (while one further simulation shared them), of which the guidewave run took 26 minutes and about 170 CPU-minutes, against the plan's 25 minutes and 150 CPU-minutes. The datasheet is doc/datasheet.rst, the review findings and their coverage are in doc/design_review.rst, and the design failures met on the way are in doc/design_notes.rst.
+The sequencer is taken from its RTL to GDS by the stock OpenROAD-flow-scripts on the ihp-sg13g2 platform at 100 MHz (flow/run.sh, the bench flow). The routed block has 141 cells in 2281 um2 of cell area and is timed with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty on the flow's extracted SPEF, with a 5% derate. The setup figure is the 5 ns bound on PD's asynchronous path into the release flip-flops, and the register and port paths of the clock keep 6.97 ns at slow and 7.46 ns at fast. Hold is tightest at fast between the two release flip-flops. A run takes about 3 minutes and 4 CPU-minutes with two threads (runs/flow.txt).
+
+The guidewave configuration ends SIGNOFF OPEN, with every failure on the pending list: the bandwidth row, which is out of reach after four recorded attempts, and the rows of parts not built yet (the Verilog-A model and the cocotb bench of the sequencer). signoff/pending also lists the plan's targets still missed, among them the CI time: `bash .ci/run` in a fresh clone took 27 min 42 s on 8 cores (while one further simulation shared them), of which the guidewave run took 26 minutes and about 170 CPU-minutes, against the plan's 25 minutes and 150 CPU-minutes. The datasheet is doc/datasheet.rst, the review findings and their coverage are in doc/design_review.rst, and the design failures met on the way are in doc/design_notes.rst.
 
 ## Running it
 
@@ -65,6 +70,7 @@ Longer runs are make targets that record their commands and results in runs/:
 | `make crossings` | each block's shortest bench, the loop range and the eye at the corner crossings |
 | `make rs-sweep` | bandwidth against the photodiode's series resistance |
 | `make range-run` | the eye with light on at every mismatch sample |
+| `make flow` | the sequencer's flow to GDS and its slack and routing violations |
 
 `make tables` writes the gm/ID and standard-cell delay tables under build/tables, `make layout` writes build/layout/core.gds, and `make plots` draws doc/plots/.
 
@@ -80,6 +86,7 @@ The project needs the following tools, all present on the design machines:
 | IHP SG13G2 PDK under $PDK_ROOT | device models, PCells, DRC deck and the sg13g2_stdcell netlists |
 | KLayout with its Python module | the kit's PCells for `make layout` through $PYTHON_EXE, DRC, and the layout picture |
 | Magic and netgen | extraction and LVS, run by signoff |
+| OpenROAD-flow-scripts under $FLOW_HOME, with Yosys 0.69 and OpenROAD | the sequencer's flow to GDS and its final timing |
 | Python 3 with the packages of requirements.txt | numpy, pytest, gdstk and matplotlib, pinned, installed into build/venv by `make venv` |
 
-cocotb, OpenVAF and OpenROAD are named by the specification for parts that are not built yet.
+cocotb and OpenVAF are named by the specification for parts that are not built yet.
