@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff rs-sweep range-run plots crossings offset-spread clean
+.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff rs-sweep range-run datasheet crossings offset-spread clean
 
 all: rtl
 
@@ -76,20 +76,38 @@ signoff: venv rtl layout extracted
 	exit $$status
 
 # Bandwidth against the photodiode's series resistance, recorded with its command
-rs-sweep: venv rtl
+RS_JOBS ?= 3
+rs-sweep: venv rtl layout extracted
 	mkdir -p runs
-	{ echo "# make rs-sweep: signoff sim $(CONFIG) ac --corner tt --at rs=0,2,4,6,8,10"; \
-	  signoff sim $(CONFIG) ac --corner tt --at rs=0,2,4,6,8,10; } | tee runs/rs_sweep.txt
+	{ echo "# make rs-sweep: signoff sim -j $(RS_JOBS) --out $(BUILD)/rs_sweep $(CONFIG) ac --corner tt --at rs=0,2,4,6,8,10"; \
+	  signoff sim -j $(RS_JOBS) --out $(BUILD)/rs_sweep $(CONFIG) ac --corner tt --at rs=0,2,4,6,8,10; } | tee runs/rs_sweep.txt
 
 clean:
 	rm -rf $(BUILD)
 
-# Datasheet plots from typical runs (needs matplotlib)
-plots: venv rtl
-	signoff sim $(CONFIG) ac --corner tt
-	signoff sim $(CONFIG) eye --corner tt
-	signoff sim $(CONFIG) wake --corner tt --samples 0
-	$(PYTHON) tools/plots.py --runs $(BUILD)/signoff --out doc/plots
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# The model's records are checked before the benches run, so a missing one
+# fails the target at once rather than after the simulations. signoff sim
+# exits 1 on a missed row, and the bandwidth row is always missed, so its
+# status is dropped. plots.py fails instead on any run that printed no figure.
+DATASHEET         := $(BUILD)/datasheet
+DATASHEET_JOBS    ?= 3
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold
+MODEL_RS_SWEEP    ?= runs/model_rs_sweep.txt
+OFFSET_DRAWS      ?= runs/offset_draws.csv
+PLOTS             ?= doc/plots
+PLOT_INPUTS        = --runs $(DATASHEET) --rs-sweep runs/rs_sweep.txt \
+                     --model-rs-sweep $(MODEL_RS_SWEEP) --offset-draws $(OFFSET_DRAWS)
+
+datasheet: venv rtl layout extracted
+	$(PYTHON) tools/plots.py --check $(PLOT_INPUTS)
+	signoff sim -j $(DATASHEET_JOBS) --out $(DATASHEET)/ac_eye $(CONFIG) ac eye --corner $(DATASHEET_CORNERS) || true
+	signoff sim --out $(DATASHEET)/wake $(CONFIG) wake --corner tt --samples 0 || true
+	mkdir -p $(PLOTS)
+	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/core.gds -rd png=$(PLOTS)/core_layout.png
+	$(PYTHON) tools/plots.py $(PLOT_INPUTS) --out $(PLOTS)
 
 # Shortest bench of each block at the corner crossings, recorded with its command
 CROSSINGS := ss_bcs ff_hot_low tt_wcs tt_bcs

@@ -10,15 +10,33 @@ guidewave 10 Gb/s transimpedance front end
 =============
 
 guidewave is a pseudo-differential transimpedance front end for a 10 Gb/s
-short-reach optical receiver in IHP SG13G2. It runs from 1.08 to 1.32 V on
-sg13_lv devices at 0 to 85 C. The photodiode on INP and a matching dummy on
-INN drive two common-gate input stages through the bond wire and a lumped coil
-L_int. The photodiode capacitance, the coil and the capacitance of the input
-node form a third-order low-pass ladder that is terminated by the common-gate
-input resistance, so the 1.5 pF of the photodiode is isolated from the
-amplifier. Two resistively loaded pairs and an open-drain buffer drive OUTP
-and OUTN into 50 ohm to VTERM off the macro. An offset loop removes the mean
-photocurrent, and a sequencer trims the loop's residual offset at every wake-up.
+short-reach optical receiver in IHP SG13G2. It is a hard macro on sg13_lv
+devices for 1.08 to 1.32 V and 0 to 85 C, with power-down, a defined wake-up
+and a start-up offset calibration.
+
+The photodiode on INP and a matching dummy on INN drive two common-gate input
+stages through the bond wire, the pad and a lumped coil L_int. The photodiode
+capacitance, the coil and the capacitance of the input node form a third-order
+low-pass ladder that is terminated by the common-gate input resistance, so the
+1.5 pF of the photodiode is isolated from the amplifier. Two resistively
+loaded pairs and an open-drain buffer drive OUTP and OUTN into 50 ohm to VTERM
+off the macro. An offset loop removes the mean photocurrent, and a sequencer
+trims the loop's residual offset with a 6-bit current DAC and a StrongARM
+comparator at every wake-up.
+
+The block diagram shows the macro with the parts of its conditions of use.
+The drawn core holds both input stages with their C_int and the gain pairs.
+
+.. code-block:: text
+
+    photodiode  R_s  bond    pad   L_int          core (drawn)
+    I, 1.5p ---/\/--UUU--+---||--+--UUU-- INA --[common gate A]--+
+                                                                 +--[pair]--[pair]--[buffer]--> OUTP/OUTN
+    dummy 1.5p -/\/--UUU-+---||--+--UUU-- INB --[common gate B]--+                      |   (50 ohm to VTERM)
+                                           ^                                            |
+             NMOS sinks <-- sensing pair <-- rhigh/cap_cmim low-pass <-- trim R <-------+
+                                                             trim DAC --^   comparator <-+
+                                                    code[5:0] -- sequencer <-------------+
 
 2 Pins
 ======
@@ -27,13 +45,14 @@ The macro has the pins below. Digital pins swing from VSS to VDD.
 
 .. list-table::
    :header-rows: 1
+   :widths: 15 15 70
 
    * - Pin
      - Direction
      - Function
    * - INP, INN
      - analog in
-     - Photodiode and dummy, through bond wire and pad
+     - Photodiode and dummy, through bond wire, pad and L_int
    * - OUTP, OUTN
      - analog out
      - Open drains, each loaded by 50 ohm to VTERM off the macro. OUTP rises
@@ -47,15 +66,16 @@ The macro has the pins below. Digital pins swing from VSS to VDD.
      - 100 MHz sequencer clock
    * - PD
      - digital in
-     - Power-down, active high, asynchronous. PD must be high while VDD rises
-       and may be released only once VDD is within 1.08 to 1.32 V, because PD
-       is the sequencer's only reset.
+     - Power-down, active high, asynchronous
    * - READY
      - digital out
      - Calibration done and full filter in
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V
+
+PD must be held high while VDD rises and may be released only once VDD is
+within 1.08 to 1.32 V, because PD is the sequencer's only reset.
 
 3 Operation
 ===========
@@ -65,29 +85,31 @@ The macro has the pins below. Digital pins swing from VSS to VDD.
 
 Each common-gate stage runs at about 5.2 mA from a constant-gm bias
 referenced to an rppd resistor, into a 74 ohm rppd load. The input node
-shows 20.9 ohm and 1.25 pF at tt, and 18.1 to 24.4 ohm and 1.21 to
-1.30 pF over the corners (``signoff sim signoff/guidewave.toml drive``,
-core extracted, resistance from the real part of the input admittance at
-100 MHz and capacitance from its imaginary part at 1 GHz). The two gain
-pairs (2.2 and 1.7 mA a side, gains about 2.8 and 1.8) and the buffer
-(7.9 mA a side, gain about 2.4 into 50 ohm) are resistively loaded NMOS
-pairs. Their tails follow a second constant-gm cell that runs at the pairs'
-own current density, through a tail replica per stage, so each stage's gain
-follows the rppd loads and the transimpedance spreads 2.3 dB over the
-corners. Cross-coupled capacitors no larger than the gate-drain overlap
-cancel the pairs' Miller capacitance. The buffer's open drains sit about
-0.4 V below VTERM. L_int is 0.7 nH, chosen for the eye rather than the
--3 dB corner.
+shows 20.9 ohm and 1.25 pF at tt, and 18.1 to 24.4 ohm and 1.21 to 1.30 pF
+over the corners (``signoff sim signoff/guidewave.toml drive``, core
+extracted). The two gain pairs (2.2 and 1.7 mA a side, gains about 2.8 and
+1.8) and the buffer (7.9 mA a side, gain about 2.4 into 50 ohm) are
+resistively loaded NMOS pairs. Their tails follow a second constant-gm cell
+through a tail replica per stage, so each stage's gain follows the rppd loads
+and the transimpedance spreads 2.3 dB over the corners. Cross-coupled
+capacitors no larger than the gate-drain overlap cancel the pairs' Miller
+capacitance. The buffer's open drains sit about 0.4 V below VTERM.
+
+The ladder was synthesised as a third-order Butterworth low-pass with a
+0.8 nH coil, 0.5 pF on the input node and 24.5 ohm, for a 6.5 GHz corner. It
+is retuned against the droop of the gain pairs, which limit the chain, to
+L_int = 0.7 nH (1.2 nH with the bond), 1.25 pF on the input node and
+20.9 ohm at tt. L_int is chosen for the eye rather than for the -3 dB corner.
 
 3.2 Offset loop
 ---------------
 
-Each output is low-pass filtered by 400 kohm of rhigh and 10.3 pF of cap_cmim.
-The filtered outputs drive an NMOS sensing pair that is folded through PMOS
-and NMOS mirrors into NMOS sinks at INA and INB, so the loop removes the mean
-photocurrent with a closed-loop low corner below 1 MHz. During the search a
-transmission gate bypasses each filter resistor, and at the end the resistor
-is switched in with its capacitor already charged.
+Each output is low-pass filtered by 400 kohm of rhigh and 10.3 pF of
+cap_cmim. The filtered outputs drive an NMOS sensing pair that is folded
+through PMOS and NMOS mirrors into NMOS sinks at INA and INB, so the loop
+removes the mean photocurrent with a closed-loop low corner below 1 MHz.
+During the search a transmission gate bypasses each filter resistor, and at
+the end the resistor is switched in with its capacitor already charged.
 
 3.3 Wake-up and calibration
 ---------------------------
@@ -99,7 +121,7 @@ OUTN. It holds the bypass for 6 more cycles after the last decision, lowers
 it, and raises READY 4 cycles later. READY rises 75 to 76 cycles after PD is
 released (755 ns at 100 MHz). The trim DAC sinks its current from the loop's
 sensing nodes, ahead of the loop filter. A higher trim code steers more of it
-to side B and lowers OUTP. The comparator's inputs each pass through an rppd and
+to side B and lowers OUTP. Each comparator input passes through an rppd and
 cap_cmim low-pass of about 52 MHz, so that the amplifier's noise is sampled
 in a narrow band.
 
@@ -113,10 +135,37 @@ with the bypass on.
 4 Conditions of use
 ===================
 
-The bandwidth depends on the photodiode's series resistance R_s, which adds
-to the ladder's series arm. The table below gives the bandwidth at tt against
-R_s (``make rs-sweep``, schematic). The figures of section 5 are at
-R_s = 2 ohm.
+Every figure of this datasheet holds under the conditions below, which the
+testbenches model with real source impedances and edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Condition
+   * - Supply and temperature
+     - VDD 1.08 to 1.32 V, VTERM equal to VDD, 0 to 85 C
+   * - Photodiode
+     - 1.5 pF with series resistance R_s = 2 ohm nominal, and a matching
+       1.5 pF dummy on INN
+   * - Input bond wire
+     - 0.5 nH, Q = 10 at 5 GHz
+   * - Input pad
+     - 50 fF, an estimate because the PDK's bondpad model is empty
+   * - L_int
+     - 0.7 nH lumped coil outside the macro, Q = 10 at 5 GHz
+   * - Output load
+     - Pad, 0.5 nH bond wire and 50 ohm to VTERM on each output
+   * - IBIAS
+     - 100 uA from a PMOS mirror on a supply of its own
+   * - CLK, PD
+     - 100 MHz clock, both with 50 ps edges through 50 ohm
+
+The bandwidth depends on R_s, which adds to the ladder's series arm. The
+table gives the bandwidth at tt against R_s with the core extracted
+(``make rs-sweep``, runs/rs_sweep.txt). Figure 4 in section 7 draws it
+beside the behavioural model's.
 
 .. list-table::
    :header-rows: 1
@@ -129,25 +178,49 @@ R_s = 2 ohm.
      - 8
      - 10
    * - Bandwidth (GHz)
-     - 4.07
-     - 3.78
-     - 3.45
-     - 3.16
-     - 2.90
-     - 2.70
+     - 4.15
+     - 3.89
+     - 3.62
+     - 3.36
+     - 3.12
+     - 2.92
 
 5 Electrical characteristics
 ============================
 
-The figures below come from ``signoff run signoff/guidewave.toml`` with the
-core simulated from its extraction and every other block from its schematic
-with estimated wire loads. The corners are tt (1.20 V, 27 C), ss_cold
-(1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, 0 C), with wcs
-passives at the slow corners and bcs at the fast one. The DC loop gain is
-printed by the loop bench of the same run.
+5.1 Transistor level
+--------------------
+
+The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V,
+85 C) and ff_cold (1.32 V, 0 C), with wcs passives at the slow corners and
+bcs at the fast one. The source column says how the core was simulated. With
+the core extracted, every other block is simulated from its schematic with
+estimated wire loads. The runs are named by key in the table below.
 
 .. list-table::
    :header-rows: 1
+   :widths: 8 92
+
+   * - Key
+     - Run
+   * - S
+     - ``signoff run signoff/guidewave.toml``
+   * - D
+     - ``make datasheet`` (the eye bench at every corner, identical to that
+       of the sign-off run)
+   * - O
+     - The wake runs of S, 8 fixed-seed mismatch samples at each corner,
+       summarised in runs/offset_spread.txt
+   * - C
+     - ``signoff run signoff/core.toml``
+   * - R
+     - ``make rs-sweep``, runs/rs_sweep.txt
+
+The table gives the figures judged at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 8 8 8 14 12 10
 
    * - Parameter
      - tt
@@ -155,106 +228,162 @@ printed by the loop bench of the same run.
      - ss_hot
      - ff_cold
      - Limit
+     - Source
+     - Run
    * - Transimpedance at 100 MHz (dBohm)
-     - 58.3
-     - 58.4
-     - 56.8
-     - 59.1
+     - 58.25
+     - 58.36
+     - 56.79
+     - 59.10
      - at least 56
-   * - -3 dB bandwidth (GHz)
+     - extracted
+     - S
+   * - -3 dB bandwidth, R_s = 2 ohm (GHz)
      - 3.89
      - 3.08
      - 3.09
      - 4.24
-     - at least 5
-   * - Eye opening, PRBS7 at 10 Gb/s (%)
+     - at least 5 (unmet)
+     - extracted
+     - S
+   * - Eye opening, PRBS7 at 10 Gb/s, 100 uA pp (%)
      - 59.4
      - 54.0
      - 55.5
      - 60.0
      - at least 50
-   * - Bit errors after wake and calibration, PRBS7
+     - extracted
+     - S
+   * - Bit errors after wake, calibration and mean light, PRBS7
      - 0
      - 0
      - 0
      - 0
      - 0
-   * - Wake-up (us)
+     - extracted
+     - S
+   * - Wake-up, PD release to within 5 mV of final (us)
      - 0.42
      - 0.43
      - 0.44
      - 0.42
      - at most 1
-   * - Loop phase margin, full filter (deg)
+     - extracted
+     - S
+   * - Offset loop phase margin, full filter (deg)
      - 94.5
      - 95.9
      - 97.1
      - 93.1
      - at least 60
-   * - Loop phase margin, search (deg)
+     - extracted
+     - S
+   * - Offset loop phase margin, search (deg)
      - 87.0
      - 92.3
      - 94.0
      - 74.3
      - at least 60
-   * - DC loop gain
+     - extracted
+     - S
+   * - Offset loop gain at DC
      - 19.8
      - 10.2
      - 8.4
      - 13.5
-     - (plan: at least 10)
-   * - Bias start-up, every tail (ns)
-     - 57
-     - 69
-     - 80
-     - 48
-     - at most 150
-   * - Loop range (uA)
+     - reported
+     - extracted
+     - S
+   * - Loop range, differential (uA)
      - 720
      - 400
      - 520
      - 1000
      - at least 200
-   * - Input-referred noise, 1 MHz to 5 GHz (uA rms)
+     - extracted
+     - S
+   * - Bias start-up, every tail to 95% (ns)
+     - 57
+     - 69
+     - 80
+     - 48
+     - at most 150
+     - extracted
+     - S
+   * - Input-referred noise, 1 MHz to 5 GHz, estimate from .noise (uA rms)
      - 3.10
      - 2.54
      - 2.89
      - 3.49
-     - at most 5
+     - at most 5 (stretch)
+     - extracted
+     - S
+   * - Active power, buffer loaded (mW)
+     - 43.8
+     - 29.2
+     - 33.1
+     - 59.0
+     - at most 45 at tt
+     - extracted
+     - S (tt), D
 
-The figures judged at one corner, and the offsets over the 8 fixed-seed
-mismatch samples of every corner, follow.
+The table gives the figures judged at one corner or over the mismatch
+samples.
 
 .. list-table::
    :header-rows: 1
+   :widths: 40 18 16 12 14
 
    * - Parameter
      - Value
      - Limit
-   * - Coil gain, tt
+     - Source
+     - Run
+   * - Coil gain, bandwidth over that with the whole coil shorted, tt
      - 1.87
      - at least 1.5
-   * - Active power with the buffer loaded, tt (mW)
-     - 43.8
-     - at most 45
+     - extracted
+     - S
    * - Offset after trim, worst of 32 samples (mV)
-     - 3.5 (ss_cold)
+     - 3.49 (ss_cold)
      - at most 10
+     - extracted
+     - O
+   * - Offset after trim, rms of 32 samples (mV)
+     - 1.68
+     - reported
+     - extracted
+     - O
    * - Offset before trim, worst of 32 samples (mV)
      - 20.6 (ss_cold)
      - reported
-   * - Input-stage output, ss_cold (V)
+     - extracted
+     - O
+   * - Wake-up, worst of 32 samples (us)
+     - 0.46 (ss_hot)
+     - at most 1
+     - extracted
+     - O
+   * - Input-stage output, lower side, ss_cold (V)
      - 0.82
      - at least 0.75
+     - extracted
+     - S
    * - Lowest tail voltage, ss_cold (V)
      - 0.147
      - at least 0.13
+     - extracted
+     - S
    * - Power-down current, ff at 85 C, light on (uA)
      - 21.1
-     - at most 10 (stretch)
-   * - Core area (um2)
-     - 10744
-     -
+     - at most 10 (stretch, missed)
+     - extracted
+     - S
+   * - Sequencer outputs unknown after reset
+     - 0
+     - 0
+     - RTL in Icarus
+     - S
 
 The offset after trim comes from transient runs, in which ngspice devices are
 silent. The noise that the comparator samples through its input filter is
@@ -263,14 +392,134 @@ noise bandwidth, core extracted). A trial decision can err only while the
 output lies within about three times that of the threshold, so the offset
 after trim can grow by up to 2.7 mV, to 6.2 mV for the worst sample.
 
-6 Plots
+On the schematic of the core, with wire estimates taken from its extraction,
+the bandwidth is 3.15, 2.31, 2.31 and 3.86 GHz at tt, ss_cold, ss_hot and
+ff_cold, and the eye is 40.7% at ss_cold and 41.4% at ss_hot
+(``signoff sim signoff/guidewave.toml ac eye --corner C --schematic``).
+The schematic keeps the PDK's pre-layout gate overlap, which the extracted
+netlist leaves to the extraction, so the real eye lies between the two
+netlists.
+
+5.2 Behavioural model
+---------------------
+
+The behavioural model covers the long patterns and the many mismatch draws
+that are too long for transistor runs. Its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 16 12 14
+
+   * - Parameter
+     - Value
+     - Limit
+     - Source
+     - Run
+   * - Bandwidth error against the transistors, every corner (%)
+     - not yet run
+     - at most 10
+     - model
+     - not yet run
+   * - Bit errors and eye opening, PRBS15 at 10 Gb/s
+     - not yet run
+     - reported
+     - model
+     - not yet run
+   * - Offset before trim, 1000 draws (mV)
+     - not yet run
+     - reported
+     - model
+     - not yet run
+   * - Offset after trim, 1000 draws (mV)
+     - not yet run
+     - at most 10
+     - model
+     - not yet run
+
+6 Area
+======
+
+The drawn core measures 142.3 x 75.5 um, 10744 um2, with zero DRC errors in
+the PDK's KLayout deck and an LVS match (run C). The other blocks are not
+drawn yet, so the macro's area is not known.
+
+7 Plots
 =======
 
-The plots are drawn by ``make plots`` from typical runs on the schematic.
-Those below are from the first landing, before the gain tracking, the trim
-path's move and the drawn core. The core's layout follows them.
+The plots are drawn by ``make datasheet`` from its own bench runs and from
+the records in runs/, and the core's picture from the GDS of ``make layout``.
+Figures 4 and 5 need the behavioural model's records, which are not yet run,
+so they are still missing.
 
-.. image:: plots/response_tt.png
-.. image:: plots/eye_tt.png
-.. image:: plots/wake_tt.png
-.. image:: plots/core_layout.png
+.. figure:: plots/response_corners.png
+
+   Figure 1. Differential transimpedance at the four corners, core
+   extracted, R_s = 2 ohm (run D, ac bench).
+
+.. figure:: plots/eye_worst.png
+
+   Figure 2. Eye at the worst corner, core extracted (run D, eye bench).
+
+.. figure:: plots/wake_search.png
+
+   Figure 3. Wake-up from PD release and the trim search at tt, dark input,
+   core extracted, nominal sample (run D, wake bench).
+
+.. figure:: plots/bw_vs_rs.png
+
+   Figure 4. Bandwidth against R_s at tt, transistors with the core
+   extracted (run R) and the behavioural model.
+
+.. figure:: plots/offset_histograms.png
+
+   Figure 5. Output offset before and after trim over 1000 mismatch draws of
+   the behavioural model, with the 10 mV limit marked.
+
+.. figure:: plots/core_layout.png
+
+   Figure 6. Layout of the drawn core, 142.3 x 75.5 um (``make layout``).
+
+8 Open items
+============
+
+The sign-off run ends SIGNOFF OPEN, with every failure on the pending list.
+The table gives each open item with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Item
+     - Best figure
+     - Target
+   * - -3 dB bandwidth (out of reach after four recorded attempts)
+     - 3.89 GHz at tt, 3.08 GHz at ss_cold, core extracted
+     - at least 5 GHz
+   * - Behavioural model and its agreement with the transistors
+     - not built yet
+     - within 10%
+   * - cocotb bench of the sequencer around the model
+     - not built yet, a SystemVerilog bench runs instead
+     - no failure
+   * - OpenROAD flow of the sequencer
+     - not built yet
+     - no violation, no negative slack
+   * - Power-down current (stretch)
+     - 21.1 uA at ff, 85 C
+     - at most 10 uA
+   * - Offset loop gain at DC
+     - 8.4 at ss_hot, 10.2 at ss_cold
+     - at least 10 (design target)
+   * - Input resistance
+     - 18.1 to 24.4 ohm over the corners
+     - 19 to 23 ohm (design target)
+   * - Trim LSB
+     - 0.68 to 1.34 mV over the 32 samples
+     - at most 1 mV (design target)
+   * - Eye on the schematic of the core
+     - 40.7% at ss_cold, 41.4% at ss_hot
+     - at least 50%
+   * - Transimpedance at ss, 1.08 V, 85 C with bcs passives, a crossing
+       outside the four corners
+     - 55.5 dBohm on the schematic of the core
+     - at least 56 dBohm

@@ -66,7 +66,7 @@ Longer runs are make targets that record their commands and results in runs/:
 | `make rs-sweep` | bandwidth against the photodiode's series resistance |
 | `make range-run` | the eye with light on at every mismatch sample |
 
-`make tables` writes the gm/ID and standard-cell delay tables under build/tables, `make layout` writes build/layout/core.gds, and `make plots` draws doc/plots/.
+`make tables` writes the gm/ID and standard-cell delay tables under build/tables, and `make layout` writes build/layout/core.gds. `make datasheet` runs ac and eye at the four corners and wake at tt into build/datasheet, and draws the datasheet's plots into doc/plots from those runs, runs/rs_sweep.txt and the behavioural model's records runs/model_rs_sweep.txt and runs/offset_draws.csv. It fails at once while either of the model's records is missing.
 
 ## Tools
 
@@ -80,6 +80,6 @@ The project needs the following tools, all present on the design machines:
 | IHP SG13G2 PDK under $PDK_ROOT | device models, PCells, DRC deck and the sg13g2_stdcell netlists |
 | KLayout with its Python module | the kit's PCells for `make layout` through $PYTHON_EXE, DRC, and the layout picture |
 | Magic and netgen | extraction and LVS, run by signoff |
-| Python 3 with the packages of requirements.txt | numpy, pytest, gdstk and matplotlib, pinned, installed into build/venv by `make venv` |
+| Python 3 with the packages of requirements.txt | numpy, pytest, gdstk, matplotlib and pillow, pinned, installed into build/venv by `make venv` |
 
 cocotb, OpenVAF and OpenROAD are named by the specification for parts that are not built yet.
