@@ -72,7 +72,7 @@ Longer runs are make targets that record their commands and results in runs/:
 | `make range-run` | the eye with light on at every mismatch sample |
 | `make flow` | the sequencer's flow to GDS and its slack and routing violations |
 
-`make tables` writes the gm/ID and standard-cell delay tables under build/tables, `make layout` writes build/layout/core.gds, and `make plots` draws doc/plots/.
+`make tables` writes the gm/ID and standard-cell delay tables under build/tables, and `make layout` writes build/layout/core.gds. `make datasheet` runs ac and eye at the four corners and wake at tt into build/datasheet, and draws the datasheet's plots into doc/plots from those runs, runs/rs_sweep.txt and the behavioural model's records runs/model_rs_sweep.txt and runs/offset_draws.csv. It fails at once while either of the model's records is missing.
 
 ## Tools
 
@@ -87,6 +87,6 @@ The project needs the following tools, all present on the design machines:
 | KLayout with its Python module | the kit's PCells for `make layout` through $PYTHON_EXE, DRC, and the layout picture |
 | Magic and netgen | extraction and LVS, run by signoff |
 | OpenROAD-flow-scripts under $FLOW_HOME, with Yosys 0.69 and OpenROAD | the sequencer's flow to GDS and its final timing |
-| Python 3 with the packages of requirements.txt | numpy, pytest, gdstk and matplotlib, pinned, installed into build/venv by `make venv` |
+| Python 3 with the packages of requirements.txt | numpy, pytest, gdstk, matplotlib and pillow, pinned, installed into build/venv by `make venv` |
 
 cocotb and OpenVAF are named by the specification for parts that are not built yet.
