@@ -49,6 +49,42 @@ $(BUILD)/extracted/core_merged.spice: $(BUILD)/layout/core.gds spice/core.spice 
 	signoff extract -D core_netlist= --to $(BUILD)/extracted/magic signoff/core.toml core
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/magic/core.spice spice/core.spice $@
 
+# ----------------------------------------------------------------------------
+# Behavioural model
+# ----------------------------------------------------------------------------
+model: $(BUILD)/model/guidewave.osdi
+
+$(BUILD)/model/guidewave.osdi: model/guidewave.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# Long model runs, each fitted at its corner first and recorded in runs/
+MODEL_RUNS := tools/model_runs.toml
+
+model-offsets: venv model
+	mkdir -p runs
+	{ for corner in tt ss_cold ss_hot ff_cold; do \
+	    echo "# make model-offsets: signoff sim $(MODEL_RUNS) offsets --corner $$corner"; \
+	    signoff sim --out $(BUILD)/model_runs/offsets_$$corner $(MODEL_RUNS) offsets --corner $$corner; \
+	  done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/model_offsets.txt
+	cp $(BUILD)/model_runs/offsets_tt/spec/offsets/tt/offset_draws.csv runs/offset_draws.csv
+
+model-prbs15: venv model
+	mkdir -p runs
+	{ for corner in ss_cold tt; do \
+	    echo "# make model-prbs15: signoff sim $(MODEL_RUNS) prbs15 --corner $$corner"; \
+	    signoff sim --out $(BUILD)/model_runs/prbs15_$$corner $(MODEL_RUNS) prbs15 --corner $$corner; \
+	  done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/model_prbs15.txt
+
+model-rs-sweep: venv model
+	mkdir -p runs
+	signoff sim --out $(BUILD)/model_runs/rs_sweep $(MODEL_RUNS) rs_sweep --corner tt 2>&1 \
+	  | grep -v '^Not a sign-off' > $(BUILD)/model_runs/rs_sweep.log
+	{ echo "# make model-rs-sweep: signoff sim $(MODEL_RUNS) rs_sweep --corner tt"; \
+	  sed -n 's/^\([0-9.][0-9.]*\) \([0-9.][0-9.]*\)$$/\1 \2/p' \
+	      $(BUILD)/model_runs/rs_sweep/spec/rs_sweep/tt/command.log; } > runs/model_rs_sweep.txt
+	cat runs/model_rs_sweep.txt
+
 tables: venv
 	$(PYTHON) tools/gmid.py --out $(BUILD)/tables --corner tt
 
@@ -68,7 +104,7 @@ test: venv logic
 logic: venv
 	SIGNOFF_DIR=$(BUILD)/tb sh tb/run.sh check
 
-signoff: venv rtl layout extracted
+signoff: venv rtl layout extracted model
 	status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \

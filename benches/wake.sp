@@ -15,8 +15,11 @@ xboard    a inp inn outp outn ibias vterm 0                     board
 xdut      inp inn outp outn ibias clk pd ready vdd 0            guidewave
 cready    ready 0 20f
 
-* PD released at 100 ns, CLK at 100 MHz, both through 50 ohm
-vpd       pds   0 pwl(0 {vdd} 100n {vdd} 100.05n 0)
+* PD released at 20 ns, CLK at 100 MHz, both through 50 ohm. The operating
+* point is already the power-down state, so a longer wait adds nothing. READY
+* comes 0.77 us after release, and the run ends 0.6 us later, which leaves
+* the measurement's 100 ns window starting 500 ns after READY.
+vpd       pds   0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
 rpd       pds   pd 50
 vclk      clks  0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 rclk      clks  clk 50
@@ -24,7 +27,7 @@ rclk      clks  clk 50
 * A 0.5 ns cap is enough for the 100 MHz clock and the trim steps. The
 * sequencer's output delay is longer than the cap, so d_cosim never has to
 * cut back a step that Icarus has already passed.
-.tran 0.1n 1.6u 0 0.5n
+.tran 0.1n 1.45u 0 0.5n
 
 .control
 save outp outn ready xdut.xafe.strobe xdut.xafe.compq

@@ -85,9 +85,9 @@ within 1.08 to 1.32 V, because PD is the sequencer's only reset.
 
 Each common-gate stage runs at about 5.2 mA from a constant-gm bias
 referenced to an rppd resistor, into a 74 ohm rppd load. The input node
-shows 20.9 ohm and 1.25 pF at tt, and 18.1 to 24.4 ohm and 1.21 to 1.30 pF
-over the corners (``signoff sim signoff/guidewave.toml drive``, core
-extracted). The two gain pairs (2.2 and 1.7 mA a side, gains about 2.8 and
+shows 20.7 ohm and 1.27 pF at tt, and 17.95 to 24.19 ohm and 1.23 to
+1.32 pF over the corners (``signoff sim signoff/guidewave.toml drive``, core
+extracted, runs/drive_corners.txt). The two gain pairs (2.2 and 1.7 mA a side, gains about 2.8 and
 1.8) and the buffer (7.9 mA a side, gain about 2.4 into 50 ohm) are
 resistively loaded NMOS pairs. Their tails follow a second constant-gm cell
 through a tail replica per stage, so each stage's gain follows the rppd loads
@@ -98,16 +98,17 @@ capacitance. The buffer's open drains sit about 0.4 V below VTERM.
 The ladder was synthesised as a third-order Butterworth low-pass with a
 0.8 nH coil, 0.5 pF on the input node and 24.5 ohm, for a 6.5 GHz corner. It
 is retuned against the droop of the gain pairs, which limit the chain, to
-L_int = 0.7 nH (1.2 nH with the bond), 1.25 pF on the input node and
-20.9 ohm at tt. L_int is chosen for the eye rather than for the -3 dB corner.
+L_int = 0.7 nH (1.2 nH with the bond), 1.27 pF on the input node and
+20.7 ohm at tt. L_int is chosen for the eye rather than for the -3 dB corner.
 
 3.2 Offset loop
 ---------------
 
 Each output is low-pass filtered by 400 kohm of rhigh and 10.3 pF of
 cap_cmim. The filtered outputs drive an NMOS sensing pair that is folded
-through PMOS and NMOS mirrors into NMOS sinks at INA and INB, so the loop
-removes the mean photocurrent with a closed-loop low corner below 1 MHz.
+through PMOS and NMOS mirrors (2 to 22) into NMOS sinks at INA and INB, so
+the loop removes the mean photocurrent with a closed-loop low corner below
+1 MHz.
 During the search a transmission gate bypasses each filter resistor, and at
 the end the resistor is switched in with its capacitor already charged.
 
@@ -178,12 +179,12 @@ beside the behavioural model's.
      - 8
      - 10
    * - Bandwidth (GHz)
-     - 4.15
-     - 3.89
-     - 3.62
-     - 3.36
-     - 3.12
-     - 2.92
+     - 4.17
+     - 3.91
+     - 3.63
+     - 3.37
+     - 3.13
+     - 2.93
 
 5 Electrical characteristics
 ============================
@@ -231,25 +232,25 @@ The table gives the figures judged at every corner.
      - Source
      - Run
    * - Transimpedance at 100 MHz (dBohm)
-     - 58.25
+     - 58.26
      - 58.36
-     - 56.79
-     - 59.10
+     - 56.78
+     - 59.11
      - at least 56
      - extracted
      - S
    * - -3 dB bandwidth, R_s = 2 ohm (GHz)
-     - 3.89
-     - 3.08
-     - 3.09
-     - 4.24
+     - 3.91
+     - 3.10
+     - 3.12
+     - 4.25
      - at least 5 (unmet)
      - extracted
      - S
    * - Eye opening, PRBS7 at 10 Gb/s, 100 uA pp (%)
-     - 59.4
-     - 54.0
-     - 55.5
+     - 59.5
+     - 54.1
+     - 55.6
      - 60.0
      - at least 50
      - extracted
@@ -271,34 +272,34 @@ The table gives the figures judged at every corner.
      - extracted
      - S
    * - Offset loop phase margin, full filter (deg)
-     - 94.5
-     - 95.9
-     - 97.1
-     - 93.1
+     - 93.7
+     - 94.8
+     - 95.8
+     - 92.4
      - at least 60
      - extracted
      - S
    * - Offset loop phase margin, search (deg)
-     - 87.0
-     - 92.3
-     - 94.0
-     - 74.3
+     - 83.6
+     - 90.0
+     - 91.7
+     - 68.0
      - at least 60
      - extracted
      - S
    * - Offset loop gain at DC
-     - 19.8
+     - 16.5
+     - 12.5
      - 10.2
-     - 8.4
-     - 13.5
+     - 24.2
      - reported
      - extracted
      - S
    * - Loop range, differential (uA)
-     - 720
-     - 400
-     - 520
-     - 1000
+     - 860
+     - 480
+     - 620
+     - 1200
      - at least 200
      - extracted
      - S
@@ -311,18 +312,18 @@ The table gives the figures judged at every corner.
      - extracted
      - S
    * - Input-referred noise, 1 MHz to 5 GHz, estimate from .noise (uA rms)
-     - 3.10
-     - 2.54
-     - 2.89
-     - 3.49
+     - 3.28
+     - 2.65
+     - 2.99
+     - 3.74
      - at most 5 (stretch)
      - extracted
      - S
    * - Active power, buffer loaded (mW)
-     - 43.8
-     - 29.2
-     - 33.1
-     - 59.0
+     - 44.0
+     - 29.3
+     - 33.2
+     - 59.2
      - at most 45 at tt
      - extracted
      - S (tt), D
@@ -340,22 +341,22 @@ samples.
      - Source
      - Run
    * - Coil gain, bandwidth over that with the whole coil shorted, tt
-     - 1.87
+     - 1.88
      - at least 1.5
      - extracted
      - S
    * - Offset after trim, worst of 32 samples (mV)
-     - 3.49 (ss_cold)
+     - 5.38 (ss_cold)
      - at most 10
      - extracted
      - O
    * - Offset after trim, rms of 32 samples (mV)
-     - 1.68
+     - 1.95
      - reported
      - extracted
      - O
    * - Offset before trim, worst of 32 samples (mV)
-     - 20.6 (ss_cold)
+     - 18.5 (ss_cold)
      - reported
      - extracted
      - O
@@ -365,7 +366,7 @@ samples.
      - extracted
      - O
    * - Input-stage output, lower side, ss_cold (V)
-     - 0.82
+     - 0.816
      - at least 0.75
      - extracted
      - S
@@ -375,7 +376,7 @@ samples.
      - extracted
      - S
    * - Power-down current, ff at 85 C, light on (uA)
-     - 21.1
+     - 21.08
      - at most 10 (stretch, missed)
      - extracted
      - S
@@ -384,18 +385,40 @@ samples.
      - 0
      - RTL in Icarus
      - S
+   * - Sequencer bench failures, cocotb around a model of the loop, 2964
+       checks
+     - 0
+     - 0
+     - RTL in Icarus
+     - S
+   * - Sequencer setup slack at 100 MHz, slow and fast Liberty, 5% derate
+       (ns)
+     - 4.60 (slow, PD's asynchronous bound)
+     - at least 0
+     - routed layout
+     - S
+   * - Sequencer hold slack, slow and fast Liberty, 5% derate (ns)
+     - 0.075 (fast)
+     - at least 0
+     - routed layout
+     - S
+   * - Sequencer detailed-route violations
+     - 0
+     - 0
+     - routed layout
+     - S
 
 The offset after trim comes from transient runs, in which ngspice devices are
 silent. The noise that the comparator samples through its input filter is
 estimated from .noise as 0.89 mV rms at the outputs (noise bench, tt, 82 MHz
 noise bandwidth, core extracted). A trial decision can err only while the
 output lies within about three times that of the threshold, so the offset
-after trim can grow by up to 2.7 mV, to 6.2 mV for the worst sample.
+after trim can grow by up to 2.7 mV, to 8.1 mV for the worst sample.
 
 On the schematic of the core, with wire estimates taken from its extraction,
-the bandwidth is 3.15, 2.31, 2.31 and 3.86 GHz at tt, ss_cold, ss_hot and
-ff_cold, and the eye is 40.7% at ss_cold and 41.4% at ss_hot
-(``signoff sim signoff/guidewave.toml ac eye --corner C --schematic``).
+the bandwidth is 3.17, 2.32, 2.32 and 3.88 GHz at tt, ss_cold, ss_hot and
+ff_cold, and the eye is 41.0% at ss_cold and 41.7% at ss_hot
+(runs/schematic_ac.txt and runs/schematic_eye.txt).
 The schematic keeps the PDK's pre-layout gate overlap, which the extracted
 netlist leaves to the extraction, so the real eye lies between the two
 netlists.
@@ -403,8 +426,11 @@ netlists.
 5.2 Behavioural model
 ---------------------
 
-The behavioural model covers the long patterns and the many mismatch draws
-that are too long for transistor runs. Its figures are listed below.
+The behavioural model (model/guidewave.va, compiled by OpenVAF) takes its
+parameters from block simulations of the same netlists at each corner, the
+core from its extraction, and is run for the records that are too long for
+transistor runs. Its agreement with the transistors is judged at every
+corner by the sign-off run (S). The table gives its figures.
 
 .. list-table::
    :header-rows: 1
@@ -415,41 +441,63 @@ that are too long for transistor runs. Its figures are listed below.
      - Limit
      - Source
      - Run
-   * - Bandwidth error against the transistors, every corner (%)
-     - not yet run
+   * - Bandwidth against the transistors' at each corner, worst (%)
+     - 0.20 (ss_hot)
      - at most 10
      - model
-     - not yet run
-   * - Bit errors and eye opening, PRBS15 at 10 Gb/s
-     - not yet run
+     - S
+   * - Transistors' transimpedance less the model's, worst (dB)
+     - 0.041 (ff_cold)
+     - at most 1
+     - model
+     - S
+   * - Eye opening, PRBS15 at 10 Gb/s, 100 uA pp, ss_cold / tt (%)
+     - 50.8 / 54.4
      - reported
      - model
-     - not yet run
-   * - Offset before trim, 1000 draws (mV)
-     - not yet run
+     - P
+   * - Bit errors, PRBS15, 31767 bits at ss_cold and at tt
+     - 0 / 0
      - reported
      - model
-     - not yet run
-   * - Offset after trim, 1000 draws (mV)
-     - not yet run
+     - P
+   * - Baseline wander of the offset loop, PRBS15, ss_cold / tt (mV)
+     - 2.64 / 3.23
+     - reported
+     - model
+     - P
+   * - Offset before trim, 1000 draws a corner, rms / worst (mV)
+     - 4.57 / 15.2 (ss_hot)
+     - reported
+     - model
+     - M
+   * - Offset after trim, 1000 draws a corner, rms / worst (mV)
+     - 1.86 (ss_hot) / 6.11 (tt), none of the 4000 over 10 mV
      - at most 10
      - model
-     - not yet run
+     - M
+
+The runs are ``make model-prbs15`` (P, runs/model_prbs15.txt) and
+``make model-offsets`` (M, runs/model_offsets.txt). The draws' sigmas come
+from the PDK's mismatch terms applied to each device's size and gm/ID, the
+comparator's from its own bench, and the DAC's common error from the spread
+of the first trial step in the transistors' wake runs.
 
 6 Area
 ======
 
 The drawn core measures 142.3 x 75.5 um, 10744 um2, with zero DRC errors in
-the PDK's KLayout deck and an LVS match (run C). The other blocks are not
-drawn yet, so the macro's area is not known.
+the PDK's KLayout deck and an LVS match (run C). The sequencer, routed by
+the stock OpenROAD flow on sg13g2_stdcell, holds 141 cells in 2281 um2 of
+cell area (runs/flow.txt). The other analog blocks are
+not drawn yet, so the macro's area is not known.
 
 7 Plots
 =======
 
 The plots are drawn by ``make datasheet`` from its own bench runs and from
-the records in runs/, and the core's picture from the GDS of ``make layout``.
-Figures 4 and 5 need the behavioural model's records, which are not yet run,
-so they are still missing.
+the records in runs/ (runs/model_rs_sweep.txt and runs/offset_draws.csv for
+figures 4 and 5), and the core's picture from the GDS of ``make layout``.
 
 .. figure:: plots/response_corners.png
 
@@ -468,12 +516,12 @@ so they are still missing.
 .. figure:: plots/bw_vs_rs.png
 
    Figure 4. Bandwidth against R_s at tt, transistors with the core
-   extracted (run R) and the behavioural model.
+   extracted (run R) and the behavioural model (``make model-rs-sweep``).
 
 .. figure:: plots/offset_histograms.png
 
    Figure 5. Output offset before and after trim over 1000 mismatch draws of
-   the behavioural model, with the 10 mV limit marked.
+   the behavioural model at tt, with the 10 mV limit marked (run M).
 
 .. figure:: plots/core_layout.png
 
@@ -482,8 +530,9 @@ so they are still missing.
 8 Open items
 ============
 
-The sign-off run ends SIGNOFF OPEN, with every failure on the pending list.
-The table gives each open item with its best figure.
+``signoff run --release`` ends SIGNOFF PASS on the core's configuration and
+SIGNOFF OPEN on the front end's, whose one open row is the bandwidth, out of
+reach. The table gives each open item with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -493,33 +542,31 @@ The table gives each open item with its best figure.
      - Best figure
      - Target
    * - -3 dB bandwidth (out of reach after four recorded attempts)
-     - 3.89 GHz at tt, 3.08 GHz at ss_cold, core extracted
+     - 3.91 GHz at tt, 3.10 GHz at ss_cold, core extracted
      - at least 5 GHz
-   * - Behavioural model and its agreement with the transistors
-     - not built yet
-     - within 10%
-   * - cocotb bench of the sequencer around the model
-     - not built yet, a SystemVerilog bench runs instead
-     - no failure
-   * - OpenROAD flow of the sequencer
-     - not built yet
-     - no violation, no negative slack
    * - Power-down current (stretch)
-     - 21.1 uA at ff, 85 C
+     - 21.08 uA at ff, 85 C
      - at most 10 uA
-   * - Offset loop gain at DC
-     - 8.4 at ss_hot, 10.2 at ss_cold
-     - at least 10 (design target)
    * - Input resistance
-     - 18.1 to 24.4 ohm over the corners
+     - 17.95 to 24.19 ohm over the corners (runs/drive_corners.txt). It
+       follows the rppd reference, whose corners spread it by about 15%.
      - 19 to 23 ohm (design target)
    * - Trim LSB
-     - 0.68 to 1.34 mV over the 32 samples
+     - 0.72 to 1.39 mV over the 32 samples, from the outputs' common mode
+       through the trim PMOS (runs/bias_mismatch_ss_hot.txt)
      - at most 1 mV (design target)
+   * - Transimpedance over mismatch samples, not a row of the
+       specification
+     - 55.76 to 58.57 dBohm over 8 samples at ss_hot
+       (runs/zt_mismatch_ss_hot.txt)
+     - at least 56 dBohm
    * - Eye on the schematic of the core
-     - 40.7% at ss_cold, 41.4% at ss_hot
+     - 41.0% at ss_cold, 41.7% at ss_hot (runs/schematic_eye.txt)
      - at least 50%
    * - Transimpedance at ss, 1.08 V, 85 C with bcs passives, a crossing
        outside the four corners
-     - 55.5 dBohm on the schematic of the core
+     - 55.53 dBohm, core extracted (runs/crossing_ss_hot_bcs.txt)
      - at least 56 dBohm
+   * - CI time
+     - 26 min 21 s on 8 cores, about 186 run-minutes
+     - 25 minutes and 150 CPU-minutes (design target)

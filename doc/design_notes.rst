@@ -184,11 +184,13 @@ Icarus benches and the smoke bench of the sequencer through d_cosim.
        on fork and join_any with disable fork
      - Simulator limits.
      - The testbench records edges in module-level always blocks.
-     - tb/run.sh.
+     - The first SystemVerilog search bench, since replaced by the cocotb
+       bench (section 7).
    * - Reset never fired in the testbench
      - pd initialised high at time 0 gives no edge.
      - The bench raises pd at 0.5 ns. The RTL was not at fault.
-     - tb/run.sh.
+     - The first SystemVerilog search bench, since replaced by the cocotb
+       bench (section 7).
    * - Sampled noise too large for the offset limit
      - With the 190 MHz input filter the comparator sampled 2.1 mV rms of
        output noise (estimate from .noise, tt). Three times that on top of
@@ -384,6 +386,9 @@ tt, ss_cold, ss_hot and ff_cold (``signoff run signoff/guidewave.toml``,
 core extracted; 3.15, 2.31, 2.31 and 3.86 GHz with ``signoff sim ...
 --schematic``). These changes were repairs of other findings and are not
 counted as attempts at this row.
+With the sink mirror of section 5.2.7 the sign-off run gives 3.91, 3.10,
+3.12 and 4.25 GHz (core extracted), and the schematic 3.17, 2.32, 2.32 and
+3.88 GHz (runs/schematic_ac.txt).
 
 2.1 Why the row is out of reach
 -------------------------------
@@ -496,6 +501,44 @@ every corner before the pattern starts. The whole guidewave run took
 24 minutes on the 8 cores, about 170 CPU-minutes, of which the 36 wake and
 4 system runs take about 150. The aims of 1.5 CPU-minutes a wake run and
 150 CPU-minutes for the whole of CI are missed and pending.
+
+A wake run took about 9200 time points over its 1.6 us, 5200 to 6300 a
+microsecond in every part of the run, in power-down, during the search and
+after READY alike. The clock's 50 ps edges set the step, about 20 points an
+edge. Two further attempts were made on one nominal tt run each, with the
+core extracted and two runs sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - CPU time a run
+     - Result
+   * - The sequencer's clock gated by READY in the analog top (an
+       sg13g2_lgcp_1 after an inverter on READY)
+     - 185 s against 145 s
+     - Slower, because the pin's edges still switch the gate's latch and
+       the step follows them. Not kept.
+   * - PD released at 20 ns in place of 100 ns, and the run ended at
+       1.45 us in place of 1.6 us, which still starts the measurement's
+       window 500 ns after READY
+     - 172 s against 189 s
+     - Kept. wake_us, offset_mv, offset_before_mv and step_mv print the
+       same (0.42115 us, 0.46948, 0.47063 and 14.9 mV), and step_glitch_mv
+       1.8658 against 1.8661 mV, because the operating point is already the
+       power-down state.
+
+.ci/run now also runs the two configurations side by side, so that the
+core's DRC, LVS and extraction overlap the front end's simulations.
+
+With both kept, the model bench, the flow and the new fault added, and the
+two configurations side by side, ``bash .ci/run`` in a fresh clone with an
+empty HOME took 26 min 21 s on 8 cores. The run times of the guidewave
+configuration's simulations, each from its start to its log's end, add up
+to about 186 minutes: 36 wake runs 122, 4 system runs 36, 4 eye runs 10,
+the three faults 5, the flow 2.3 (two threads) and the rest 10. Runs that
+shared cores count their waiting, so the CPU time is somewhat lower, but
+the aims of 25 minutes and 150 CPU-minutes stay missed and pending.
 
 4 Drawn core
 ============
@@ -1403,3 +1446,289 @@ The eye at ss_cold opens 50.8 % (eye, ss_cold, schematic, bit_errors 0),
 against the datasheet's 51.9 %, because each trim PMOS still hangs about
 10 fF of channel on its output.
 
+
+5.2.7 Loop gain
+~~~~~~~~~~~~~~~
+
+The sink mirror went from 2 to 18 to 2 to 22, four more 4/0.5 sink units a
+side at the same 19 uA each, so every unit keeps its drain headroom. The
+DC loop gain at ss_hot rose from 8.37 to 10.22 and the search margin at
+ff_cold fell from 74.2 to 68.0 deg (loop, schematic blocks, core
+extracted). The extra 75 uA a side flows through the common-gate devices,
+which moved the input stage's output at ss_cold from 0.820 to 0.816 V and
+the lowest tail from 0.1470 to 0.1466 V (bias), the transimpedance at ss_hot
+from 56.79 to 56.78 dBohm (ac), the loop range at tt from 720 to 860 uA
+(range) and the eye at ss_cold from 54.0 to 54.1% (eye). The system bench
+gave no bit error at ss_cold and ss_hot (52.6 and 54.0%), and the wake
+bench's 8 samples at ss_hot an offset after trim of at most 5.05 mV. The
+figures of every corner are those of the sign-off run in the README: DC loop
+gain 16.5, 12.5, 10.2 and 24.2 at tt, ss_cold, ss_hot and ff_cold.
+
+6 Behavioural model
+===================
+
+6.1 Structure
+-------------
+
+model/guidewave.va is a continuous-time Verilog-A module compiled by
+OpenVAF (make model). Its ports are INA, INB, OUTP and OUTN, so the
+photodiode, bond, pad and L_int stay the bench's own SPICE, and
+model/afe_model.spice puts it in place of the analog top with the same
+ports. The signal path is differential:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Equation in the model
+     - Fitted from
+   * - Input stages
+     - I_A = Y_D (V_A - V_B) / 2 + Y_C (V_A + V_B) / 2, each admittance
+       G_inf + (G_0 - G_inf) / (1 + s tau) + s C
+     - V(ina) - V(inb) and V(ina) + V(inb) per unit current into INA,
+       50 MHz to 10 GHz
+   * - Input stages and first pair
+     - a_1 (1 + s tz_1) / (1 + s t0_1 / q_1 + (s t0_1)^2) on V_A - V_B
+     - V(midp) - V(midn) over V(ina) - V(inb)
+   * - Second pair
+     - a_2 / (1 + s tp_2)
+     - V(gain_p) - V(gain_n) over V(midp) - V(midn)
+   * - Buffer
+     - a transconductance gm_b with drain admittance go_b + s co_b and its
+       idle current into the board's loads
+     - two runs, one driven at INA and one at the drains, solved together
+   * - Comparator input
+     - s cx and a series branch gx, tau_x (its input filter)
+     - the comparator's input current
+   * - Offset loop
+     - R_t, then R_F (with R_byp in parallel when bypassed) into C_F, the
+       sensing node's capacitance c_sen, and sinks gm_l / (1 + s tau_l)
+       on V(fltp) - V(fltn)
+     - the loop input's admittance with the filter full and bypassed, the
+       sinks' current for a differential drive of the gates, and the DAC
+       currents and trim drops at the operating point
+   * - Trim DAC
+     - i_unit (1 + e_k) 2^k a bit, to side B when set
+     - the DAC currents at code 32
+
+Offsets before trim enter as ios_sink (sinks, at the inputs), vos_mid and
+vos_gain (pairs, at their outputs), vos_b (buffer), vos_s (sensing pair)
+and e0 to e5 (DAC bits). The comparator's offset is added by the search.
+
+6.2 Fit
+-------
+
+model/fit.py wires the blocks as the architecture connects them, not through
+spice/afe.spice, so that a slip in the analog top is not absorbed by the
+fit. The loop is closed at DC through 1 MH coils and opened at AC by 1 F
+capacitors on the sensing gates, so the fit sees the macro's own operating
+point and the forward path alone. One deck holds bias, core, buffer, loop,
+DAC and comparator with the analog top's wire estimates outside the core,
+the board's output loads and IBIAS from its PMOS mirror. It is simulated
+three times at the corner (drive at INA, drive at the sensing gates, drive
+at the buffer's drains) and once more with the filter bypassed.
+
+The model bench (model/bench.py) then runs the ac bench's own deck twice at
+the same corner, on the transistors and on the model, and prints both
+figures, bw_error_pct and zt_error_db. A bench run takes about 25 s.
+
+6.3 Design failures
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Figure and run
+   * - Model bandwidth 7.4% low at ss_hot
+     - Each stage fitted alone as real poles and a zero (common gate two
+       poles and a zero, pairs one pole), each 1 to 1.8% low near the edge,
+       and the errors added up.
+     - The input stages and the first pair fitted together up to midp and
+       midn as one biquad with a zero, which the linearised fit found with
+       poles at 4.1 +- 2.6j GHz (tt). A grid start and a fixed-step simplex
+       replaced the single start, and the fit weighs 0.5 to 8 GHz three
+       times.
+     - bw_error_pct 2.3, 3.4, 7.4 and 0.4 before, 0.18, 0.26, 0.09 and 0.01
+       after at tt, ss_cold, ss_hot and ff_cold (model bench, core
+       extracted).
+   * - Model bandwidth 5% low after the loop's input capacitance was added
+       at the output
+     - The 64 fF that the loop's input shows at GHz sits behind the 430 ohm
+       trim resistor, not on OUTP.
+     - c_sen on the sensing node behind r_t.
+     - Part of the figures above.
+   * - Filter capacitance fitted as 93 pF
+     - A series RC read the DAC drains' 0.5 uS at the sensing node as part
+       of the filter.
+     - The fit holds a conductance beside the series RC (11.1 pF and
+       403 kohm at tt).
+     - fit_error_filter 0.034.
+
+6.4 Agreement
+-------------
+
+The table gives the model bench at every corner (core extracted), from
+``signoff run --release signoff/guidewave.toml`` in the CI's fresh clone.
+zt_error_db is 0.021 to 0.041 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, dBohm
+     - Model, dBohm
+     - Transistors, GHz
+     - Model, GHz
+     - bw_error_pct
+   * - tt
+     - 58.26
+     - 58.23
+     - 3.905
+     - 3.901
+     - 0.11
+   * - ss_cold
+     - 58.36
+     - 58.34
+     - 3.099
+     - 3.094
+     - 0.15
+   * - ss_hot
+     - 56.78
+     - 56.76
+     - 3.117
+     - 3.123
+     - 0.20
+   * - ff_cold
+     - 59.11
+     - 59.07
+     - 4.250
+     - 4.251
+     - 0.02
+
+The model's DC loop gain follows from its parameters as gm_l / Y_D(0)
+times the DC gain of the chain and the buffer into its load. At tt it is
+15.5 with the 2 to 22 mirror, against 16.5 from the loop bench of the same
+run (12.8 against 13.5 with the 2 to 18 mirror), a check that the loop's
+parts are in place.
+
+6.5 Long runs
+-------------
+
+Each long run fits the model at its corner first (tools/model_runs.toml)
+and is recorded with its command in runs/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+     - Record
+   * - PRBS15 at 10 Gb/s, 100 uA pp, loop settled at the 50 uA mean, 31767
+       bits judged
+     - ss_cold: eye 50.8%, no bit error, wander 2.64 mV (4.5% of the
+       58.1 mV swing). tt: 54.4%, none, 3.23 mV (5.2%)
+     - make model-prbs15, runs/model_prbs15.txt
+   * - 1000 fixed-seed draws, search by the sequencer's algorithm
+     - Before trim 3.95 to 4.57 mV rms, at worst 15.2 mV (ss_hot). After
+       trim 1.80 to 1.86 mV rms, at worst 6.11 mV (tt), none of the 4000
+       draws over 10 mV, and no code at a rail
+     - make model-offsets, runs/model_offsets.txt, runs/offset_draws.csv
+   * - Bandwidth against R_s, 0 to 10 ohm, tt
+     - 4.16 GHz at 0 ohm to 2.92 GHz at 10 ohm, within 0.3% of the
+       transistors' 4.17 and 2.93 GHz (make rs-sweep)
+     - make model-rs-sweep, runs/model_rs_sweep.txt
+
+Baseline wander is the spread of the decision level (midway between the
+mean one and the mean zero) over windows of 511 bits. The draws' sigmas
+come from the kit's mismatch terms (A_VT over the root of the area, 2 nm of
+length and 4 nm of width an instance) applied to each device's size and
+gm/ID in spice/, except the comparator's 1.74 mV, which its own bench
+measured. The sigmas at the output before trim are checked against the
+transistors' 32 samples in 6.6.
+
+6.6 Offsets against the transistors
+-----------------------------------
+
+The table sets the model's 1000 draws at each corner against the
+transistors' 8 samples of the same sign-off run (runs/model_offsets.txt and
+runs/offset_spread.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before trim, rms, model / transistors (mV)
+     - After trim, rms, model / transistors (mV)
+     - After trim, worst, model / transistors (mV)
+   * - tt
+     - 4.16 / 3.14
+     - 1.81 / 1.57
+     - 6.11 / 2.88
+   * - ss_cold
+     - 4.54 / 7.76
+     - 1.82 / 2.31
+     - 5.81 / 5.38
+   * - ss_hot
+     - 4.57 / 6.28
+     - 1.86 / 2.15
+     - 6.10 / 5.05
+   * - ff_cold
+     - 3.95 / 3.80
+     - 1.80 / 1.67
+     - 5.66 / 2.56
+
+The offsets after trim agree. Before trim the slow corners' transistor
+figures are higher, mostly from sample 8, which gives -18.5 mV at ss_cold
+and -15.3 mV at ss_hot. Without it ss_cold's rms is 4.5 mV. The model's
+sigmas take the devices' gm/ID at tt, so they do not follow the lower loop
+gain of the slow corners beyond what the fitted gains carry.
+
+6.7 Planted fault
+-----------------
+
+The common-gate sink mirror halved, the slip first planned, cannot move a
+figure of the model: the fit follows the patched block, and only the
+bandwidth row, already out of reach, moves. The planted slip is therefore
+in the analog top: the buffer's tail on the second pair's tail line vt2 in
+place of vtb (tests/faults/buffer_tail_line.patch). It lowers the
+transistors' transimpedance by 1.0 to 1.6 dB but moves their bandwidth by
+only 0.7 to 1.1%, because the buffer's pole lies far above the band, so
+model_agreement cannot see it. model_transimpedance, a row of the
+project's own, holds zt_error_db within 1 dB, and the patched copy gave
+1.64, 1.54, 1.03 and 1.41 dB at tt, ss_cold, ss_hot and ff_cold (model
+bench, core extracted), against 0.02 to 0.03 dB unpatched.
+
+7 Sequencer bench and flow
+==========================
+
+tb/test_gw_sequencer.py is a cocotb bench of rtl/gw_sequencer.sv in Icarus
+around tb/gw_loop_model.py, a Python model of the loop, DAC and comparator
+(output offset falling by the LSB per code, per-bit unit errors, a
+comparator with its own offset that resolves some ns after the strobe, and
+first-order settling within the trial). Its seven tests make 2964 checks
+with fixed seeds and print failures = 0. The planted sense fault gives 595.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Figure and run
+   * - An unresolved comparator made the trim code unknown
+     - DECIDE stored comp as it came, so an X or Z at the strobe went into
+       the code and through d_cosim to the DAC.
+     - Only a clean high keeps the bit, so an unresolved comparator clears
+       it.
+     - test_unresolved_comparator, 6 failures before and 0 after.
+
+flow/run.sh takes the sequencer through OpenROAD-flow-scripts on
+ihp-sg13g2 at 100 MHz and times the routed block with the slow and fast
+Liberty and a 5% derate on the flow's SPEF: setup slack 4.60 ns (PD's
+5 ns bound), hold slack 0.075 ns at fast, no routing violation, 141 cells
+(runs/flow.txt). The flow extracts one SPEF, which both corners share.

@@ -104,7 +104,8 @@ The table gives each finding, its failing case, severity, fix and coverage.
        500 ns after ready.
      - ``wake`` row at every corner (exists, met with 0.58 us; the
        measurement fails when its window starts within 500 ns of ready), and
-       the timing checks of tb/tb_gw_sequencer.sv (pass).
+       the cycle counts of bypass and ready in the sequencer's cocotb bench
+       (logic_bench row).
    * - DR8
      - Power-down left IBIAS and the inputs without a defined path.
      - A shorted IBIAS diode sinks 100 uA, an opened one lets an ideal source
@@ -181,8 +182,7 @@ The first landing was run whole from a clean clone, its netlists and
 measurement code were read, and its wake, eye and system waveforms were
 plotted. The findings below came from that reading, from a hand reading of
 the plan for the work ahead, and from the first whole run with every
-corner's mismatch samples. R9 and R11 belong to the model and its fault,
-which are not built yet. Figures are from the schematic unless they are
+corner's mismatch samples. Figures are from the schematic unless they are
 marked extracted (the drawn core simulated from its layout).
 
 .. list-table::
@@ -278,8 +278,19 @@ marked extracted (the drawn core simulated from its layout).
    * - R9
      - The common-gate bias fault could not be caught.
      - serious
-     - A slip that the block fits cannot absorb, with the model.
-     - Not built yet; pending.
+     - The sink-mirror slip was dropped, because the model's fit follows
+       the patched block. The planted slip is in the analog top instead:
+       the output buffer's tail on the second pair's tail line vt2 in place
+       of vtb (tests/faults/buffer_tail_line.patch). No block fit sees it,
+       and it moves the transistors' transimpedance by 1.0 to 1.6 dB but
+       their bandwidth by only 0.7 to 1.1%, so model_agreement alone cannot
+       catch it. model_transimpedance, a row of the project's own on the
+       model bench, holds the model within 1 dB of the transistors.
+     - Fault buffer_tail_line, fails = spec:model_transimpedance, run by
+       signoff at every corner. Run on a patched copy before it was listed
+       (model bench, core extracted): zt_error_db 1.64, 1.54, 1.03 and
+       1.41 dB at tt, ss_cold, ss_hot and ff_cold, against 0.02 to 0.03 dB
+       unpatched.
    * - R10
      - The layout's allowance ignored the eye's margin.
      - serious
@@ -287,25 +298,32 @@ marked extracted (the drawn core simulated from its layout).
        the gain stage), eye margin won on the schematic (51.9 to 52.2% at
        ss_cold), the eye run on the extracted core before its layout key
        went in, and C_int resized for the extracted input node.
-     - eye row at every corner on the extracted core: 54.0% at ss_cold and
-       55.5% at ss_hot. The schematic with the
-       extraction's wire estimates gives 40.7% and 41.4% there, because the
+     - eye row at every corner on the extracted core: 54.1% at ss_cold and
+       55.6% at ss_hot. The schematic with the
+       extraction's wire estimates gives 41.0% and 41.7% there
+       (runs/schematic_eye.txt), because the
        kit's pre_layout switch keeps a gate overlap that Magic's extraction
        does not replace; pending as core_schematic_eye.
    * - R11
      - The model's fit would lose its blocks once the core is swapped in.
      - serious
-     - The core is one block, fitted from its extraction.
-     - Not built yet; pending.
+     - model/fit.py simulates the blocks through $SIGNOFF_NETLIST, so the
+       core is its extraction, and fits it as one block through its ports
+       and the inner nets midp and midn. The input stages' termination is
+       their fitted differential and common-mode admittance from 50 MHz to
+       10 GHz, not the DC R_in.
+     - model_agreement row at every corner, model bench.
    * - R12
      - The CI budget assumed 2 CPU-minutes a wake run.
      - serious
      - Step cap 0.5 ns with the sequencer's output delay at 1 ns (R15).
      - A wake run took 3.4 CPU-minutes before and 2.2 after on the same
-       circuit (runs/wake_step.txt), and about 3 with the core extracted.
-       The 1.5 CPU-minute aim and the 150 CPU-minute budget (about 170 in
-       the guidewave run, 24 minutes on 8 cores) are missed and pending.
-       .ci/run prints its wall time.
+       circuit (runs/wake_step.txt), and about 3 with the core extracted,
+       2.9 once the deck ended at 1.45 us. .ci/run took 26 min 21 s on
+       8 cores with the model, the flow and the configurations side by
+       side, and the guidewave simulations add up to about 186
+       run-minutes. The 1.5 CPU-minute aim and the 150 CPU-minute budget
+       are missed and pending. .ci/run prints its wall time.
    * - R13
      - The gain-tracking repair adds bias loops with no start-up or
        stability cover.
@@ -324,9 +342,11 @@ marked extracted (the drawn core simulated from its layout).
      - The comparator's precharge devices (2u/0.13u, a 4.3 mV threshold
        draw that the weak latch gain at 1.08 V lets through) became
        16u/1u. Memory from the last decision was measured and ruled out.
-     - offset row at every corner; ``make offset-spread`` over 32 samples,
-       1.68 mV rms and 3.49 mV at worst with the core extracted, against
-       2.8 and 7.0 mV before (runs/offset_spread.txt).
+     - offset row at every corner; over its 32 samples 1.95 mV rms and
+       5.38 mV at worst with the core extracted and the 2 to 22 sink
+       mirror, 1.68 and 3.49 mV with the 2 to 18 mirror, against 2.8 and
+       7.0 mV before the fix (runs/offset_spread.txt). The model's 1000
+       draws a corner give 1.80 to 1.86 mV rms (runs/model_offsets.txt).
    * - R15
      - A coarser step let d_cosim reverse time.
      - serious
@@ -335,3 +355,37 @@ marked extracted (the drawn core simulated from its layout).
      - No "time reversal" and no "XSPICE time is behind vtime" in any of
        the 36 wake and 4 system runs of ``make offset-spread`` and the
        system record; signoff voids any run that stops on it in CI.
+
+4 Findings with the behavioural model
+=====================================
+
+The model's fit was run on fixed-seed mismatch samples at ss_hot to see
+which of its parameters the draws move. One finding came of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R16
+     - Mismatch moves every stage's current, and the transimpedance with
+       it.
+     - serious
+     - None yet. The constant-gm cells' pairs are 5 um by 0.13 um devices,
+       whose 4.8 mV threshold draw and 2 nm length draw appear across a
+       reference resistor of a few tens of mV, so the master currents move
+       by about 15% a sample. Over 4 samples at ss_hot the buffer's idle
+       current spans 5.1 to 7.5 mA a side and the outputs' common mode
+       0.69 to 0.82 V, which also spreads the trim PMOS's resistance from
+       440 to 990 ohm (runs/bias_mismatch_ss_hot.txt). Larger cell devices
+       at the same density would cut the draw, at the cost of the cells'
+       current and start-up.
+     - The specification states transimpedance without mismatch, so no
+       row judges it. Over 8 samples at ss_hot the transistors give 55.76
+       to 58.57 dBohm, one sample under 56 (model bench, transistor
+       reference, runs/zt_mismatch_ss_hot.txt). Pending as
+       transimpedance_mismatch, and the trim LSB's spread as dac_lsb.

@@ -209,7 +209,7 @@ def report(roots, release):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("runs", nargs="+", help="folders given to signoff sim --out")
-    parser.add_argument("--release", type=float, default=100e-9,
+    parser.add_argument("--release", type=float, default=20e-9,
                         help="PD release time in s")
     args = parser.parse_args(argv)
     try:

@@ -67,7 +67,7 @@ XMT4   tail  vbn   vss   vss  sg13_lv_nmos w=4u  l=0.5u  ad=1.36p as=1.36p pd=8.
 * Its tail sits within 3 mV of the main tail and its current holds no
 * differential signal. XMPRA and XMPRB return 80 % of each side's pair
 * current, and the rest is the PMOS diode's standing bias. This holds each
-* sink near 340 uA at tt.
+* sink near 420 uA at tt.
 XMRA1  rep   gatep rtail vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
 XMRA2  rep   gatep rtail vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
 XMRB1  rep   gaten rtail vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
@@ -92,11 +92,11 @@ XMPDB  diob  diob  vdd   vdd  sg13_lv_pmos w=40u  l=0.26u ng=4  ad=9.1p  as=9.1p
 XMPMB  mirb  diob  vdd   vdd  sg13_lv_pmos w=40u  l=0.26u ng=4  ad=9.1p  as=9.1p  pd=51.82u ps=51.82u
 
 * ----------------------------------------------------------------------------
-* NMOS mirror, 2 to 18
+* NMOS mirror, 2 to 22
 * ----------------------------------------------------------------------------
 * Sink units are UN-sized at 19 uA (5 uA/um, VDSAT 0.16 V), so each stays
 * saturated at 0.2 V up to about 30 uA. Every unit is its own instance
-* for the 2 nm draw.
+* for the 2 nm draw. 22 units hold the DC loop gain at 10 at ss_hot.
 XMNDA1 mira  mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMNDA2 mira  mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMNDB1 mirb  mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
@@ -120,6 +120,10 @@ XMKA15  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p 
 XMKA16  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMKA17  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMKA18  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA19  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA20  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA21  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA22  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMKB01  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMKB02  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMKB03  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
@@ -138,5 +142,9 @@ XMKB15  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p 
 XMKB16  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMKB17  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMKB18  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB19  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB20  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB21  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB22  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 
 .ends offset_loop

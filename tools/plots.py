@@ -28,7 +28,7 @@ DPI = 100
 COLOURS = 64
 OFFSET_LIMIT_MV = 10
 EYE_START = 5e-9
-WAKE_RELEASE = 100e-9
+WAKE_RELEASE = 20e-9
 
 
 class InputError(Exception):
@@ -213,7 +213,7 @@ def wake(runs, out):
     output.plot(micro, [(p - n) * 1e3 for p, n in zip(outp, outn)], linewidth=0.8)
     output.set_ylabel("OUTP - OUTN\n(mV)")
     output.set_title("Wake-up and trim search, tt, dark input, core extracted\n"
-                     "PD released at 0.1 us, within 5 mV of final %.2f us later" % wake_up)
+                     "PD released at 0.02 us, within 5 mV of final %.2f us later" % wake_up)
 
     trim.step([t * 1e6 for t in code_times], code, where="post", color="tab:green")
     trim.set_ylim(0, 64)
