@@ -527,6 +527,15 @@ core extracted and two runs sharing the machine:
        same (0.42115 us, 0.46948, 0.47063 and 14.9 mV), and step_glitch_mv
        1.8658 against 1.8661 mV, because the operating point is already the
        power-down state.
+   * - The system deck likewise released PD at 20 ns, and held the mean
+       light 2 us in place of 3 us, three and a half closed-loop time
+       constants at ss_hot once the sink mirror is 2 to 22 (section 5.2.7)
+     - 7.8 to 8.9 min a run with the four corners side by side, against
+       about 9 min a run in the CI run before
+     - Kept. No bit error at any corner, eyes 58.1, 52.4, 54.2 and 58.6%
+       at tt, ss_cold, ss_hot and ff_cold, and the light's drift over the
+       last 500 ns before the pattern 1.3 mV at most (ss_cold), against
+       light steps of 34 to 41 mV (system, core extracted).
 
 .ci/run now also runs the two configurations side by side, so that the
 core's DRC, LVS and extraction overlap the front end's simulations.
@@ -534,11 +543,15 @@ core's DRC, LVS and extraction overlap the front end's simulations.
 With both kept, the model bench, the flow and the new fault added, and the
 two configurations side by side, ``bash .ci/run`` in a fresh clone with an
 empty HOME took 26 min 21 s on 8 cores. The run times of the guidewave
-configuration's simulations, each from its start to its log's end, add up
-to about 186 minutes: 36 wake runs 122, 4 system runs 36, 4 eye runs 10,
-the three faults 5, the flow 2.3 (two threads) and the rest 10. Runs that
-shared cores count their waiting, so the CPU time is somewhat lower, but
-the aims of 25 minutes and 150 CPU-minutes stay missed and pending.
+configuration's simulations, each from its start to its log's end, added
+up to about 186 minutes: 36 wake runs 122, 4 system runs 36, 4 eye runs
+10, the three faults 5, the flow 2.3 (two threads) and the rest 10. Runs
+that shared cores count their waiting there.
+
+With the shorter system deck of the table above, .ci/run took 24 min 30 s
+on 8 cores, within the 25-minute aim, and 165 CPU-minutes (164.0 user and
+1.4 system, printed by .ci/run from the shell's ``times``), against the
+150-minute aim, which stays missed and pending.
 
 4 Drawn core
 ============

@@ -208,7 +208,8 @@ marked extracted (the drawn core simulated from its layout).
      - serious
      - receive takes bit errors from the ``system`` bench (wake,
        calibration through d_cosim, mean light, PRBS7). The mean light is
-       held 3 us so that the full filter settles at every corner.
+       held 2 us, three and a half of the full filter's closed-loop time
+       constants at ss_hot with the 2 to 22 sink mirror (3 us before).
      - receive row at every corner, met with no bit error;
        runs/system_corners.txt gives each corner's eye and the light's
        residual drift.
@@ -319,11 +320,11 @@ marked extracted (the drawn core simulated from its layout).
      - Step cap 0.5 ns with the sequencer's output delay at 1 ns (R15).
      - A wake run took 3.4 CPU-minutes before and 2.2 after on the same
        circuit (runs/wake_step.txt), and about 3 with the core extracted,
-       2.9 once the deck ended at 1.45 us. .ci/run took 26 min 21 s on
-       8 cores with the model, the flow and the configurations side by
-       side, and the guidewave simulations add up to about 186
-       run-minutes. The 1.5 CPU-minute aim and the 150 CPU-minute budget
-       are missed and pending. .ci/run prints its wall time.
+       2.9 once the deck ended at 1.45 us. .ci/run took 24 min 30 s on
+       8 cores and 165 CPU-minutes with the model, the flow, the
+       configurations side by side and the shorter system deck. The
+       1.5 CPU-minute aim and the 150 CPU-minute budget are missed and
+       pending. .ci/run prints its wall and CPU time.
    * - R13
      - The gain-tracking repair adds bias loops with no start-up or
        stability cover.

@@ -57,7 +57,7 @@ The sequencer is taken from its RTL to GDS by the stock OpenROAD-flow-scripts on
 
 Four faults are planted and caught: crossed sensing-pair mirrors (loop_stability), the buffer's tail on the second pair's tail line in the analog top (model_transimpedance, a slip that no block fit sees), a bit kept on the wrong comparator sense (logic_bench) and a gain-pair finger wired to the other side (core LVS).
 
-signoff/pending lists what is still open: the bandwidth row, out of reach after four recorded attempts, the stretch row of power-down current, and the plan's own targets still missed, each with its best figure. Among them is the CI time: `bash .ci/run` in a fresh clone with an empty HOME took 26 min 21 s on 8 cores, and the guidewave configuration's simulations add up to about 186 run-minutes, against the plan's 25 minutes and 150 CPU-minutes.
+signoff/pending lists what is still open: the bandwidth row, out of reach after four recorded attempts, the stretch row of power-down current, and the plan's own targets still missed, each with its best figure. Among them is the CI time: `bash .ci/run` in a fresh clone with an empty HOME took 24 min 30 s on 8 cores, within the plan's 25 minutes, but 165 CPU-minutes against its 150.
 
 ## Sign-off verdicts
 
