@@ -13,25 +13,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools.prbs import BIT_TIME, EDGE_TIME, I_HIGH, lfsr_bits
 from model.fit import ROOT, SimulationError, fit, header_lines, model_card, run_ngspice
 from measure import MeasureError, read_wrdata
 
-BIT_TIME = 100e-12
-EDGE_TIME = 20e-12
-I_HIGH = 100e-6
 T_START = 5e-9
 WANDER_BITS = 511
 
 
 def prbs15_bits(count, seed=0x7FFF):
     """x^15 + x^14 + 1, the same Fibonacci form as the PRBS7 of the benches."""
-    state = seed
-    bits = []
-    for _ in range(count):
-        new = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | new) & 0x7FFF
-        bits.append(new)
-    return bits
+    return lfsr_bits(15, count, seed)
 
 
 def stimulus(bits, path):

@@ -25,21 +25,27 @@ PERIODS = 3
 I_HIGH = 100e-6
 
 
-def prbs7_bits(count=PERIOD_BITS, seed=SEED):
-    """First count bits of the x^7 + x^6 + 1 Fibonacci generator.
+def lfsr_bits(order, count, seed):
+    """First count bits of the x^order + x^(order-1) + 1 Fibonacci generator.
 
-    Each step shifts left and feeds back bit 6 xor bit 5; the new bit is
-    the output.
+    Each step shifts left and feeds back the top bit xor the one below it;
+    the new bit is the output. PRBS7 and PRBS15 are both of this form.
     """
-    if not 0 < seed < 128:
-        raise ValueError("the seed must be a nonzero 7-bit value")
+    mask = (1 << order) - 1
+    if not 0 < seed <= mask:
+        raise ValueError("the seed must be a nonzero %d-bit value" % order)
     state = seed
     bits = []
     for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
+        new = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        state = ((state << 1) | new) & mask
         bits.append(new)
     return bits
+
+
+def prbs7_bits(count=PERIOD_BITS, seed=SEED):
+    """First count bits of x^7 + x^6 + 1 from the seed 1111111."""
+    return lfsr_bits(7, count, seed)
 
 
 def bit_centre(index, bit_time=BIT_TIME, edge_time=EDGE_TIME):
