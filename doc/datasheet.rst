@@ -568,5 +568,5 @@ reach. The table gives each open item with its best figure.
      - 55.53 dBohm, core extracted (runs/crossing_ss_hot_bcs.txt)
      - at least 56 dBohm
    * - CI time
-     - 24 min 30 s on 8 cores, 165 CPU-minutes
+     - 22 min 21 s on 8 cores, 150.1 CPU-minutes (165 in the run before)
      - 25 minutes and 150 CPU-minutes (design target)

@@ -550,8 +550,11 @@ that shared cores count their waiting there.
 
 With the shorter system deck of the table above, .ci/run took 24 min 30 s
 on 8 cores, within the 25-minute aim, and 165 CPU-minutes (164.0 user and
-1.4 system, printed by .ci/run from the shell's ``times``), against the
-150-minute aim, which stays missed and pending.
+1.4 system, printed by .ci/run from the shell's ``times``). A later run of
+the same benches, with only a Python refactor between them and the same
+figures, took 22 min 21 s and 150.1 CPU-minutes (148.8 and 1.3). The
+150-minute aim stays missed and pending, by a margin that lies within the
+machine's spread from run to run.
 
 4 Drawn core
 ============

@@ -320,9 +320,10 @@ marked extracted (the drawn core simulated from its layout).
      - Step cap 0.5 ns with the sequencer's output delay at 1 ns (R15).
      - A wake run took 3.4 CPU-minutes before and 2.2 after on the same
        circuit (runs/wake_step.txt), and about 3 with the core extracted,
-       2.9 once the deck ended at 1.45 us. .ci/run took 24 min 30 s on
-       8 cores and 165 CPU-minutes with the model, the flow, the
-       configurations side by side and the shorter system deck. The
+       2.9 once the deck ended at 1.45 us. .ci/run took 22 min 21 s on
+       8 cores and 150.1 CPU-minutes (24 min 30 s and 165 in the run
+       before) with the model, the flow, the configurations side by side
+       and the shorter system deck. The
        1.5 CPU-minute aim and the 150 CPU-minute budget are missed and
        pending. .ci/run prints its wall and CPU time.
    * - R13

@@ -47,7 +47,7 @@ The table gives the figures of `signoff run signoff/guidewave.toml` as .ci/run r
 | Sequencer hold slack, 5% derate | flow | | 0.075 ns (fast) | routed layout | at least 0 | met |
 | Sequencer detailed-route violations | flow | 0 | | routed layout | 0 | met |
 
-The figures are those of `signoff run --release signoff/guidewave.toml` in the fresh clone of the last CI run, whose benches, corners and seeds are those of CI's own `signoff run`. The transimpedance spreads 2.3 dB over the four corners (56.8 to 59.1 dBohm). With the core from its schematic the bandwidth is 3.17, 2.32, 2.32 and 3.88 GHz at tt, ss_cold, ss_hot and ff_cold (runs/schematic_ac.txt), against 3.91, 3.10, 3.12 and 4.25 GHz with the core extracted. The schematic carries wire estimates taken from the extraction, and it keeps the kit's pre-layout gate overlap, which the extracted netlist leaves to the extraction (design notes, section 4). On that schematic the eye is 41.0% at ss_cold and 41.7% at ss_hot (runs/schematic_eye.txt), below the limit, so the real figure lies between the two netlists and signoff/pending lists it. The offset after trim is 1.95 mV rms over the 32 samples (runs/offset_spread.txt).
+The figures are those of `signoff run --release signoff/guidewave.toml` in a fresh CI clone, whose benches, corners and seeds are those of CI's own `signoff run`. The last CI run, after a refactor of the PRBS generator that leaves every bit the same, gave the same value for every row. The transimpedance spreads 2.3 dB over the four corners (56.8 to 59.1 dBohm). With the core from its schematic the bandwidth is 3.17, 2.32, 2.32 and 3.88 GHz at tt, ss_cold, ss_hot and ff_cold (runs/schematic_ac.txt), against 3.91, 3.10, 3.12 and 4.25 GHz with the core extracted. The schematic carries wire estimates taken from the extraction, and it keeps the kit's pre-layout gate overlap, which the extracted netlist leaves to the extraction (design notes, section 4). On that schematic the eye is 41.0% at ss_cold and 41.7% at ss_hot (runs/schematic_eye.txt), below the limit, so the real figure lies between the two netlists and signoff/pending lists it. The offset after trim is 1.95 mV rms over the 32 samples (runs/offset_spread.txt).
 
 The behavioural model (model/guidewave.va) is fitted at each corner from block simulations of the same netlists, the core from its extraction, wired as the architecture connects the blocks rather than through the analog top, so that a wiring slip there shows as a disagreement. Its long runs are recorded in runs/: PRBS15 at 10 Gb/s opens the eye 50.8% at ss_cold and 54.4% at tt with no bit error and 2.6 and 3.2 mV of baseline wander (runs/model_prbs15.txt). Over 1000 fixed-seed mismatch draws at each corner, searched by the sequencer's algorithm, the offset after trim is at most 6.1 mV and 1.86 mV rms at worst, none of the 4000 over 10 mV (runs/model_offsets.txt). Its bandwidth against R_s lies within 0.3% of the transistors' (runs/model_rs_sweep.txt, runs/rs_sweep.txt).
 
@@ -57,11 +57,11 @@ The sequencer is taken from its RTL to GDS by the stock OpenROAD-flow-scripts on
 
 Four faults are planted and caught: crossed sensing-pair mirrors (loop_stability), the buffer's tail on the second pair's tail line in the analog top (model_transimpedance, a slip that no block fit sees), a bit kept on the wrong comparator sense (logic_bench) and a gain-pair finger wired to the other side (core LVS).
 
-signoff/pending lists what is still open: the bandwidth row, out of reach after four recorded attempts, the stretch row of power-down current, and the plan's own targets still missed, each with its best figure. Among them is the CI time: `bash .ci/run` in a fresh clone with an empty HOME took 24 min 30 s on 8 cores, within the plan's 25 minutes, but 165 CPU-minutes against its 150.
+signoff/pending lists what is still open: the bandwidth row, out of reach after four recorded attempts, the stretch row of power-down current, and the plan's own targets still missed, each with its best figure. Among them is the CI time: `bash .ci/run` in a fresh clone with an empty HOME took 22 min 21 s on 8 cores, within the plan's 25 minutes, but 150.1 CPU-minutes against its 150 (165 in the run before, with the same benches).
 
 ## Sign-off verdicts
 
-`signoff run --release` was run on both configurations in the fresh clone of the last CI run:
+`signoff run --release` was run on both configurations in a fresh CI clone, before the PRBS generator's refactor:
 
 | Configuration | Verdict |
 |---|---|
