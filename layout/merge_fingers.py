@@ -8,6 +8,11 @@
 # Fingers are merged only where the schematic holds one multi-finger device.
 # Devices that the schematic holds apart (the sink units) stay apart, and
 # every wiring capacitor is kept.
+#
+# signoff's extraction writes pre_layout = 0 on every MOS, with which the
+# kit's model drops about 0.15 fF/um of gate overlap a side and leaves the
+# gate-to-contact fringe to the extractor. Magic supplies little of it, so
+# every MOS here, merged or kept apart, gets pre_layout = 1 back.
 import argparse
 import re
 import sys
@@ -17,6 +22,7 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 # Wire estimates of the core's own nets are in the extraction already
 HEADER = ".param core_wires = 0\n"
+PRE_LAYOUT = "1"
 
 
 class MergeError(Exception):
@@ -130,6 +136,7 @@ def merge(extracted_text, devices):
             if target and len(target) == 1 and target[0][1] > 1:
                 groups.setdefault(key, []).append((fields[0], nodes, params))
                 continue
+            line = with_pre_layout(fields)
         kept.append(line)
 
     merged = []
@@ -147,13 +154,12 @@ def merge(extracted_text, devices):
                 area[name] += number(params.get(side, "0"))
         first = fingers[0]
         width = sum(number(params["w"]) for _, _, params in fingers)
-        extra = [key_value for key_value in ("pre_layout",) if key_value in first[2]]
-        merged.append("%s %s %s %s %s %s ad=%.6gp pd=%.6gu as=%.6gp ps=%.6gu w=%.6gu l=%s ng=%d%s"
+        merged.append("%s %s %s %s %s %s ad=%.6gp pd=%.6gu as=%.6gp ps=%.6gu w=%.6gu l=%s ng=%d pre_layout=%s"
                       % (first[0], nodes_named(first[1], drain), gate,
                          nodes_named(first[1], source), bulk, first[1][4],
                          area["ad"] * 1e12, area["pd"] * 1e6, area["as"] * 1e12,
                          area["ps"] * 1e6, width * 1e6, first[2]["l"], count,
-                         "".join(" %s=%s" % (k, first[2][k]) for k in extra)))
+                         PRE_LAYOUT))
     missing = [key for key, target in targets.items()
                if len(target) == 1 and target[0][1] > 1 and key not in groups]
     if missing:
@@ -161,6 +167,12 @@ def merge(extracted_text, devices):
     if not tail:
         raise MergeError("no .ends in the extracted netlist")
     return "\n".join([HEADER.rstrip()] + head + merged + kept + tail) + "\n"
+
+
+def with_pre_layout(fields):
+    """A kept MOS line with the kit's pre-layout overlap switched on."""
+    kept = [field for field in fields if not field.lower().startswith("pre_layout=")]
+    return " ".join(kept + ["pre_layout=" + PRE_LAYOUT])
 
 
 def nodes_named(nodes, net):

@@ -73,7 +73,8 @@ def test_fingers_merge_into_one_device():
     assert field(merged[0], "as") == "3p"
     assert field(merged[0], "pd") == "9.6u"
     assert field(merged[0], "ps") == "12u"
-    assert field(merged[0], "pre_layout") == "0"
+    # signoff writes 0, and the sign-off netlist keeps the kit's estimate
+    assert field(merged[0], "pre_layout") == "1"
 
 
 def test_units_and_wiring_are_kept():
@@ -81,6 +82,7 @@ def test_units_and_wiring_are_kept():
     units = [line for line in mos_lines(text) if "l=0.5u" in line]
     assert len(units) == 2
     assert all(field(line, "ng") is None for line in units)
+    assert [field(line, "pre_layout") for line in units] == ["1", "1"]
     assert "C0 a b 5f" in text
     assert "X6 a vss rppd" in text
     assert text.splitlines()[0] == ".param core_wires = 0"
@@ -106,3 +108,12 @@ def test_garbled_input_fails():
         merge(EXTRACTED.replace(".ends", ""), devices())
     with pytest.raises(MergeError):
         schematic_from_text("* nothing here\n")
+
+
+def test_every_mos_gets_pre_layout_once():
+    bare = EXTRACTED.replace(" pre_layout=0", "", 2)
+    for text in (merge(EXTRACTED, devices()), merge(bare, devices())):
+        lines = mos_lines(text)
+        assert len(lines) == 3
+        assert all(line.count("pre_layout=") == 1 for line in lines)
+        assert all(field(line, "pre_layout") == "1" for line in lines)
