@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff rs-sweep range-run datasheet crossings offset-spread flow model model-offsets model-prbs15 model-rs-sweep clean
+.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff blocks rs-sweep range-run datasheet crossings offset-spread flow model model-offsets model-prbs15 model-rs-sweep clean
 
 all: rtl
 
@@ -111,6 +111,16 @@ signoff: venv rtl layout extracted model
 	    signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# Block benches that hold no row, at the specification's corners, recorded
+# with their command. They left CI to keep its CPU time.
+BLOCK_BENCHES := drive loop_block comparator comparator_offset seq_smoke
+BLOCKS_JOBS   ?= 2
+blocks: venv rtl layout extracted
+	mkdir -p runs
+	{ echo "# make blocks: signoff sim -j $(BLOCKS_JOBS) --out $(BUILD)/blocks tools/blocks.toml $(BLOCK_BENCHES)"; \
+	  signoff sim -j $(BLOCKS_JOBS) --out $(BUILD)/blocks tools/blocks.toml $(BLOCK_BENCHES); \
+	} 2>&1 | grep -v '^Not a sign-off' | tee runs/blocks.txt
 
 # Bandwidth against the photodiode's series resistance, recorded with its command
 RS_JOBS ?= 3
