@@ -21,12 +21,30 @@ cready    ready 0 20f
 * xgain_tail1 in the extracted netlist, which sets core_wires = 0
 vnetlist  netlist 0 dc {core_wires}
 
+* ----------------------------------------------------------------------------
+* Tail copies
+* ----------------------------------------------------------------------------
+* Each copy has its tail's model, width, length and fingers (XMT1 and XMT2 in
+* spice/core.spice, XMTB in spice/out_buffer.spice). The extracted core's
+* devices are renumbered and merged, so the tails' own operating points
+* cannot be read. The copies' gate and drain sources are set after the
+* transient from the settled tail bias and tail node, then solved alone.
+vcopyg1   copyg1 0 dc 0
+vcopyd1   copyd1 0 dc 0
+xcopy1    copyd1 copyg1 0 0 sg13_lv_nmos w=1152u l=0.5u ng=72 ad=218.88p as=223.68p pd=1179.36u ps=1211.96u
+vcopyg2   copyg2 0 dc 0
+vcopyd2   copyd2 0 dc 0
+xcopy2    copyd2 copyg2 0 0 sg13_lv_nmos w=896u l=0.5u ng=56 ad=170.24p as=175.04p pd=917.28u ps=949.88u
+vcopygb   copygb 0 dc 0
+vcopydb   copydb 0 dc 0
+xcopyb    copydb copygb 0 0 sg13_lv_nmos w=4032u l=0.5u ng=168 ad=766.08p as=773.28p pd=4095.84u ps=4144.44u
+
 .tran 0.5n 400n
 
 .control
 let schematic = @vnetlist[dc]
 save xdut.cga xdut.cgb xdut.ina xdut.inb outp outn vdd#branch vterm#branch
-+    xdut.xbuffer.tail
++    xdut.xbuffer.tail xdut.vt1 xdut.vt2 xdut.vtb
 if schematic > 0.5
   save xdut.xcore.xgain.tail1 xdut.xcore.xgain.tail2
 else
@@ -47,6 +65,9 @@ else
   meas tran tail2 avg v(xdut.xcore.xgain_tail2) from=350n to=400n
 end
 meas tran tailb avg v(xdut.xbuffer.tail) from=350n to=400n
+meas tran gate1 avg v(xdut.vt1) from=350n to=400n
+meas tran gate2 avg v(xdut.vt2) from=350n to=400n
+meas tran gateb avg v(xdut.vtb) from=350n to=400n
 let low = min(cga, cgb)
 let tail_low = min(min(tail1, tail2), tailb)
 let idd_ma = -idd * 1000
@@ -57,5 +78,34 @@ echo "in_v = $&ina"
 echo "out_cm_v = $&outcm"
 echo "idd_ma = $&idd_ma"
 echo "iterm_ma = $&iterm_ma"
+
+* Tail copies at the settled bias
+alter vcopyg1 dc = $&gate1
+alter vcopyd1 dc = $&tail1
+alter vcopyg2 dc = $&gate2
+alter vcopyd2 dc = $&tail2
+alter vcopygb dc = $&gateb
+alter vcopydb dc = $&tailb
+op
+let vds1 = @n.xcopy1.nsg13_lv_nmos[vds]
+let vds2 = @n.xcopy2.nsg13_lv_nmos[vds]
+let vdsb = @n.xcopyb.nsg13_lv_nmos[vds]
+let margin1 = vds1 - @n.xcopy1.nsg13_lv_nmos[vdss]
+let margin2 = vds2 - @n.xcopy2.nsg13_lv_nmos[vdss]
+let marginb = vdsb - @n.xcopyb.nsg13_lv_nmos[vdss]
+let margin_low = min(min(margin1, margin2), marginb)
+let current1 = 1000 * @n.xcopy1.nsg13_lv_nmos[ids]
+let current2 = 1000 * @n.xcopy2.nsg13_lv_nmos[ids]
+let currentb = 1000 * @n.xcopyb.nsg13_lv_nmos[ids]
+echo "tail1_vds_v = $&vds1"
+echo "tail2_vds_v = $&vds2"
+echo "tailb_vds_v = $&vdsb"
+echo "tail1_margin_v = $&margin1"
+echo "tail2_margin_v = $&margin2"
+echo "tailb_margin_v = $&marginb"
+echo "tail_margin_min_v = $&margin_low"
+echo "tail1_ma = $&current1"
+echo "tail2_ma = $&current2"
+echo "tailb_ma = $&currentb"
 .endc
 .end

@@ -46,9 +46,9 @@ XSC    sc      vcg    scs    0      sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd
 XRSC   scs     0      0      rppd w=2u l=15.4u b=0
 VSB    ibk     ibias  0
 
-* One tail unit per stage, its drain held at that stage's tail voltage,
-* carries one unit's share of the tail. Scaled by the unit count it gives
-* the tail current.
+* One tail finger per stage, its drain held at that stage's tail voltage,
+* carries one finger's share of the tail. Scaled by the finger count it
+* gives the tail current.
 * The tails are inner nets of the core, spelt xgain.tail1 in the schematic and
 * xgain_tail1 in the extracted netlist, which sets core_wires = 0
 .if (core_wires == 1)
@@ -59,12 +59,12 @@ ES1    fs1     0      xcore.xgain_tail1  0  1
 ES2    fs2     0      xcore.xgain_tail2  0  1
 .endif
 VS1    fs1     st1    0
-XS1    st1     vt1    0      0      sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XS1    st1     vt1    0      0      sg13_lv_nmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 VS2    fs2     st2    0
-XS2    st2     vt2    0      0      sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XS2    st2     vt2    0      0      sg13_lv_nmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 ESBF   fsb     0      xbuf.tail    0  1
 VSBF   fsb     stb    0
-XSBF   stb     vtb    0      0      sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSBF   stb     vtb    0      0      sg13_lv_nmos w=24u l=0.5u ad=8.16p as=8.16p pd=48.68u ps=48.68u
 
 .options method=gear reltol=1e-4
 .tran 0.1n 900n uic
@@ -134,7 +134,7 @@ echo "idd_pd_ua = $&idd_pd_ua"
 echo "vbn_unit_ua = $&vbn_unit_ua"
 echo "vcg_unit_ua = $&vcg_unit_ua"
 
-* Tail currents after release, unit reading times the unit count
+* Tail currents after release, finger reading times the finger count
 let tail1_ma = 1e3*72*i1_b
 let tail2_ma = 1e3*56*i2_b
 let tailb_ma = 1e3*168*ibf_b

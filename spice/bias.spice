@@ -35,24 +35,38 @@ XRREP  rep   vss   vss  rppd w=2u l=15.4u b=0
 * ----------------------------------------------------------------------------
 * Gain-stage gm cell
 * ----------------------------------------------------------------------------
-* A second constant-gm cell at the pairs' own density, one 5 um finger at
+* A second constant-gm cell at the pairs' own density, 5 um fingers at
 * 120 uA (24 uA/um at tt). Its gm follows the rppd, so every stage fed from
 * it holds gm R. XGC holds XGN2's drain near a fixed voltage. Without it
 * the drain follows VDD, and DIBL moves gm R by 20 % over the corners.
-XGN1   gn    gn    vss   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
-XGN2   gd    gn    gsrc  vss  sg13_lv_nmos w=20u  l=0.13u ng=4   ad=3.8p   as=5.3p   pd=23.04u  ps=31.06u
-XGRS   gsrc  vss   vss  rppd w=2u l=5.3u b=0
+* Mismatch: the diode side carries three units in three fingers, the
+* resistor side one unit in 16 fingers, a density ratio of 16 where a 4:1
+* cell has 4. The resistor's drop rises from 84 to 150 mV at ss_hot, so a
+* threshold draw moves the current about half as much, and the diode's
+* draw is shared by three fingers. Each device and each rppd segment is a
+* separate instance, with its own length draw.
+XGN1A  gn    gn    vss   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
+XGN1B  gn    gn    vss   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
+XGN1C  gn    gn    vss   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
+XGN2A  gd    gn    gsrc  vss  sg13_lv_nmos w=20u  l=0.13u ng=4   ad=3.8p   as=5.3p   pd=23.04u  ps=31.06u
+XGN2B  gd    gn    gsrc  vss  sg13_lv_nmos w=20u  l=0.13u ng=4   ad=3.8p   as=5.3p   pd=23.04u  ps=31.06u
+XGN2C  gd    gn    gsrc  vss  sg13_lv_nmos w=20u  l=0.13u ng=4   ad=3.8p   as=5.3p   pd=23.04u  ps=31.06u
+XGN2D  gd    gn    gsrc  vss  sg13_lv_nmos w=20u  l=0.13u ng=4   ad=3.8p   as=5.3p   pd=23.04u  ps=31.06u
+XGRSA  gsrc  gr1   vss  rppd w=2u l=2.2u b=0
+XGRSB  gr1   gr2   vss  rppd w=2u l=2.2u b=0
+XGRSC  gr2   gr3   vss  rppd w=2u l=2.2u b=0
+XGRSD  gr3   vss   vss  rppd w=2u l=2.2u b=0
 XGC    gp    gcas  gd    vss  sg13_lv_nmos w=80u  l=0.13u ng=16  ad=14.6p  as=16.1p  pd=88.06u  ps=98.66u
 
-* Cascode gate, two diodes in weak inversion
-XGD1   gx    gx    vss   vss  sg13_lv_nmos w=80u  l=0.13u ng=16  ad=14.6p  as=16.1p  pd=88.06u  ps=98.66u
-XGDC   gcas  gcas  gx    vss  sg13_lv_nmos w=80u  l=0.13u ng=16  ad=14.6p  as=16.1p  pd=88.06u  ps=98.66u
+* Cascode gate, two diodes in weak inversion at a quarter unit
+XGD1   gx    gx    vss   vss  sg13_lv_nmos w=20u  l=0.13u ng=4   ad=3.8p   as=5.3p   pd=23.04u  ps=31.06u
+XGDC   gcas  gcas  gx    vss  sg13_lv_nmos w=20u  l=0.13u ng=4   ad=3.8p   as=5.3p   pd=23.04u  ps=31.06u
 
 * PMOS mirror, 1.3 uA/um. L is held at 0.7 um because the gp net carries
 * every copy's gate, and at 1 um it settled in 140 ns at ss_hot.
-XGP1   gn    gp    vdd   vdd  sg13_lv_pmos w=89.6u  l=0.7u ng=8   ad=20.4p  as=20.4p  pd=117u    ps=117u
+XGP1   gn    gp    vdd   vdd  sg13_lv_pmos w=268.8u l=0.7u ng=24  ad=61.2p  as=61.2p  pd=349.4u  ps=349.4u
 XGP2   gp    gp    vdd   vdd  sg13_lv_pmos w=89.6u  l=0.7u ng=8   ad=20.4p  as=20.4p  pd=117u    ps=117u
-XGP3   gcas  gp    vdd   vdd  sg13_lv_pmos w=89.6u  l=0.7u ng=8   ad=20.4p  as=20.4p  pd=117u    ps=117u
+XGP3   gcas  gp    vdd   vdd  sg13_lv_pmos w=22.4u  l=0.7u ng=2   ad=5.1p   as=5.1p   pd=29.1u   ps=29.1u
 
 * Start-up, fed from the master's mirror. gk stays high until gn rises,
 * so the cell cannot rest at zero while the master runs.
@@ -64,27 +78,27 @@ XGK3   gp    gk    vss   vss  sg13_lv_nmos w=2u   l=0.5u         ad=0.68p  as=0.
 * Tail replicas
 * ----------------------------------------------------------------------------
 * Each replica is one finger a side of its stage, on the stage's own
-* inputs, over that stage's tail units for one finger pair. The copy's
+* inputs, over that stage's tail fingers for one finger pair. The copy's
 * current has nowhere to go but through the replica, so the tail gate
 * (vt1, vt2, vtb) settles wherever the real tail, at the same voltage,
 * carries its stage's share. Each pair takes two cell units, the buffer
-* 4.6. The replica tail gates (vr1, vr2, vrb) are ports of their own,
+* 4.5. The replica tail gates (vr1, vr2, vrb) are ports of their own,
 * tied to vt1, vt2 and vtb in the analog top, so that the loop bench can
 * open each replica loop.
 XGP4   vt1   gp    vdd   vdd  sg13_lv_pmos w=179.2u l=0.7u ng=16  ad=40.8p  as=40.8p  pd=233u    ps=233u
 XR1A   vt1   cgp   rt1   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XR1B   vt1   cgn   rt1   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
-XR1T   rt1   vr1   vss   vss  sg13_lv_nmos w=16u  l=0.5u  ng=4   ad=3.04p  as=3.04p  pd=17.52u  ps=17.52u
+XR1T   rt1   vr1   vss   vss  sg13_lv_nmos w=64u  l=0.5u  ng=4   ad=12.16p as=16.96p pd=65.52u  ps=98.12u
 
 XGP5   vt2   gp    vdd   vdd  sg13_lv_pmos w=179.2u l=0.7u ng=16  ad=40.8p  as=40.8p  pd=233u    ps=233u
 XR2A   vt2   midp  rt2   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XR2B   vt2   midn  rt2   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
-XR2T   rt2   vr2   vss   vss  sg13_lv_nmos w=16u  l=0.5u  ng=4   ad=3.04p  as=3.04p  pd=17.52u  ps=17.52u
+XR2T   rt2   vr2   vss   vss  sg13_lv_nmos w=64u  l=0.5u  ng=4   ad=12.16p as=16.96p pd=65.52u  ps=98.12u
 
-XGP6   vtb   gp    vdd   vdd  sg13_lv_pmos w=414.4u l=0.7u ng=37  ad=94.3p  as=94.3p  pd=539u    ps=539u
+XGP6   vtb   gp    vdd   vdd  sg13_lv_pmos w=403.2u l=0.7u ng=36  ad=91.8p  as=91.8p  pd=524.2u  ps=524.2u
 XRBA   vtb   gainp rtb   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XRBB   vtb   gainn rtb   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
-XRBT   rtb   vrb   vss   vss  sg13_lv_nmos w=24u  l=0.5u  ng=6   ad=4.56p  as=4.56p  pd=26.3u   ps=26.3u
+XRBT   rtb   vrb   vss   vss  sg13_lv_nmos w=144u l=0.5u  ng=6   ad=27.36p as=34.56p pd=146.28u ps=194.88u
 
 * ----------------------------------------------------------------------------
 * Start-up from IBIAS

@@ -127,8 +127,9 @@ XR1B vdd midp vss rppd w=6u l=3.15u b=0
 XC1A inp midp cap_cmim w=5.7u l=5.7u
 XC1B inn midn cap_cmim w=5.7u l=5.7u
 
-* 72 UN units, four for each finger pair as in the replica
-XMT1 tail1 vt1 vss vss sg13_lv_nmos w=288u l=0.5u ng=72 ad=55.3p as=55.3p pd=319.7u ps=319.7u
+* 72 fingers of 16 um, four for each finger pair as in the replica. At four
+* times the 4 um unit the tail holds 25 mV over VDSAT at ss_cold.
+XMT1 tail1 vt1 vss vss sg13_lv_nmos w=1152u l=0.5u ng=72 ad=218.88p as=223.68p pd=1179.36u ps=1211.96u
 
 * ----------------------------------------------------------------------------
 * Second pair
@@ -144,7 +145,7 @@ XR2B vdd outp vss rppd w=6u l=2.52u b=0
 XC2A midp outp cap_cmim w=5.0u l=5.0u
 XC2B midn outn cap_cmim w=5.0u l=5.0u
 
-* 56 UN units
-XMT2 tail2 vt2 vss vss sg13_lv_nmos w=224u l=0.5u ng=56 ad=43.0p as=43.0p pd=248.6u ps=248.6u
+* 56 fingers of 16 um, 10 mV over VDSAT at ss_cold
+XMT2 tail2 vt2 vss vss sg13_lv_nmos w=896u l=0.5u ng=56 ad=170.24p as=175.04p pd=917.28u ps=949.88u
 
 .ends gain_stage

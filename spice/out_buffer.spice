@@ -19,9 +19,10 @@ XCNA inp outp cap_cmim w=7.2u l=7.2u
 XCNB inn outn cap_cmim w=7.2u l=7.2u
 
 * ----------------------------------------------------------------------------
-* Tail, 168 UN units
+* Tail, 168 fingers of 24 um
 * ----------------------------------------------------------------------------
-* Six units for each finger pair as in the replica
-XMTB tail vtb vss vss sg13_lv_nmos w=672u l=0.5u ng=168 ad=127.7p as=127.7p pd=737.0u ps=737.0u
+* Six fingers for each finger pair as in the replica. At six times the 4 um
+* unit the tail holds 19 mV over VDSAT at ss_cold.
+XMTB tail vtb vss vss sg13_lv_nmos w=4032u l=0.5u ng=168 ad=766.08p as=773.28p pd=4095.84u ps=4144.44u
 
 .ends out_buffer
