@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff rs-sweep range-run datasheet crossings offset-spread flow model model-offsets model-prbs15 model-rs-sweep clean
+.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff rs-sweep range-run datasheet crossings offset-spread zt-mismatch bias-mismatch flow model model-offsets model-prbs15 model-rs-sweep clean
 
 all: rtl
 
@@ -196,3 +196,50 @@ offset-spread: venv rtl
 	  echo "# $(PYTHON) measure/offset_spread.py $(addprefix $(BUILD)/offset_spread/,$(SPREAD_CORNERS))"; \
 	  $(PYTHON) measure/offset_spread.py $(addprefix $(BUILD)/offset_spread/,$(SPREAD_CORNERS)); \
 	} 2>&1 | grep -v '^Not a sign-off' | tee runs/offset_spread.txt
+
+# Transimpedance over the offset row's 8 fixed-seed mismatch samples at ss_hot,
+# each sample's figures taken from its run log. The ac deck is also the model
+# bench's transistor reference. signoff sim exits 1 on the bandwidth row, which
+# is always missed, so its status is dropped and every sample must show a figure.
+ZT_JOBS ?= 2
+ZT_RUN  := $(BUILD)/zt_mismatch
+zt-mismatch: venv rtl layout extracted
+	mkdir -p runs
+	signoff sim -j $(ZT_JOBS) --out $(ZT_RUN) $(CONFIG) ac --corner ss_hot --samples 8 > $(ZT_RUN).log 2>&1 || true
+	{ echo "# make zt-mismatch: signoff sim -j $(ZT_JOBS) --out $(ZT_RUN) $(CONFIG) ac --corner ss_hot --samples 8"; \
+	  echo "# ac deck, core extracted"; \
+	  grep -v '^Not a sign-off' $(ZT_RUN).log; \
+	  printf '%-18s %10s %8s\n' run zt_dbohm bw_ghz; \
+	  for run in $(ZT_RUN)/spec/ac/ss_hot*; do \
+	    zt=$$(sed -n 's/^zt_dbohm = //p' $$run/run.log); \
+	    bw=$$(sed -n 's/^bw_ghz = //p' $$run/run.log); \
+	    test -n "$$zt" && test -n "$$bw" || { echo "zt-mismatch: no figure in $$run" >&2; exit 1; }; \
+	    printf '%-18s %10.3f %8.4f\n' $$(basename $$run) $$zt $$bw; \
+	  done; } > $(ZT_RUN).txt
+	test $$(grep -c '^ss_hot' $(ZT_RUN).txt) -eq 9
+	cp $(ZT_RUN).txt runs/zt_mismatch_ss_hot.txt
+	cat runs/zt_mismatch_ss_hot.txt
+
+# The bias bench over the same samples: the common-gate outputs, the outputs'
+# common mode, and the VDD and VTERM currents, of which VTERM's is the
+# buffer's idle current of both sides. Its status is dropped for the same
+# reason, because the tail_headroom row is missed at ss_hot.
+BIAS_RUN := $(BUILD)/bias_mismatch
+bias-mismatch: venv rtl layout extracted
+	mkdir -p runs
+	signoff sim -j $(ZT_JOBS) --out $(BIAS_RUN) $(CONFIG) bias --corner ss_hot --samples 8 > $(BIAS_RUN).log 2>&1 || true
+	{ echo "# make bias-mismatch: signoff sim -j $(ZT_JOBS) --out $(BIAS_RUN) $(CONFIG) bias --corner ss_hot --samples 8"; \
+	  echo "# bias deck, core extracted"; \
+	  printf '%-18s %12s %9s %8s %9s\n' run cg_out_min_v out_cm_v idd_ma iterm_ma; \
+	  for run in $(BIAS_RUN)/spec/bias/ss_hot*; do \
+	    line=$$(basename $$run); \
+	    for name in cg_out_min_v out_cm_v idd_ma iterm_ma; do \
+	      value=$$(sed -n "s/^$$name = //p" $$run/run.log); \
+	      test -n "$$value" || { echo "bias-mismatch: no $$name in $$run" >&2; exit 1; }; \
+	      line="$$line $$value"; \
+	    done; \
+	    printf '%-18s %12.4f %9.4f %8.3f %9.3f\n' $$line; \
+	  done; } > $(BIAS_RUN).txt
+	test $$(grep -c '^ss_hot' $(BIAS_RUN).txt) -eq 9
+	cp $(BIAS_RUN).txt runs/bias_mismatch_ss_hot.txt
+	cat runs/bias_mismatch_ss_hot.txt
