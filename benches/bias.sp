@@ -28,7 +28,9 @@ vnetlist  netlist 0 dc {core_wires}
 * spice/core.spice, XMTB in spice/out_buffer.spice). The extracted core's
 * devices are renumbered and merged, so the tails' own operating points
 * cannot be read. The copies' gate and drain sources are set after the
-* transient from the settled tail bias and tail node, then solved alone.
+* transient from the settled tail bias and tail node, and an operating point
+* is solved, in which nothing else touches the copies. In a mismatch sample
+* each copy draws its own mismatch, not its tail's.
 vcopyg1   copyg1 0 dc 0
 vcopyd1   copyd1 0 dc 0
 xcopy1    copyd1 copyg1 0 0 sg13_lv_nmos w=1152u l=0.5u ng=72 ad=218.88p as=223.68p pd=1179.36u ps=1211.96u
@@ -90,9 +92,12 @@ op
 let vds1 = @n.xcopy1.nsg13_lv_nmos[vds]
 let vds2 = @n.xcopy2.nsg13_lv_nmos[vds]
 let vdsb = @n.xcopyb.nsg13_lv_nmos[vds]
-let margin1 = vds1 - @n.xcopy1.nsg13_lv_nmos[vdss]
-let margin2 = vds2 - @n.xcopy2.nsg13_lv_nmos[vdss]
-let marginb = vdsb - @n.xcopyb.nsg13_lv_nmos[vdss]
+let vdsat1 = @n.xcopy1.nsg13_lv_nmos[vdss]
+let vdsat2 = @n.xcopy2.nsg13_lv_nmos[vdss]
+let vdsatb = @n.xcopyb.nsg13_lv_nmos[vdss]
+let margin1 = vds1 - vdsat1
+let margin2 = vds2 - vdsat2
+let marginb = vdsb - vdsatb
 let margin_low = min(min(margin1, margin2), marginb)
 let current1 = 1000 * @n.xcopy1.nsg13_lv_nmos[ids]
 let current2 = 1000 * @n.xcopy2.nsg13_lv_nmos[ids]
@@ -100,6 +105,9 @@ let currentb = 1000 * @n.xcopyb.nsg13_lv_nmos[ids]
 echo "tail1_vds_v = $&vds1"
 echo "tail2_vds_v = $&vds2"
 echo "tailb_vds_v = $&vdsb"
+echo "tail1_vdsat_v = $&vdsat1"
+echo "tail2_vdsat_v = $&vdsat2"
+echo "tailb_vdsat_v = $&vdsatb"
 echo "tail1_margin_v = $&margin1"
 echo "tail2_margin_v = $&margin2"
 echo "tailb_margin_v = $&marginb"

@@ -67,9 +67,9 @@ before the change come from the same bench on the previous tails.
      - 0.373 / 0.231
      - 0.371 / 0.228
 
-Every tail is now in saturation at ss_cold, but the row's 50 mV is missed
-(9.5 mV on the second pair's tail), and at ss_hot every tail is still in
-triode.
+Every tail is now in saturation at ss_cold, with VDSAT between 0.134 and
+0.135 V on all three, but the row's 50 mV is missed (9.5 mV on the second
+pair's tail), and at ss_hot every tail is still in triode.
 
 1.3 Failures and attempts
 -------------------------
