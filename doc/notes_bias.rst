@@ -142,7 +142,8 @@ stay at the pairs' density, so gm still follows the rppd. The resistor is four
 separate rppd segments, because the kit draws 1.5% of sheet resistance per
 instance whatever its size. The resistor's drop is 150 mV at ss_hot and a
 1 mV draw moves the current by 0.75%. The cascode gate branch runs at a
-quarter unit, which pays for most of the extra diode current.
+quarter unit, which returns about 90 uA of the 235 uA that the diode side
+adds at tt.
 
 2.1 Results
 -----------
