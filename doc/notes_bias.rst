@@ -223,9 +223,11 @@ circuit, core extracted.
      - make zt-mismatch at each step, ss_hot, extracted.
    * - Every sample's cell current lies below the nominal, by 1.8% on
        average
-     - Not explained. The kit's rppd mismatch takes its draws as
-       gauss(1, 1, ...) standard deviations, which may give every segment a
-       mean shift.
+     - Partly the kit's rppd mismatch, which takes its draws as
+       gauss(1, 1, ...) standard deviations and so does not centre on the
+       nominal. 200 instances of the 2/2.2 um segment at tt read 0.75%
+       above their nominal resistance on average, in a device deck outside
+       the project's benches.
      - Open. The samples' mean lies 0.27 dB under the nominal.
      - Cell currents 103.0 to 107.3 uA against 107.1 uA nominal, ss_hot,
        extracted.
