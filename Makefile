@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff rs-sweep range-run datasheet crossings offset-spread flow model model-offsets model-prbs15 model-rs-sweep clean
+.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff rs-sweep range-run datasheet crossings offset-spread offset-lit flow model model-offsets model-prbs15 model-rs-sweep clean
 
 all: rtl
 
@@ -196,3 +196,19 @@ offset-spread: venv rtl
 	  echo "# $(PYTHON) measure/offset_spread.py $(addprefix $(BUILD)/offset_spread/,$(SPREAD_CORNERS))"; \
 	  $(PYTHON) measure/offset_spread.py $(addprefix $(BUILD)/offset_spread/,$(SPREAD_CORNERS)); \
 	} 2>&1 | grep -v '^Not a sign-off' | tee runs/offset_spread.txt
+
+# Output offset with 50 uA of mean light on the system bench's fixed-seed
+# samples, those of the offset row, with the figure at 200 uA scaled from
+# each sample's shift. One system run takes about 9 CPU-minutes.
+LIT_CORNERS ?= tt ss_cold ss_hot ff_cold
+LIT_SAMPLES ?= 8
+LIT_JOBS    ?= 2
+offset-lit: venv rtl layout extracted model
+	mkdir -p runs
+	{ for corner in $(LIT_CORNERS); do \
+	    echo "# signoff sim -j $(LIT_JOBS) --out $(BUILD)/offset_lit/$$corner $(CONFIG) system --corner $$corner --samples $(LIT_SAMPLES)"; \
+	    signoff sim -j $(LIT_JOBS) --out $(BUILD)/offset_lit/$$corner $(CONFIG) system --corner $$corner --samples $(LIT_SAMPLES); \
+	  done; \
+	  echo "# $(PYTHON) measure/offset_lit.py --light 200 $(addprefix $(BUILD)/offset_lit/,$(LIT_CORNERS))"; \
+	  $(PYTHON) measure/offset_lit.py --light 200 $(addprefix $(BUILD)/offset_lit/,$(LIT_CORNERS)); \
+	} 2>&1 | grep -v '^Not a sign-off' | tee runs/offset_lit.txt

@@ -51,9 +51,13 @@ save flt_p flt_n gatep gaten
 run
 let loopgain = -(v(flt_p) - v(flt_n)) / (v(gatep) - v(gaten))
 let loopmag = mag(loopgain)
+let returnmag = mag(1 + loopgain)
 meas ac dc_gain find loopmag at=1e3
+meas ac corner when returnmag=1.41421 fall=1
 wrdata loop_full.dat loopgain
+let low_corner_mhz = 1e-6 * corner
 echo "dc_loop_gain = $&dc_gain"
+echo "low_corner_mhz = $&low_corner_mhz"
 
 alterparam search = 1
 reset

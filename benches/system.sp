@@ -13,7 +13,10 @@ guidewave system: wake, calibrate, then receive PRBS7 at 10 Gb/s
 * and a half time constants at the slowest corner. light_drift_mv is the
 * change of the mean output over the last 500 ns before the pattern, against
 * the light's first step (light_step_mv). t_start is also the eye
-* measurement's --start.
+* measurement's --start. lit_shift_mv is the settled output with the light
+* on less the dark mean before it. The dark window sits 50 to 80 ns after
+* the search centring unit moves as bypass falls, so up to half an LSB of
+* that move is still in it at the slow corners.
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/afe.spice
 .include $ROOT/spice/sequencer.spice
@@ -59,6 +62,36 @@ let light_step = abs(lit - dark) * 1e3
 let light_drift = abs(late - early) * 1e3
 echo "light_step_mv = $&light_step"
 echo "light_drift_mv = $&light_drift"
+
+* Settled output with the light on. At the slow corners the full filter's
+* closed-loop time constant is about 0.7 us, so 2 us of light still leaves
+* a few percent of its 40 mV step. The light's response is taken as one
+* exponential through three equally spaced windows and followed to its
+* end. A response that does not decay that way prints a failing shift.
+meas tran first avg diff from=2.02u to=2.12u
+meas tran second avg diff from=2.37u to=2.47u
+meas tran third avg diff from=2.72u to=2.82u
+let change_one = second - first
+let change_two = third - second
+let lit_settled = third
+let decay = 0
+if abs(change_one) > 10e-6
+  let decay = change_two / change_one
+  let lit_settled = third + change_two * decay / (1 - decay)
+end
+let lit_settled_mv = lit_settled * 1e3
+let dark_mv = dark * 1e3
+let lit_shift = abs(lit_settled - dark) * 1e3
+if decay < 0
+  let lit_shift = 1e3
+end
+if decay > 0.95
+  let lit_shift = 1e3
+end
+echo "light_decay = $&decay"
+echo "dark_mv = $&dark_mv"
+echo "lit_settled_mv = $&lit_settled_mv"
+echo "lit_shift_mv = $&lit_shift"
 wrdata eye_wave.txt v(outp) v(outn)
 .endc
 .end

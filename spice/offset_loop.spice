@@ -22,15 +22,29 @@ XRTA   sena  vss   senp  vdd  sg13_lv_pmos w=12.5u l=0.13u ng=2 ad=3.3p as=3.3p 
 XRTB   senb  vss   senn  vdd  sg13_lv_pmos w=12.5u l=0.13u ng=2 ad=3.3p as=3.3p pd=21.5u ps=21.5u
 
 * ----------------------------------------------------------------------------
+* Search centring unit
+* ----------------------------------------------------------------------------
+* Half of the trim DAC's LSB unit (0.3u x 10u against 0.3u x 5u), on side A
+* while byp is high and on side B once it falls. The search therefore
+* weighs an output half an LSB above the final one, and its residual, 0 to
+* +1 LSB as the comparator sees it, ends within -1/2 to +1/2 LSB. The unit
+* is open for one inverter delay as byp falls, which moves a few aC.
+XMUH   uh    vbn   vss   vss  sg13_lv_nmos w=0.3u l=10u       ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XSAH   sena  byp   uh    vss  sg13_lv_nmos w=0.3u l=0.13u     ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XSBH   senb  bypb  uh    vss  sg13_lv_nmos w=0.3u l=0.13u     ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+
+* ----------------------------------------------------------------------------
 * Filter and bypass
 * ----------------------------------------------------------------------------
 * RF is 290 squares of rhigh (400 kohm), above the usual 220 kohm, so that
 * the closed-loop corner stays under 1 MHz at ff_cold with bcs passives.
-* CF is 10.3 pF of cmim, 0.014 mm2 for both sides.
-XRFA   sena  fltp  vss   rhigh w=0.5u l=135u b=0
-XRFB   senb  fltn  vss   rhigh w=0.5u l=135u b=0
-XCFA   fltp  vss   cap_cmim w=83u l=83u
-XCFB   fltn  vss   cap_cmim w=83u l=83u
+* CF is 20.5 pF of cmim, 0.027 mm2 for both sides. It doubled with the
+* 1 to 22 sink mirror, so the closed-loop corner and the search crossing,
+* both the loop gain over the filter's own pole, stayed where they were.
+XRFA   sena  fltp  vss   rhigh w=0.5u l=175u b=0
+XRFB   senb  fltn  vss   rhigh w=0.5u l=175u b=0
+XCFA   fltp  vss   cap_cmim w=117u l=117u
+XCFB   fltn  vss   cap_cmim w=117u l=117u
 
 * Bypass gates. The PMOS carries most of the current near 1 V. 1.0 um sets
 * the search crossing low enough for 68 deg at ff_cold, where the signal
@@ -65,9 +79,9 @@ XMT4   tail  vbn   vss   vss  sg13_lv_nmos w=4u  l=0.5u  ad=1.36p as=1.36p pd=8.
 * ----------------------------------------------------------------------------
 * Half-size copy of the pair at the same density, two units on each gate.
 * Its tail sits within 3 mV of the main tail and its current holds no
-* differential signal. XMPRA and XMPRB return 80 % of each side's pair
+* differential signal. XMPRA and XMPRB return 92 % of each side's pair
 * current, and the rest is the PMOS diode's standing bias. This holds each
-* sink near 420 uA at tt.
+* sink near 430 uA at tt.
 XMRA1  rep   gatep rtail vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
 XMRA2  rep   gatep rtail vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
 XMRB1  rep   gaten rtail vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
@@ -77,26 +91,30 @@ XMRT2  rtail vbn   vss   vss  sg13_lv_nmos w=4u  l=0.5u  ad=1.36p as=1.36p pd=8.
 
 * 2 uA/um at L=0.26, VSG 0.51 V at ss_cold
 XMPR   rep   rep   vdd   vdd  sg13_lv_pmos w=100u l=0.26u ng=20 ad=19.8p as=19.8p pd=112.9u ps=112.9u
-XMPRA  dioa  rep   vdd   vdd  sg13_lv_pmos w=80u  l=0.26u ng=16 ad=15.8p as=15.8p pd=90.3u  ps=90.3u
-XMPRB  diob  rep   vdd   vdd  sg13_lv_pmos w=80u  l=0.26u ng=16 ad=15.8p as=15.8p pd=90.3u  ps=90.3u
+XMPRA  dioa  rep   vdd   vdd  sg13_lv_pmos w=91.8u l=0.26u ng=18 ad=18.2p as=18.2p pd=103.6u ps=103.6u
+XMPRB  diob  rep   vdd   vdd  sg13_lv_pmos w=91.8u l=0.26u ng=18 ad=18.2p as=18.2p pd=103.6u ps=103.6u
 
 * ----------------------------------------------------------------------------
-* PMOS fold, 1 to 1
+* PMOS fold, 1 to 2
 * ----------------------------------------------------------------------------
-* About 40 uA in 40 um gives VSG 0.44 V (0.48 V at ss_cold), so the pair
+* About 16 uA in 20 um gives VSG 0.44 V (0.48 V at ss_cold), so the pair
 * keeps 0.34 V of drain-source voltage at 1.08 V. dioa and diob are ports
-* only to carry the analog top's wire estimate.
-XMPDA  dioa  dioa  vdd   vdd  sg13_lv_pmos w=40u  l=0.26u ng=4  ad=9.1p  as=9.1p  pd=51.82u ps=51.82u
+* only to carry the analog top's wire estimate. Part of the loop gain is
+* taken here rather than in the NMOS mirror, because one NMOS diode unit
+* against 26 sink gates put a pole near 60 MHz, under the search crossing
+* at ff_cold.
+XMPDA  dioa  dioa  vdd   vdd  sg13_lv_pmos w=20u  l=0.26u ng=2  ad=3.8p  as=6.8p  pd=20.76u ps=40.68u
 XMPMA  mira  dioa  vdd   vdd  sg13_lv_pmos w=40u  l=0.26u ng=4  ad=9.1p  as=9.1p  pd=51.82u ps=51.82u
-XMPDB  diob  diob  vdd   vdd  sg13_lv_pmos w=40u  l=0.26u ng=4  ad=9.1p  as=9.1p  pd=51.82u ps=51.82u
+XMPDB  diob  diob  vdd   vdd  sg13_lv_pmos w=20u  l=0.26u ng=2  ad=3.8p  as=6.8p  pd=20.76u ps=40.68u
 XMPMB  mirb  diob  vdd   vdd  sg13_lv_pmos w=40u  l=0.26u ng=4  ad=9.1p  as=9.1p  pd=51.82u ps=51.82u
 
 * ----------------------------------------------------------------------------
-* NMOS mirror, 2 to 22
+* NMOS mirror, 2 to 26
 * ----------------------------------------------------------------------------
-* Sink units are UN-sized at 19 uA (5 uA/um, VDSAT 0.16 V), so each stays
+* Sink units are UN-sized at 16 uA (4 uA/um, VDSAT 0.15 V), so each stays
 * saturated at 0.2 V up to about 30 uA. Every unit is its own instance
-* for the 2 nm draw. 22 units hold the DC loop gain at 10 at ss_hot.
+* for the 2 nm draw. With the fold's 1 to 2, 26 units hold the DC loop
+* gain near 18 at ss_hot.
 XMNDA1 mira  mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMNDA2 mira  mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMNDB1 mirb  mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
@@ -124,6 +142,10 @@ XMKA19  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p 
 XMKA20  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMKA21  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMKA22  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA23  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA24  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA25  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKA26  ina   mira  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMKB01  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMKB02  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMKB03  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
@@ -146,5 +168,9 @@ XMKB19  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p 
 XMKB20  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMKB21  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 XMKB22  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB23  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB24  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB25  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+XMKB26  inb   mirb  vss   vss  sg13_lv_nmos w=4u  l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
 
 .ends offset_loop

@@ -12,7 +12,8 @@ from cocotb.types import Logic
 from cocotb.utils import get_sim_time
 
 from gw_loop_model import (BITS, CORNERS, MID_CODE, TOP_CODE, Corner, Loop, Sample,
-                           accepted_codes, decision_band_mv, nearest_code, search_codes)
+                           accepted_codes, centred_window_mv, decision_band_mv, nearest_code,
+                           search_codes)
 
 # Sequencer counts
 PERIOD_NS      = 10
@@ -30,6 +31,7 @@ HOLD_CYCLES = 12
 SEED_NOMINAL    = 101
 SEED_MISMATCH   = 202
 SEED_POWER_DOWN = 303
+SEED_CENTRE     = 404
 
 MISMATCH_SAMPLES = 8
 TIMEOUT_MS       = 20
@@ -90,6 +92,7 @@ class Bench:
         self.loop      = Loop(Sample.nominal(), CORNERS["tt"])
         self.decisions = []
         self.held      = None
+        self.residuals = []
 
     async def start(self):
         dut = self.dut
@@ -97,6 +100,7 @@ class Bench:
         dut.comp.value = Logic("X")
         Clock(dut.clk, PERIOD_NS, unit="ns").start()
         cocotb.start_soon(self.follow_code())
+        cocotb.start_soon(self.follow_bypass())
         cocotb.start_soon(self.comparator())
         await Timer(1, unit="ns")
         self.check_idle("start, power-down")
@@ -107,6 +111,14 @@ class Bench:
             code = level(self.dut.code.value)
             if code is not None:
                 self.loop.set_code(now_ns(), code)
+
+    # The centring unit follows bypass. An unknown bypass leaves it where it was.
+    async def follow_bypass(self):
+        while True:
+            await self.dut.bypass.value_change
+            bypass = level(self.dut.bypass.value)
+            if bypass is not None:
+                self.loop.set_bypass(now_ns(), bypass)
 
     # The latch output is unknown from the strobe until its decision
     async def comparator(self):
@@ -163,8 +175,9 @@ class Bench:
     async def search(self, offset_mv, label, accepted=None, decisions=None, release_ns=3.0):
         """One whole search and its checks. Returns the final code."""
         strobes, bypass_low, ready_high = expected_edges()
-        if accepted is None:
-            band = decision_band_mv(self.loop.sample, self.loop.corner, TRIAL_NS)
+        searching = accepted is None
+        band = decision_band_mv(self.loop.sample, self.loop.corner, TRIAL_NS)
+        if searching:
             accepted = accepted_codes(self.loop.sample, offset_mv, band)
             label += f" (nearest code {nearest_code(self.loop.sample, offset_mv)})"
 
@@ -173,8 +186,24 @@ class Bench:
         if decisions is None:
             decisions = self.decisions
         final = self.judge(trace, label, accepted, decisions)
+        if searching:
+            self.judge_centring(label, final, band)
         await self.power_down(label)
         return final
+
+    def judge_centring(self, label, final, band):
+        """The residual once bypass is low, as the comparator would see it."""
+        loop, check = self.loop, self.check
+        if not check(loop.bypass is False, f"{label}: bypass still high at the end, centring unit on the search side"):
+            return
+        if final is None:
+            return
+        residual = loop.sample.residual_mv(loop.offset_mv, final)
+        low, high = centred_window_mv(loop.sample, final, band)
+        check(low < residual <= high,
+              f"{label}: residual {residual:+.3f} mV outside ({low:+.3f}, {high:+.3f}] mV")
+        if 0 < final < TOP_CODE:
+            self.residuals.append(residual / loop.sample.lsb_mv)
 
     def judge(self, trace, label, accepted, decisions):
         check = self.check
@@ -211,6 +240,7 @@ class Bench:
 
         final = code[-1]
         check(final in accepted, f"{label}: final code {final}, accepted {accepted}")
+
         return final
 
 
@@ -267,6 +297,21 @@ async def test_nominal_search(dut):
     offsets = [0.3, -0.3, 0.7, -0.7, 5.5, -5.5, 15.2, -15.2, 30.6, -31.6, 31.5, -32.5, 45.0, -45.0, 200.0, -200.0]
     offsets += [rng.uniform(-45.0, 45.0) for _ in range(16)]
     await search_sample(bench, sample, CORNERS["tt"], offsets, "nominal")
+
+    # Centring over a spread of offsets inside the span. Left one-sided, the
+    # residual would average +1/2 LSB.
+    bench.residuals = []
+    for index in range(24):
+        offset = -20.0 + 40.0 * (index + 0.5) / 24 + 0.013 * index
+        await bench.search(offset, f"nominal, centring, offset {offset:+.3f} mV")
+    residuals = bench.residuals
+    mean = sum(residuals) / len(residuals) if residuals else float("nan")
+    bench.check(len(residuals) == 24, f"centring: {len(residuals)} residuals of 24 inside the span")
+    bench.check(abs(mean) <= 0.15, f"centring: mean residual {mean:+.3f} LSB, expected within 0.15 LSB of 0")
+    bench.check(all(abs(value) <= 0.5 + 1e-9 for value in residuals),
+                f"centring: residuals {min(residuals, default=0):+.3f} to {max(residuals, default=0):+.3f} LSB, "
+                f"expected within 1/2 LSB")
+    bench.dut._log.info("centring: mean residual %+.3f LSB over %d offsets", mean, len(residuals))
     bench.check.close()
 
 
@@ -274,9 +319,10 @@ async def mismatch_search(dut, corner):
     bench = Bench(dut, f"test_mismatch_{corner.name}")
     await bench.start()
     rng = random.Random(SEED_MISMATCH)
+    centre_rng = random.Random(SEED_CENTRE)
     for index in range(MISMATCH_SAMPLES):
         lsb = {0: 0.68, 1: 1.34}.get(index)
-        sample = Sample.draw(rng, lsb)
+        sample = Sample.draw(rng, lsb, centre_rng)
         offsets = offsets_for(sample, rng, 5)
         await search_sample(bench, sample, corner, offsets,
                             f"sample {index} (LSB {sample.lsb_mv:.3f} mV, "
