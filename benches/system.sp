@@ -8,11 +8,11 @@ guidewave system: wake, calibrate, then receive PRBS7 at 10 Gb/s
 * judged by the sign of OUTP - OUTN.
 *
 * The full filter settles with the loop's closed-loop time constant, about
-* 0.6 us at ss_hot with wcs passives and the 2 to 22 sink mirror, so 1 us of
-* mean light would leave a fifth of the light's step there. 2 us is three
-* and a half time constants at the slowest corner. light_drift_mv is the
-* change of the mean output over the last 500 ns before the pattern, against
-* the light's first step (light_step_mv). t_start is also the eye
+* 0.7 us at ss_cold and ss_hot (loop bench, low corner 0.22 MHz), so 2 us
+* of mean light still leaves about 6 % of the light's step at the slow
+* corners when the pattern starts. light_drift_mv is the change of the
+* mean output over the last 500 ns before the pattern, against the light's
+* first step (light_step_mv). t_start is also the eye
 * measurement's --start. lit_shift_mv is the settled output with the light
 * on less the dark mean before it. The dark window sits 50 to 80 ns after
 * the search centring unit moves as bypass falls, so up to half an LSB of

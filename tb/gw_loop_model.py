@@ -33,9 +33,11 @@ class Corner:
     decision_ns: float
 
 
+# tau is 1 / (2 pi f) at the bypassed loop's unity crossing, 22.4 MHz at tt
+# and 7.09 MHz at ss_hot (loop bench, core extracted).
 CORNERS = {
-    "tt":     Corner("tt",      5.5, 2.0),
-    "ss_hot": Corner("ss_hot", 18.0, 5.0),
+    "tt":     Corner("tt",      7.1, 2.0),
+    "ss_hot": Corner("ss_hot", 22.5, 5.0),
 }
 
 
