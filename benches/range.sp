@@ -120,6 +120,8 @@ let margin_dark_mv = 1e3 * margin_a[0]
 if margin_b[0] lt margin_a[0]
   let margin_dark_mv = 1e3 * margin_b[0]
 end
+let input_a = v(xdut.ina)
+let input_dark_v = input_a[0]
 let slope_dark_ohm = slope[1]
 let slope_limit_ohm = slope_limit
 let loop_gain_dark = zt / slope[1] - 1
@@ -127,6 +129,7 @@ let shift_50ua_mv = 1e3 * abs(vdiff[5] - vdiff[0])
 echo "range_ua = $&range_ua"
 echo "limit_found = $&found"
 echo "margin_dark_mv = $&margin_dark_mv"
+echo "input_dark_v = $&input_dark_v"
 echo "zt_open_ohm = $&zt"
 echo "slope_dark_ohm = $&slope_dark_ohm"
 echo "slope_limit_ohm = $&slope_limit_ohm"

@@ -131,6 +131,49 @@ after which side A alone holds the input at about half the loop gain
 (slope 45 to 60 ohm against the 92 ohm limit) until its sinks leave
 saturation at 2570 uA.
 
+1.4 Offset, light and the eye
+----------------------------
+
+The following table gives the whole-sequence benches on the final circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figures
+   * - system, ss_cold
+     - lit_shift_mv 1.15, lit_settled_mv 1.95, dark 0.80 mV, bit_errors 0,
+       opening 39.4 %, light_decay 0.60
+   * - system, ss_hot
+     - lit_shift_mv 1.15, lit_settled_mv 2.04, dark 0.89 mV, bit_errors 0,
+       opening 40.1 %, light_decay 0.60
+   * - wake, tt, 8 samples
+     - offset 0.11 to 2.16 mV (mean -0.03, rms 1.33), wake_us 0.265 to
+       0.421, nominal 0.423 us
+   * - wake, ss_hot, 8 samples
+     - offset 1.61 to 3.58 mV (mean +0.68, rms 2.57), wake_us 0.354 to
+       0.470, nominal 0.449 us
+   * - eye, ss_cold
+     - opening_pct 40.27 (40.3 before), bit_errors 0, power 29.3 mW
+   * - range, ff at 1.08 V and 85 C (tools/crossings.toml)
+     - range_ua 2140, dark margin 87 mV, loop gain 25.0 in the dark
+
+The runs were ``signoff sim --out DIR signoff/guidewave.toml BENCH --corner
+CORNER``, with ``-j 2 --samples 8`` for wake and ``signoff sim
+tools/crossings.toml range --corner ff_hot_low`` for the crossing. The
+four extra sink units a side leave the ss_cold eye where it was.
+
+At ss_hot the wake bench's samples 1 and 4 still drift after bypass falls,
+by -1.3 and +1.6 mV between 0.70 and 1.44 us, opposite in sign to their
+offset before trim, and sample 4 is still rising by about 1.3 mV/us in
+the offset window. The nominal run drifts by -0.4 mV, mostly the centring
+unit's move. The cause has not been found. The offset row is met with
+3.58 mV at worst.
+
+The loop_block bench at the same crossing still finds no range, because
+its stand-in holds the inputs at 0.2 V, below the level that the whole
+front end gives them.
+
 2 Failures and attempts
 =======================
 

@@ -111,7 +111,7 @@ XMPMB  mirb  diob  vdd   vdd  sg13_lv_pmos w=40u  l=0.26u ng=4  ad=9.1p  as=9.1p
 * ----------------------------------------------------------------------------
 * NMOS mirror, 2 to 26
 * ----------------------------------------------------------------------------
-* Sink units are UN-sized at 16 uA (4 uA/um, VDSAT 0.15 V), so each stays
+* Sink units are UN-sized at about 16 uA at tt (4 uA/um), so each stays
 * saturated at 0.2 V up to about 30 uA. Every unit is its own instance
 * for the 2 nm draw. With the fold's 1 to 2, 26 units hold the DC loop
 * gain near 18 at ss_hot.

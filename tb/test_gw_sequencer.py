@@ -240,7 +240,6 @@ class Bench:
 
         final = code[-1]
         check(final in accepted, f"{label}: final code {final}, accepted {accepted}")
-
         return final
 
 
