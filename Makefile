@@ -199,7 +199,8 @@ offset-spread: venv rtl
 
 # Output offset with 50 uA of mean light on the system bench's fixed-seed
 # samples, those of the offset row, with the figure at 200 uA scaled from
-# each sample's shift. One system run takes about 9 CPU-minutes.
+# each sample's shift. One system run takes 7 to 8.5 CPU-minutes, and
+# signoff sim also runs each corner's nominal case.
 LIT_CORNERS ?= tt ss_cold ss_hot ff_cold
 LIT_SAMPLES ?= 8
 LIT_JOBS    ?= 2

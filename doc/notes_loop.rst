@@ -45,8 +45,8 @@ The following table gives the loop bench's figures at every corner.
    * - ss_cold
      - 23.3
      - 0.228
-     - 92.5
-     - 84.4
+     - 92.6
+     - 86.8
    * - ss_hot
      - 18.6
      - 0.223
@@ -173,6 +173,35 @@ unit's move. The cause has not been found. The offset row is met with
 The loop_block bench at the same crossing still finds no range, because
 its stand-in holds the inputs at 0.2 V, below the level that the whole
 front end gives them.
+
+1.5 Output offset with light on
+-------------------------------
+
+``make offset-lit`` runs the system bench over the offset row's fixed-seed
+samples at every corner and writes runs/offset_lit.txt: each sample's dark
+mean, settled lit output and shift, the lit output at 200 uA with the
+shift scaled in proportion, and the worst lit output against 10 mV. The
+target was tried on two samples at ss_cold (``make offset-lit
+LIT_CORNERS=ss_cold LIT_SAMPLES=2``, 14 min on two cores, 7.1 CPU-minutes a
+run). The lit outputs were -2.21 and +3.01 mV and the 200 uA figures -3.00
+and +5.75 mV. The shifts of the samples read 0.26 and 0.91 mV against 1.15
+mV nominal and 1.72 mV from the DC sweep, because each sample's dark
+window also holds its own drift after bypass falls (section 1.4). The lit
+outputs are settled values and carry no such error, but the 200 uA figures
+inherit it through the shift. The full run over 32 samples is not made
+here.
+
+1.6 Faults and the model
+------------------------
+
+The planted fault loop_sinks_starved (the NMOS mirror's diode units drawn
+40 um wide) gives range_ua 0 at every corner, with a loop gain of 1.13,
+0.53, 0.69 and 1.93 in the dark at tt, ss_cold, ss_hot and ff_cold. The
+rewritten loop_polarity patch gives pm_deg and pm_search_deg of -180 at
+ss_hot and ff_cold. Both ran as ``signoff sim`` on a patched copy of the
+project. The model bench meets model_agreement and model_transimpedance at
+every corner on the new loop (bw_error_pct 1.79, 1.22, 1.07 and 0.50 at
+tt, ss_cold, ss_hot and ff_cold, zt_error_db at most 0.026).
 
 2 Failures and attempts
 =======================
