@@ -164,11 +164,26 @@ tools/crossings.toml range --corner ff_hot_low`` for the crossing. The
 four extra sink units a side leave the ss_cold eye where it was.
 
 At ss_hot the wake bench's samples 1 and 4 still drift after bypass falls,
-by -1.3 and +1.6 mV between 0.70 and 1.44 us, opposite in sign to their
-offset before trim, and sample 4 is still rising by about 1.3 mV/us in
-the offset window. The nominal run drifts by -0.4 mV, mostly the centring
-unit's move. The cause has not been found. The offset row is met with
-3.58 mV at worst.
+by -1.3 and +1.6 mV between 0.70 and 1.44 us, and sample 4 is still rising
+by about 1.3 mV/us in the offset window. The cause is the filter
+capacitors' common mode. In power-down the outputs, and with them sena,
+senb and both capacitors, sit at VTERM. After release the common mode
+falls toward about 0.72 V only through the bypass gates, with a time
+constant near 0.3 us against 20.5 pF, and at ss_hot it is still about 65
+mV high when bypass falls (1.08 V at 0.02 us, 0.81 V at 0.5 us, 0.768 V at
+0.7 us, 0.760 V at 1.44 us). The capacitors' discharge current through the
+two sides' mismatched bypass gates, and then through the mismatched R_F,
+leaves a differential drop between sena - senb and the filter outputs
+that changes as bypass falls (0.24 to 0.81 mV before, 1.4 to 1.5 mV just
+after, in samples 1 and 2), and the output follows it at the full loop's
+pace. The common mode then settles with R_F C_F, about 10 us. Doubling
+C_F made this about six times worse than with 10.3 pF. The offset row is
+still met (3.58 mV at worst at ss_hot), but the capacitors need a
+precharge to the outputs' working level, or a faster common-mode path, in
+the next revision. The figures come from a wake run at ss_hot with two
+samples on a copy of the project whose wake deck also wrote the filter and
+sensing nodes (``signoff sim -j 2 --out DIR signoff/guidewave.toml wake
+--corner ss_hot --samples 2``).
 
 The loop_block bench at the same crossing still finds no range, because
 its stand-in holds the inputs at 0.2 V, below the level that the whole
