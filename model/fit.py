@@ -164,6 +164,13 @@ cw_senb   senb   0  10f
 """
 
 
+# Nets whose DC level the offset draws' device copies take
+OPERATING_NODES = ["vdd", "ina", "cga", "midp", "midn", "gain_p", "gain_n", "vbn", "outp", "outn",
+                   "sena", "senb", "gatep", "dioa", "xloop.mira", "xloop.rep", "xloop.tail",
+                   "xdac.u0", "xdac.u1", "xdac.u2", "xdac.u3", "xdac.u4", "xdac.u5",
+                   "vt1", "vt2", "vtb", "vcg"]
+
+
 def core_deck(bypass):
     """The core with its bias, loop, DAC and buffer, driven into INA.
 
@@ -208,11 +215,14 @@ echo "out_p = $&v(outp)"
 echo "out_n = $&v(outn)"
 echo "idle_p = $&i(vbufp)"
 echo "idle_n = $&i(vbufn)"
+{nodes}
 ac dec 20 1e3 40e9
 {runs}
 .endc
 .end
-""".format(header=header_lines(), root=ROOT, top=top, runs="\n".join(runs))
+""".format(header=header_lines(), root=ROOT, top=top, runs="\n".join(runs),
+           nodes="\n".join('echo "node_%s = $&v(%s)"' % (name.replace(".", "_"), name)
+                           for name in OPERATING_NODES))
     return "fit_core%s.sp" % suffix, text
 
 
@@ -478,7 +488,11 @@ def fit(work):
     found = fit_stage(frequency, v_gain / v_mid, 1, 0)
     params.update({"a_2": found["gain"], "tp_2": found["poles"][0]})
     quality["pair2"] = found["error"]
-    extras = {"first_pair_gain": float(abs(v_mid[0] / (signal["cga"][0] - signal["cgb"][0])))}
+    extras = {"first_pair_gain": float(abs(v_mid[0] / (signal["cga"][0] - signal["cgb"][0]))),
+              "nodes": read_values(log, ["node_" + name.replace(".", "_")
+                                         for name in OPERATING_NODES]),
+              "dac_a": point["dac_a"], "dac_b": point["dac_b"],
+              "idle": -0.5 * (point["idle_p"] + point["idle_n"])}
 
     # Buffer: i_out = gm v_in + Y_o v_drain, from runs 1 and 3 together
     vg1, vd1 = v_gain, signal["bufp"] - signal["bufn"]

@@ -115,23 +115,282 @@ def test_pattern_offset_gives_errors_and_wander():
 # ----------------------------------------------------------------------------
 # Offsets
 # ----------------------------------------------------------------------------
-def test_current_sigma_terms():
-    # gm/ID 10 and 3.9 mV um over 1 um2, with 2 nm of length and 4 nm of width
-    sigma = offsets.current_sigma(1e-6, 1e-6, 10.0)
-    assert sigma == pytest.approx(np.sqrt(0.039 ** 2 + 0.002 ** 2 + 0.004 ** 2), rel=1e-6)
-    # Length term dominates a short wide device
-    assert offsets.current_sigma(1e-3, 0.13e-6, 1e-9) == pytest.approx(2e-9 / 0.13e-6, rel=1e-3)
+KIT_LIBRARY = """* made-up figures of the same form as the kit's
+.param sg13g2_lv_nmos_delvto_mm  = 0.004
+.param sg13g2_lv_nmos_factuo_mm  = 0.005
+.param sg13g2_lv_nmos_dw_mm      = 4e-9
+.param sg13g2_lv_nmos_dl_mm      = 2e-9
+.param sg13g2_lv_pmos_delvto_mm  = 0.002
+.param sg13g2_lv_pmos_factuo_mm  = 0.003
+.param sg13g2_lv_pmos_dw_mm      = 4e-9
+.param sg13g2_lv_pmos_dl_mm      = 2e-9
+"""
 
 
-def test_search_finds_zero_crossing(monkeypatch):
-    lsb = 1e-3
+def test_kit_statistics_and_steps(tmp_path):
+    library = tmp_path / "mismatch.lib"
+    library.write_text(KIT_LIBRARY)
+    statistics = offsets.mos_statistics(library)
+    assert statistics["pmos"]["delvto"] == pytest.approx(0.002)
+    # 4 mV um over 4 um2 is 2 mV; length and width errors do not scale
+    steps = offsets.mos_steps(statistics, "nmos", 4e-6, 1e-6)
+    assert steps["delvto"] == pytest.approx(2e-3)
+    assert steps["factuo"] == pytest.approx(2.5e-3)
+    assert steps["l"] == pytest.approx(2e-9) and steps["w"] == pytest.approx(4e-9)
 
-    def linear(params, samples, codes, work, name):
-        return [sample["offset"] - (code - 32) * lsb for sample, code in zip(samples, codes)]
 
-    monkeypatch.setattr(offsets, "operating_point", linear)
-    samples = [{"offset": value, "comparator": 0.0} for value in (0.0105, -0.0206, 0.2, -0.2)]
-    before, after, codes = offsets.search({}, samples, None)
-    assert before[0] == pytest.approx(0.0105)
+def test_kit_statistics_missing_or_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        offsets.mos_statistics(tmp_path / "absent.lib")
+    library = tmp_path / "short.lib"
+    library.write_text(KIT_LIBRARY.replace(".param sg13g2_lv_pmos_dl_mm      = 2e-9\n", ""))
+    with pytest.raises(MeasureError):
+        offsets.mos_statistics(library)
+    library.write_text(KIT_LIBRARY.replace("= 0.002", "= two"))
+    with pytest.raises(MeasureError):
+        offsets.mos_statistics(library)
+
+
+def test_alters_apply_one_sigma_and_restore(tmp_path):
+    library = tmp_path / "mismatch.lib"
+    library.write_text(KIT_LIBRARY)
+    statistics = offsets.mos_statistics(library)
+    alters = offsets.mos_alters("sink", "nmos", 4e-6, 1e-6, statistics)
+    apply, undo = alters["l"]
+    assert apply == ["alter @n.x_sink.nsg13_lv_nmos[l] = 1.002e-06"]
+    assert undo == ["alter @n.x_sink.nsg13_lv_nmos[l] = 1e-06"]
+    assert alters["delvto"][0] == ["alter @n.x_sink.nsg13_lv_nmos[delvto] = 0.002"]
+    resistor = offsets.resistor_alters("load")["w"][0]
+    assert "alter @n.x_load.nr1[nsmm_w] = 1" in resistor
+    assert "alter @n.x_load.nr1[nsmm_rsh] = 0" in resistor
+
+
+def copy(base, **changes):
+    found = {"base": base, "delvto": 0.0, "factuo": 0.0, "w": 0.0, "l": 0.0,
+             "rsh": 0.0}
+    found.update(changes)
+    return found
+
+
+def test_source_sigmas_known_answers(tmp_path):
+    library = tmp_path / "mismatch.lib"
+    library.write_text(KIT_LIBRARY)
+    statistics = offsets.mos_statistics(library)
+    # Every current copy changes by 1 uA per sigma in delvto alone, except
+    # where set below; pair devices by 1 mV of gate voltage
+    copies = {name: copy(-10e-6, delvto=1e-6) for name, *_ in offsets.DEVICES}
+    copies["loop_sink"] = copy(-10e-6)
+    copies["loop_diode"] = copy(-10e-6)
+    copies["fold_diode"] = copy(-10e-6)
+    copies["fold_mirror"] = copy(-10e-6)
+    copies["return"] = copy(-10e-6)
+    copies["trim"] = copy(-20e-6, l=0.2e-6)
+    copies["sink"]["vds"] = 0.0
+    copies["loop_sink"]["vds"] = 0.0
+    for name in ("pair1", "pair2", "buffer", "cg"):
+        copies[name] = copy(0.1, delvto=1e-3)
+    for name in ("input_load", "load1", "load2"):
+        copies[name] = copy(5e-3, rsh=-0.05e-3)
+    nodes = {"node_vdd": 1.2, "node_cga": 0.8, "node_midn": 0.9, "node_gain_n": 1.0}
+    extras = {"first_pair_gain": 3.0, "dac_a": 40e-6, "dac_b": 40e-6}
+    params = {"a_2": 2.0, "r_t": 400.0}
+    sigmas, parts = offsets.source_sigmas(copies, nodes, extras, params, statistics,
+                                          0.1, 2e-3)
+
+    # 110 main sinks of 1 uA each; the loop's copies hold no spread
+    assert parts["main_sinks"] == pytest.approx(np.sqrt(110) * 1e-6)
+    assert sigmas["ios_sink"] == pytest.approx(np.sqrt(110) * 1e-6)
+    # Pair 1: sqrt(2) mV times the first gain; input loads 1 % of 0.4 V
+    assert parts["pair1"] == pytest.approx(np.sqrt(2) * 3e-3)
+    assert parts["input_loads"] == pytest.approx(np.sqrt(2) * 0.01 * 0.4 * 3.0)
+    assert parts["loads1"] == pytest.approx(np.sqrt(2) * 0.01 * 0.3)
+    assert parts["loads2"] == pytest.approx(np.sqrt(2) * 0.01 * 0.2)
+    assert sigmas["vos_gain"] == pytest.approx(np.hypot(np.sqrt(2) * 2e-3,
+                                                        np.sqrt(2) * 0.002))
+    # Sensing unit: 1 uA per sigma of 4 mV um over sqrt(0.65) um2 gives gm,
+    # so the pair offset is that sigma over sqrt(2)
+    assert parts["sensing"] == pytest.approx(0.004 / np.sqrt(0.65) / np.sqrt(2))
+    # Trim resistors: 1 % of 400 ohm at 40 uA, both sides
+    assert parts["trim_resistors"] == pytest.approx(np.sqrt(2) * 0.01 * 400 * 40e-6)
+    assert sigmas["dac"][3] == pytest.approx(0.1)
+    # Common-gate device: its 1 mV of gate voltage over 55 main sinks of
+    # 2 uA/mV and 22 loop sinks of 1 uA/mV
+    copies["sink"]["vds"] = 2e-6 * offsets.DRAIN_STEP / 1e-3
+    copies["loop_sink"]["vds"] = -1e-6 * offsets.DRAIN_STEP / 1e-3
+    _, parts = offsets.source_sigmas(copies, nodes, extras, params, statistics, 0.1, 2e-3)
+    assert parts["common_gate"] == pytest.approx(np.sqrt(2) * 1e-3 * (55 * 2e-3 + 22 * 1e-3))
+    assert sigmas["e_dac"] == 0.1 and sigmas["comparator"] == 2e-3
+
+
+def test_source_sigmas_missing_copy(tmp_path):
+    library = tmp_path / "mismatch.lib"
+    library.write_text(KIT_LIBRARY)
+    statistics = offsets.mos_statistics(library)
+    with pytest.raises(KeyError):
+        offsets.source_sigmas({}, {}, {}, {}, statistics, 0.1, 2e-3)
+
+
+def test_node_level_missing_net():
+    assert offsets.node_level({"node_xloop_mira": 0.4}, "xloop.mira") == 0.4
+    assert offsets.node_level({}, "0") == 0.0
+    with pytest.raises(MeasureError):
+        offsets.node_level({}, "ina")
+
+
+def linear_outputs(offsets_v, lsb):
+    """Outputs of samples whose output falls by lsb per code from offset at 32."""
+    return lambda codes: [offset - (code - 32) * step
+                          for offset, code, step in zip(offsets_v, codes, lsb)]
+
+
+@pytest.mark.parametrize("centre, low, high", [(0.0, 0.0, 1.0), (0.5, -0.5, 0.5)])
+def test_search_residual_span(centre, low, high):
+    lsb = [1e-3, 0.8e-3, 1.3e-3] * 20
+    start = list(np.linspace(-0.025, 0.025, 60))
+    before, after, codes, found = offsets.search(linear_outputs(start, lsb), [0.0] * 60, centre)
+    assert found == pytest.approx(lsb)
+    for residual, step in zip(after, lsb):
+        assert low * step - 1e-12 <= residual <= high * step + 1e-12
+    # The first strobe sees code 32 with the half unit on side A
+    assert before[0] == pytest.approx(start[0] + centre / 2 * lsb[0])
+
+
+def test_search_codes_and_comparator_sense():
+    outputs = linear_outputs([0.0105, -0.0206, 0.2, -0.2], [1e-3] * 4)
+    _, after, codes, _ = offsets.search(outputs, [0.0] * 4, 0.0)
     assert codes == [42, 11, 63, 0]
-    assert abs(after[0]) <= lsb and abs(after[1]) <= lsb
+    assert 0 <= after[0] <= 1e-3 and 0 <= after[1] <= 1e-3
+    # A comparator offset of +2.4 LSB ends the search 2 codes higher
+    _, after, codes, _ = offsets.search(outputs, [2.4e-3] * 4, 0.0)
+    assert codes[:2] == [44, 13]
+    assert -2.4e-3 < after[0] <= -1.4e-3
+
+
+def test_search_fails_on_wrong_slope():
+    with pytest.raises(MeasureError):
+        offsets.search(lambda codes: [code * 1e-3 for code in codes], [0.0], 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Offset check
+# ----------------------------------------------------------------------------
+from model import offset_check  # noqa: E402
+
+
+def write_values(path, corner, values, unit="mV"):
+    lines = ["row,where,value,unit,netlist"]
+    lines += ["offset_before_trim,%s sample %d,%s,%s,schematic" % (corner, index, value, unit)
+              for index, value in enumerate(values, start=1)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_draws(path, values):
+    lines = ["draw,before_mv,after_mv,code"]
+    lines += ["%d,%s,0,32" % (index, value) for index, value in enumerate(values, start=1)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_check_ratio_and_rank(tmp_path):
+    # Transistors: 30 samples of +-2 mV (rms 2) with one of -5 mV
+    samples = [2.0, -2.0] * 15
+    samples[7] = -5.0
+    write_values(tmp_path / "values.csv", "ss_cold", samples)
+    # Model: 200 draws, rms 4 mV, 10 of them at 6 mV
+    write_draws(tmp_path / "draws.csv", [4.0] * 190 + [6.0, -6.0] * 5)
+    found = offset_check.compare(offset_check.transistor_samples(tmp_path / "values.csv",
+                                                                 "ss_cold"),
+                                 offset_check.model_draws(tmp_path / "draws.csv"))
+    transistor_rms = np.sqrt((29 * 4 + 25) / 30)
+    model_rms = np.sqrt((190 * 16 + 10 * 36) / 200)
+    assert found["transistor_rms"] == pytest.approx(transistor_rms)
+    assert found["ratio"] == pytest.approx(model_rms / transistor_rms)
+    assert found["worst_sample"] == 8 and found["worst_mv"] == -5.0
+    assert found["rank"] == 11
+    assert found["percentile"] == pytest.approx(95.0)
+    assert found["outside"]
+
+
+def test_check_worst_in_either_order():
+    draws = [1.0] * 100
+    first = offset_check.compare({1: 3.0, 2: -4.0}, draws)
+    second = offset_check.compare({1: -4.0, 2: 3.0}, draws)
+    assert first["worst_sample"] == 2 and second["worst_sample"] == 1
+    assert first["rank"] == second["rank"] == 1
+
+
+def test_check_inside_window():
+    found = offset_check.compare({index: (-1) ** index * 2.0 for index in range(30)},
+                                 [2.2, -2.2] * 100)
+    assert not found["outside"] and found["ratio"] == pytest.approx(1.1)
+
+
+def test_check_inputs_fail(tmp_path):
+    values = tmp_path / "values.csv"
+    with pytest.raises(offset_check.CheckError):
+        offset_check.transistor_samples(values, "tt")
+    write_values(values, "tt", [1.0] * 29)
+    with pytest.raises(offset_check.CheckError):
+        offset_check.transistor_samples(values, "tt")
+    write_values(values, "tt", [1.0] * 31 + ["nan"])
+    with pytest.raises(offset_check.CheckError):
+        offset_check.transistor_samples(values, "tt")
+    write_values(values, "tt", [1.0] * 32, unit="V")
+    with pytest.raises(offset_check.CheckError):
+        offset_check.transistor_samples(values, "tt")
+    write_values(values, "ss_hot", [1.0] * 32)
+    with pytest.raises(offset_check.CheckError):
+        offset_check.transistor_samples(values, "tt")
+    draws = tmp_path / "draws.csv"
+    draws.write_text("draw,after_mv\n1,0\n")
+    with pytest.raises(offset_check.CheckError):
+        offset_check.model_draws(draws)
+    write_draws(draws, ["1.0"] * 99 + ["x"])
+    with pytest.raises(offset_check.CheckError):
+        offset_check.model_draws(draws)
+    with pytest.raises(offset_check.CheckError):
+        offset_check.parse_argument("tt=only_one.csv")
+
+
+def test_check_main_exit(tmp_path, capsys):
+    write_values(tmp_path / "values.csv", "tt", [2.0, -2.0] * 16)
+    write_draws(tmp_path / "draws.csv", [2.0, -2.0] * 100)
+    argument = "tt=%s,%s" % (tmp_path / "values.csv", tmp_path / "draws.csv")
+    assert offset_check.main([argument]) == 0
+    assert "corners_outside = 0" in capsys.readouterr().out
+    write_draws(tmp_path / "draws.csv", [4.0, -4.0] * 100)
+    assert offset_check.main([argument]) == 1
+    assert "ratio outside" in capsys.readouterr().out
+    assert offset_check.main(["tt=%s,%s" % (tmp_path / "none.csv", tmp_path / "draws.csv")]) == 1
+
+
+def test_draws_fixed_seed_and_comparator_mean():
+    sigmas = {name: 1e-3 for name in offsets.SOURCES}
+    sigmas["dac"] = [0.01] * 6
+    first = offsets.draw(sigmas, 2000, 7, comparator_mean=2e-3)
+    again = offsets.draw(sigmas, 2000, 7, comparator_mean=2e-3)
+    assert first == again
+    comparator = np.array([sample["comparator"] for sample in first])
+    assert np.mean(comparator) == pytest.approx(2e-3, abs=1e-4)
+    assert np.std(comparator) == pytest.approx(1e-3, rel=0.1)
+    assert np.std([sample["e5"] for sample in first]) == pytest.approx(0.01, rel=0.1)
+
+
+def test_offsets_need_signoff(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert offsets.main(["--blocks-only", "--centre", "0"]) == 1
+    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
+    assert offsets.main(["--centre", "0"]) == 1
+    with pytest.raises(SystemExit):
+        offsets.main(["--centre", "1.5"])
+
+
+def test_bias_alters_reach_the_block(tmp_path):
+    library = tmp_path / "mismatch.lib"
+    library.write_text(KIT_LIBRARY)
+    found = {name: (apply, undo)
+             for name, apply, undo in offsets.bias_alters(offsets.mos_statistics(library))}
+    assert len(found) == 4 * len(offsets.BIAS_MOS) + 3 * len(offsets.BIAS_RESISTORS)
+    assert found["xmn1_delvto"][0] == ["alter @n.xbias.xmn1.nsg13_lv_nmos[delvto] = %.9g"
+                                       % (0.004 / np.sqrt(0.65))]
+    assert found["xrsrc_rsh"][1] == ["alter @n.xbias.xrsrc.nr1[sw_mman] = 0"]
