@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff rs-sweep range-run datasheet crossings offset-spread flow model model-offsets model-prbs15 model-rs-sweep clean
+.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff rs-sweep range-run datasheet crossings offset-spread flow model model-offsets model-offset-check model-prbs15 model-rs-sweep clean
 
 all: rtl
 
@@ -67,7 +67,41 @@ model-offsets: venv model
 	    echo "# make model-offsets: signoff sim $(MODEL_RUNS) offsets --corner $$corner"; \
 	    signoff sim --out $(BUILD)/model_runs/offsets_$$corner $(MODEL_RUNS) offsets --corner $$corner; \
 	  done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/model_offsets.txt
-	cp $(BUILD)/model_runs/offsets_tt/spec/offsets/tt/offset_draws.csv runs/offset_draws.csv
+	for corner in tt ss_cold ss_hot ff_cold; do \
+	  cp $(BUILD)/model_runs/offsets_$$corner/spec/offsets/$$corner/offset_draws.csv \
+	     $(BUILD)/model_runs/offsets_$$corner.csv || exit 1; \
+	done
+	cp $(BUILD)/model_runs/offsets_tt.csv runs/offset_draws.csv
+
+# Offset before trim, model against transistors, at the first strobe of 32
+# fixed-seed samples a corner. Each corner's samples are kept, so the model
+# can be checked again without the transistor runs.
+CHECK_CORNERS := tt ss_cold ss_hot ff_cold
+CHECK_RUNS    ?= $(BUILD)/model_offset_check
+CHECK_JOBS    ?= 2
+
+$(CHECK_RUNS)/%/spec/values.csv: benches/first_strobe.sp
+	signoff sim -j $(CHECK_JOBS) --out $(CHECK_RUNS)/$* $(MODEL_RUNS) first_strobe --corner $*
+	test -s $@
+
+# The model's draws are those of make model-offsets, while they are newer
+# than the model's sources
+MODEL_DRAWS = $(BUILD)/model_runs/offsets_$(1).csv
+
+$(BUILD)/model_runs/offsets_%.csv: model/offsets.py model/fit.py model/guidewave.va $(BUILD)/model/guidewave.osdi
+	signoff sim --out $(BUILD)/model_runs/offsets_$* $(MODEL_RUNS) offsets --corner $*
+	cp $(BUILD)/model_runs/offsets_$*/spec/offsets/$*/offset_draws.csv $@
+
+model-offset-check: venv rtl model $(foreach corner,$(CHECK_CORNERS),$(CHECK_RUNS)/$(corner)/spec/values.csv $(call MODEL_DRAWS,$(corner)))
+	mkdir -p runs
+	{ echo "# make model-offset-check: signoff sim -j $(CHECK_JOBS) --out $(CHECK_RUNS)/CORNER $(MODEL_RUNS) first_strobe --corner CORNER"; \
+	  echo "# (32 fixed-seed samples), signoff sim $(MODEL_RUNS) offsets --corner CORNER (1000 draws), then"; \
+	  echo "# model/offset_check.py CORNER=VALUES,DRAWS for $(CHECK_CORNERS)"; \
+	  $(PYTHON) model/offset_check.py $(foreach corner,$(CHECK_CORNERS), \
+	    $(corner)=$(CHECK_RUNS)/$(corner)/spec/values.csv,$(call MODEL_DRAWS,$(corner))); \
+	} > $(BUILD)/model_offset_check.txt; status=$$?; mkdir -p runs; \
+	cp $(BUILD)/model_offset_check.txt runs/model_offset_check.txt; \
+	cat runs/model_offset_check.txt; exit $$status
 
 model-prbs15: venv model
 	mkdir -p runs
