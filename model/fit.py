@@ -35,16 +35,19 @@ def run_ngspice(deck, work):
     deck_path = Path(work) / deck[0]
     deck_path.write_text(deck[1])
     log_path = deck_path.with_suffix(".log")
+    # stderr is kept apart, because ngspice's convergence notes there can
+    # land in the middle of an echoed value
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=work,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log_path.write_text(result.stdout)
-    failed = [line for line in result.stdout.splitlines()
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    text = result.stdout + "\n" + result.stderr
+    log_path.write_text(text)
+    failed = [line for line in text.splitlines()
               if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line
               or "no such vector" in line or "doAnalyses" in line]
     if result.returncode != 0 or failed:
         raise SimulationError("%s failed (exit %d): %s" % (deck_path.name, result.returncode,
                                                             "; ".join(failed[:3])))
-    return result.stdout
+    return text
 
 
 def read_complex(path, names):
