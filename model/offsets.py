@@ -541,6 +541,18 @@ def main(argv=None):
         for index, row in enumerate(zip(before, after, codes), start=1):
             table.write("%d,%.4f,%.4f,%d\n" % (index, row[0] * 1e3, row[1] * 1e3, row[2]))
 
+    # Results first, because signoff's summary line leaves out the last
+    # figures of a long list
+    before_mv, after_mv = 1e3 * np.array(before), 1e3 * np.array(after)
+    print("lsb_min_mv = %.3f" % (1e3 * min(lsb)))
+    print("lsb_max_mv = %.3f" % (1e3 * max(lsb)))
+    print("samples = %d" % len(samples))
+    print("before_rms_mv = %.3f" % np.sqrt(np.mean(before_mv ** 2)))
+    print("before_max_mv = %.3f" % np.max(np.abs(before_mv)))
+    print("after_rms_mv = %.3f" % np.sqrt(np.mean(after_mv ** 2)))
+    print("after_max_mv = %.3f" % np.max(np.abs(after_mv)))
+    print("after_over_10mv = %d" % int(np.sum(np.abs(after_mv) > 10)))
+    print("codes_at_rail = %d" % sum(1 for code in codes if code in (0, TOP_CODE)))
     print("comparator_mean_mv = %.3f" % comparator_mean)
     for name in ("ios_sink", "vos_mid", "vos_gain", "vos_b", "vos_s", "comparator"):
         unit = 1e6 if name == "ios_sink" else 1e3
@@ -553,16 +565,6 @@ def main(argv=None):
         print("sigma_dac_bit%d_pct = %.3f" % (bit, 100 * sigma))
     print("out_cm_v = %.4f" % params["out_q"])
     print("centre_lsb = %.2f" % args.centre)
-    before_mv, after_mv = 1e3 * np.array(before), 1e3 * np.array(after)
-    print("lsb_min_mv = %.3f" % (1e3 * min(lsb)))
-    print("lsb_max_mv = %.3f" % (1e3 * max(lsb)))
-    print("samples = %d" % len(samples))
-    print("before_rms_mv = %.3f" % np.sqrt(np.mean(before_mv ** 2)))
-    print("before_max_mv = %.3f" % np.max(np.abs(before_mv)))
-    print("after_rms_mv = %.3f" % np.sqrt(np.mean(after_mv ** 2)))
-    print("after_max_mv = %.3f" % np.max(np.abs(after_mv)))
-    print("after_over_10mv = %d" % int(np.sum(np.abs(after_mv) > 10)))
-    print("codes_at_rail = %d" % sum(1 for code in codes if code in (0, TOP_CODE)))
     return 0
 
 
