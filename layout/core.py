@@ -27,12 +27,12 @@ DEVICES = {
     "pair2":  ("nmos", 5.0,  0.13,  14,      2,  ("gain_n", "midp", "tail2"),  ("gain_p", "midn", "tail2")),
     "tail1":  ("nmos", 16.0, 0.50,  72,      1,  ("tail1", "vt1", "vss"),      None),
     "tail2":  ("nmos", 16.0, 0.50,  56,      1,  ("tail2", "vt2", "vss"),      None),
-    "rd":     ("rppd", 10.0, 2.57,  1,       1,  ("vdd", "cga"),               ("vdd", "cgb")),
-    "r1":     ("rppd", 6.0,  3.15,  1,       1,  ("vdd", "midn"),              ("vdd", "midp")),
-    "r2":     ("rppd", 6.0,  2.52,  1,       1,  ("vdd", "gain_n"),            ("vdd", "gain_p")),
+    "rd":     ("rppd", 10.0, 2.65,  1,       1,  ("vdd", "cga"),               ("vdd", "cgb")),
+    "r1":     ("rppd", 6.0,  2.53,  1,       1,  ("vdd", "midn"),              ("vdd", "midp")),
+    "r2":     ("rppd", 6.0,  2.02,  1,       1,  ("vdd", "gain_n"),            ("vdd", "gain_p")),
     "c2":     ("cmim", 5.0,  5.0,   1,       1,  ("midp", "gain_p"),           ("midn", "gain_n")),
     "c1":     ("cmim", 5.7,  5.7,   1,       1,  ("cga", "midp"),              ("cgb", "midn")),
-    "cin":    ("cmim", 11.25, 20.0, 1,       1,  ("ina", "vss"),               ("inb", "vss")),
+    "cin":    ("cmim", 4.0,  10.0, 1,       1,  ("ina", "vss"),               ("inb", "vss")),
     "cvg":    ("cmim", 20.0, 20.0,  1,       1,  ("vcg", "vss"),               ("vcg", "vss")),
 }
 

@@ -81,21 +81,23 @@ XGK3   gp    gk    vss   vss  sg13_lv_nmos w=2u   l=0.5u         ad=0.68p  as=0.
 * inputs, over that stage's tail fingers for one finger pair. The copy's
 * current has nowhere to go but through the replica, so the tail gate
 * (vt1, vt2, vtb) settles wherever the real tail, at the same voltage,
-* carries its stage's share. Each pair takes two cell units, the buffer
-* 4.5. The replica tail gates (vr1, vr2, vrb) are ports of their own,
+* carries its stage's share. Each pair takes 2.5 cell units, the buffer
+* 4. The pairs run 25 % above the cell's density and the buffer below its
+* old share, which holds the power at tt and moves bandwidth to the gain
+* nodes. The replica tail gates (vr1, vr2, vrb) are ports of their own,
 * tied to vt1, vt2 and vtb in the analog top, so that the loop bench can
 * open each replica loop.
-XGP4   vt1   gp    vdd   vdd  sg13_lv_pmos w=179.2u l=0.7u ng=16  ad=40.8p  as=40.8p  pd=233u    ps=233u
+XGP4   vt1   gp    vdd   vdd  sg13_lv_pmos w=224u   l=0.7u ng=20  ad=51p    as=51p    pd=291.2u  ps=291.2u
 XR1A   vt1   cgp   rt1   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XR1B   vt1   cgn   rt1   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XR1T   rt1   vr1   vss   vss  sg13_lv_nmos w=64u  l=0.5u  ng=4   ad=12.16p as=16.96p pd=65.52u  ps=98.12u
 
-XGP5   vt2   gp    vdd   vdd  sg13_lv_pmos w=179.2u l=0.7u ng=16  ad=40.8p  as=40.8p  pd=233u    ps=233u
+XGP5   vt2   gp    vdd   vdd  sg13_lv_pmos w=224u   l=0.7u ng=20  ad=51p    as=51p    pd=291.2u  ps=291.2u
 XR2A   vt2   midp  rt2   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XR2B   vt2   midn  rt2   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XR2T   rt2   vr2   vss   vss  sg13_lv_nmos w=64u  l=0.5u  ng=4   ad=12.16p as=16.96p pd=65.52u  ps=98.12u
 
-XGP6   vtb   gp    vdd   vdd  sg13_lv_pmos w=403.2u l=0.7u ng=36  ad=91.8p  as=91.8p  pd=524.2u  ps=524.2u
+XGP6   vtb   gp    vdd   vdd  sg13_lv_pmos w=358.4u l=0.7u ng=32  ad=81.6p  as=81.6p  pd=465.9u  ps=465.9u
 XRBA   vtb   gainp rtb   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XRBB   vtb   gainn rtb   vss  sg13_lv_nmos w=5u   l=0.13u        ad=1.7p   as=1.7p   pd=10.68u  ps=10.68u
 XRBT   rtb   vrb   vss   vss  sg13_lv_nmos w=144u l=0.5u  ng=6   ad=27.36p as=34.56p pd=146.28u ps=194.88u

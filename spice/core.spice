@@ -26,8 +26,9 @@ xgain  cga  cgb  gain_p gain_n midp midn vt1 vt2 vdd vss gain_stage
 * 74 ohm node, so the width stops here although gm/ID would still rise.
 XMCG out vcg in vss sg13_lv_nmos w=550u l=0.13u ng=110 ad=104.5p as=106p pd=591.8u ps=602.4u
 
-* 74 ohm, 0.38 V drop at 5.2 mA (0.82 V at ss_cold)
-XRD  vdd out vss rppd w=10u l=2.57u b=0
+* 76 ohm, 0.39 V drop at 5.2 mA (0.80 V at ss_cold). Raised from 74 ohm to
+* hold the transimpedance of every mismatch sample once the pairs' loads fell.
+XRD  vdd out vss rppd w=10u l=2.65u b=0
 
 * Local decoupling of the gate. Without it the replica's 1/gm (about 1 kohm)
 * lets the gate follow the source through Cgs. The shared vcg moves both sides
@@ -101,10 +102,10 @@ XMS55 in vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 * 2 um holds INA within 50 mV of VSS at 100 uA of photocurrent, 1.4 fF of drain
 XMCL in pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* 0.35 pF brings the input node back to the ladder's 1.27 pF at tt in the
-* extracted core. The extraction holds 67 fF from in to out, mostly the CG
-* device's own strips, which the stage's gain of +3.4 turns negative at in.
-XCIN in vss cap_cmim w=11.25u l=20u
+* 60 fF only. With the kit's gate overlap kept, the common-gate device and the
+* sinks already bring the input node close to what the ladder wants, and a
+* larger C_int closed the eye at ss (0.35 pF gave 40.3% at ss_cold).
+XCIN in vss cap_cmim w=4u l=10u
 
 .ends input_stage
 
@@ -113,13 +114,13 @@ XCIN in vss cap_cmim w=11.25u l=20u
 * ----------------------------------------------------------------------------
 * First pair
 * ----------------------------------------------------------------------------
-* 2.2 mA a side in 90 um (24 uA/um, one gm-cell unit a finger), gain 2.8
-* into 148 ohm at tt. The drop of 0.28 V at ss_cold leaves the second
-* pair's tail 0.15 V.
+* 2.75 mA a side in 90 um (31 uA/um, 1.25 gm-cell units a finger) into
+* 119 ohm. The density sits above the cell's so that the node runs faster
+* at the same 0.28 V drop, at the cost of the tails' headroom at ss_cold.
 XM1A midn inp tail1 vss sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.4u
 XM1B midp inn tail1 vss sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.4u
-XR1A vdd midn vss rppd w=6u l=3.15u b=0
-XR1B vdd midp vss rppd w=6u l=3.15u b=0
+XR1A vdd midn vss rppd w=6u l=2.53u b=0
+XR1B vdd midp vss rppd w=6u l=2.53u b=0
 
 * Cross-coupled 50 fF, below the 54 fF gate-drain capacitance of each device,
 * cancels the Miller part of Cgd. Keep it at or below Cgd to avoid a negative
@@ -127,25 +128,25 @@ XR1B vdd midp vss rppd w=6u l=3.15u b=0
 XC1A inp midp cap_cmim w=5.7u l=5.7u
 XC1B inn midn cap_cmim w=5.7u l=5.7u
 
-* 72 fingers of 16 um, four for each finger pair as in the replica. At four
-* times the 4 um unit the tail holds 25 mV over VDSAT at ss_cold.
+* 72 fingers of 16 um, four for each finger pair as in the replica. Four
+* times the 4 um unit brings VDSAT to the model's weak-inversion floor.
 XMT1 tail1 vt1 vss vss sg13_lv_nmos w=1152u l=0.5u ng=72 ad=218.88p as=223.68p pd=1179.36u ps=1211.96u
 
 * ----------------------------------------------------------------------------
 * Second pair
 * ----------------------------------------------------------------------------
-* 1.7 mA a side in 70 um at the same density, gain 1.8 into 121 ohm. The
-* 140 um buffer input makes this the slowest node, so its gain is kept low.
+* 2.1 mA a side in 70 um at the same density into 97 ohm. The 140 um buffer
+* input makes this the slowest node, so its gain is kept low.
 XM2A outn midp tail2 vss sg13_lv_nmos w=70u l=0.13u ng=14 ad=13.3p as=14.8p pd=75.32u ps=85.92u
 XM2B outp midn tail2 vss sg13_lv_nmos w=70u l=0.13u ng=14 ad=13.3p as=14.8p pd=75.32u ps=85.92u
-XR2A vdd outn vss rppd w=6u l=2.52u b=0
-XR2B vdd outp vss rppd w=6u l=2.52u b=0
+XR2A vdd outn vss rppd w=6u l=2.02u b=0
+XR2B vdd outp vss rppd w=6u l=2.02u b=0
 
 * 38 fF against 42 fF of gate-drain capacitance
 XC2A midp outp cap_cmim w=5.0u l=5.0u
 XC2B midn outn cap_cmim w=5.0u l=5.0u
 
-* 56 fingers of 16 um, 10 mV over VDSAT at ss_cold
+* 56 fingers of 16 um, as the first pair's tail
 XMT2 tail2 vt2 vss vss sg13_lv_nmos w=896u l=0.5u ng=56 ad=170.24p as=175.04p pd=917.28u ps=949.88u
 
 .ends gain_stage

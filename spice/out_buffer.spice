@@ -7,8 +7,8 @@
 * ----------------------------------------------------------------------------
 * Output pair
 * ----------------------------------------------------------------------------
-* 7.9 mA a side in 140 um (56 uA/um, 2.3 gm-cell units a finger), gain 2.4
-* into 50 ohm at tt. The load is off chip, so the gain follows the rppd
+* 7.0 mA a side in 140 um (50 uA/um, 2 gm-cell units a finger), gain
+* about 2.3 into 50 ohm at tt. The load is off chip, so the gain follows the rppd
 * only through the tail, whose gm goes as 1/R and so cancels the
 * common-gate load's spread.
 XMBA outn inp tail vss sg13_lv_nmos w=140u l=0.13u ng=28 ad=26.6p as=28.1p pd=150.6u ps=161.2u
