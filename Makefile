@@ -148,7 +148,7 @@ signoff: venv rtl layout extracted model
 
 # Block benches that hold no row, at the specification's corners, recorded
 # with their command. They left CI to keep its CPU time.
-BLOCK_BENCHES := drive loop_block comparator comparator_offset seq_smoke
+BLOCK_BENCHES := drive loop_block comparator comparator_offset seq_smoke overlap
 BLOCKS_JOBS   ?= 2
 blocks: venv rtl layout extracted
 	mkdir -p runs
@@ -291,15 +291,20 @@ bias-mismatch: venv rtl layout extracted
 # Output offset with 50 uA of mean light on the system bench's fixed-seed
 # samples, those of the offset row, with the figure at 200 uA scaled from
 # each sample's shift. One system run takes 7 to 8.5 CPU-minutes, and
-# signoff sim also runs each corner's nominal case.
+# signoff sim also runs each corner's nominal case. The corners run side by
+# side, each on LIT_JOBS cores.
 LIT_CORNERS ?= tt ss_cold ss_hot ff_cold
 LIT_SAMPLES ?= 8
 LIT_JOBS    ?= 2
 offset-lit: venv rtl layout extracted model
-	mkdir -p runs
+	mkdir -p runs $(BUILD)/offset_lit
+	for corner in $(LIT_CORNERS); do \
+	  signoff sim -j $(LIT_JOBS) --out $(BUILD)/offset_lit/$$corner $(CONFIG) system --corner $$corner \
+	    --samples $(LIT_SAMPLES) > $(BUILD)/offset_lit/$$corner.log 2>&1 & \
+	done; wait
 	{ for corner in $(LIT_CORNERS); do \
 	    echo "# signoff sim -j $(LIT_JOBS) --out $(BUILD)/offset_lit/$$corner $(CONFIG) system --corner $$corner --samples $(LIT_SAMPLES)"; \
-	    signoff sim -j $(LIT_JOBS) --out $(BUILD)/offset_lit/$$corner $(CONFIG) system --corner $$corner --samples $(LIT_SAMPLES); \
+	    cat $(BUILD)/offset_lit/$$corner.log; \
 	  done; \
 	  echo "# $(PYTHON) measure/offset_lit.py --light 200 $(addprefix $(BUILD)/offset_lit/,$(LIT_CORNERS))"; \
 	  $(PYTHON) measure/offset_lit.py --light 200 $(addprefix $(BUILD)/offset_lit/,$(LIT_CORNERS)); \

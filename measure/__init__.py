@@ -6,8 +6,15 @@ ngspice's wrdata into $SIGNOFF_DIR and prints ``name = number`` lines."""
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
+
+SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_(?P<number>\d+)$")
+
+# Messages that void a run. The first two come from the co-simulation.
+VOIDING = re.compile(r"time reversal|XSPICE time is behind|^\s*error\b|"
+                     r"timestep too small|simulation interrupted", re.I | re.M)
 
 
 class MeasureError(Exception):
@@ -20,6 +27,23 @@ def data_path(name):
     if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
         path = Path(os.environ["SIGNOFF_DIR"]) / path
     return path
+
+
+def sample_folders(roots, bench):
+    """(corner, number, folder) of every mismatch sample of a bench under
+    signoff sim's run folders, sorted by corner and number."""
+    found = []
+    for root in roots:
+        base = Path(root) / "spec" / bench
+        if not base.is_dir():
+            raise MeasureError("%s: no spec/%s folder" % (root, bench))
+        for folder in sorted(base.iterdir()):
+            match = SAMPLE.match(folder.name)
+            if match:
+                found.append((match["corner"], int(match["number"]), folder))
+    if not found:
+        raise MeasureError("no %s samples under %s" % (bench, ", ".join(map(str, roots))))
+    return sorted(found, key=lambda entry: (entry[0], entry[1]))
 
 
 def read_wrdata(path, vectors):

@@ -20,20 +20,15 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError
+from measure import VOIDING, MeasureError, sample_folders
 
 LIMIT_MV = 10.0
 BENCH_LIGHT_UA = 50.0
-SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_(?P<number>\d+)$")
 FIGURES = ("dark_mv", "lit_settled_mv", "lit_shift_mv", "light_decay")
 
 # The deck follows the light's response to its end only where it decays
 DECAY_RANGE = (0.0, 0.95)
 FIGURE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)\s*$")
-
-# Messages that void a run. The first two come from the co-simulation.
-VOIDING = re.compile(r"time reversal|XSPICE time is behind|^\s*error\b|"
-                     r"timestep too small|simulation interrupted", re.I | re.M)
 
 
 # ----------------------------------------------------------------------------
@@ -69,22 +64,6 @@ def scaled_mv(figures, light_ua):
     return figures["dark_mv"] + shift * light_ua / BENCH_LIGHT_UA
 
 
-def sample_folders(roots):
-    """(corner, number, folder) of every sample under the given run folders."""
-    found = []
-    for root in roots:
-        base = Path(root) / "spec" / "system"
-        if not base.is_dir():
-            raise MeasureError("%s: no spec/system folder" % root)
-        for folder in sorted(base.iterdir()):
-            match = SAMPLE.match(folder.name)
-            if match:
-                found.append((match["corner"], int(match["number"]), folder))
-    if not found:
-        raise MeasureError("no system samples under %s" % ", ".join(map(str, roots)))
-    return sorted(found, key=lambda entry: (entry[0], entry[1]))
-
-
 def worst(values):
     """(magnitude, key) of the value of largest magnitude, from (value, key) pairs."""
     if not values:
@@ -101,7 +80,7 @@ def report(roots, light_ua):
     lines = ["%-8s %3s %8s %8s %8s %10s" % ("corner", "n", "dark", "lit", "shift", "lit %g uA" % light_ua),
              "%-8s %3s %8s %8s %8s %10s" % ("", "", "mV", "mV", "mV", "mV")]
     lit, high, failures = [], [], []
-    for corner, number, folder in sample_folders(roots):
+    for corner, number, folder in sample_folders(roots, "system"):
         log = folder / "run.log"
         try:
             if not log.is_file():

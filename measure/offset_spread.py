@@ -19,17 +19,12 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, interpolate, read_wrdata
+from measure import VOIDING, MeasureError, sample_folders, interpolate, read_wrdata
 from measure import wake
 
 LIMIT_MV = 10.0
 RESET_CODE = 32
 BITS = 6
-SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_(?P<number>\d+)$")
-
-# Messages that void a run. The first two come from the co-simulation.
-VOIDING = re.compile(r"time reversal|XSPICE time is behind|^\s*error\b|"
-                     r"timestep too small|simulation interrupted", re.I | re.M)
 
 
 # ----------------------------------------------------------------------------
@@ -139,22 +134,6 @@ def sample(folder, release):
 # ----------------------------------------------------------------------------
 # Spread
 # ----------------------------------------------------------------------------
-def sample_folders(roots):
-    """(corner, number, folder) of every sample under the given run folders."""
-    found = []
-    for root in roots:
-        base = Path(root) / "spec" / "wake"
-        if not base.is_dir():
-            raise MeasureError("%s: no spec/wake folder" % root)
-        for folder in sorted(base.iterdir()):
-            match = SAMPLE.match(folder.name)
-            if match:
-                found.append((match["corner"], int(match["number"]), folder))
-    if not found:
-        raise MeasureError("no wake samples under %s" % ", ".join(map(str, roots)))
-    return sorted(found, key=lambda entry: (entry[0], entry[1]))
-
-
 def spread(results):
     """(rms, mean, worst magnitude, its (corner, number)) of the offsets after trim."""
     if not results:
@@ -174,7 +153,7 @@ def report(roots, release):
              "%-8s %3s %8s %8s %6s %5s %5s %16s %7s %7s %8s"
              % ("", "", "mV", "mV", "mV", "", "", "mV", "us", "mV", "mV")]
     results, failures = [], []
-    for corner, number, folder in sample_folders(roots):
+    for corner, number, folder in sample_folders(roots, "wake"):
         try:
             figures = sample(folder, release)
         except MeasureError as error:
