@@ -84,31 +84,34 @@ within 1.08 to 1.32 V, because PD is the sequencer's only reset.
 ---------------
 
 Each common-gate stage runs at about 5.2 mA from a constant-gm bias
-referenced to an rppd resistor, into a 74 ohm rppd load. The input node
-shows 20.7 ohm and 1.27 pF at tt, and 17.95 to 24.19 ohm and 1.23 to
-1.32 pF over the corners (``signoff sim signoff/guidewave.toml drive``, core
-extracted, runs/drive_corners.txt). The two gain pairs (2.2 and 1.7 mA a side, gains about 2.8 and
-1.8) and the buffer (7.9 mA a side, gain about 2.4 into 50 ohm) are
+referenced to an rppd resistor, into a 76 ohm rppd load. The input node
+shows 22.0 ohm and 1.19 pF at tt, and 19.2 to 25.6 ohm and 1.11 to
+1.22 pF over the corners (``signoff sim tools/blocks.toml drive``, core
+extracted, runs/drive_corners.txt). The two gain pairs (2.75 and 2.1 mA a
+side into 119 and 97 ohm) and the buffer (7.0 mA a side into 50 ohm) are
 resistively loaded NMOS pairs. Their tails follow a second constant-gm cell
 through a tail replica per stage, so each stage's gain follows the rppd loads
-and the transimpedance spreads 2.3 dB over the corners. Cross-coupled
+and the transimpedance spreads 1.5 dB over the corners. Cross-coupled
 capacitors no larger than the gate-drain overlap cancel the pairs' Miller
 capacitance. The buffer's open drains sit about 0.4 V below VTERM.
 
 The ladder was synthesised as a third-order Butterworth low-pass with a
 0.8 nH coil, 0.5 pF on the input node and 24.5 ohm, for a 6.5 GHz corner. It
 is retuned against the droop of the gain pairs, which limit the chain, to
-L_int = 0.7 nH (1.2 nH with the bond), 1.27 pF on the input node and
-20.7 ohm at tt. L_int is chosen for the eye rather than for the -3 dB corner.
+L_int = 0.65 nH (1.15 nH with the bond), 1.19 pF on the input node and
+22.0 ohm at tt. L_int is chosen for the eye at ss_cold rather than for the
+-3 dB corner, and C_int is only 60 fF, because the common-gate device and
+the sinks already bring the input node near the ladder's value.
 
 3.2 Offset loop
 ---------------
 
-Each output is low-pass filtered by 400 kohm of rhigh and 10.3 pF of
+Each output is low-pass filtered by about 510 kohm of rhigh and 20.5 pF of
 cap_cmim. The filtered outputs drive an NMOS sensing pair that is folded
-through PMOS and NMOS mirrors (2 to 22) into NMOS sinks at INA and INB, so
-the loop removes the mean photocurrent with a closed-loop low corner below
-1 MHz.
+through a PMOS mirror (1 to 2) and an NMOS mirror (2 to 26) into NMOS sinks
+at INA and INB, so the loop removes the mean photocurrent with a DC loop
+gain of 18 to 41 and a closed-loop low corner below 1 MHz. 50 uA of mean
+light moves the output by at most 1.8 mV (range bench, DC sweep).
 During the search a transmission gate bypasses each filter resistor, and at
 the end the resistor is switched in with its capacitor already charged.
 
@@ -122,7 +125,9 @@ OUTN. It holds the bypass for 6 more cycles after the last decision, lowers
 it, and raises READY 4 cycles later. READY rises 75 to 76 cycles after PD is
 released (755 ns at 100 MHz). The trim DAC sinks its current from the loop's
 sensing nodes, ahead of the loop filter. A higher trim code steers more of it
-to side B and lowers OUTP. Each comparator input passes through an rppd and
+to side B and lowers OUTP. A half-size trim unit sinks from side A while the
+filter is bypassed and from side B once it is switched in, so the search's
+residual lies within half an LSB either side of the comparator's threshold. Each comparator input passes through an rppd and
 cap_cmim low-pass of about 52 MHz, so that the amplifier's noise is sampled
 in a narrow band.
 
@@ -155,7 +160,7 @@ testbenches model with real source impedances and edges.
    * - Input pad
      - 50 fF, an estimate because the PDK's bondpad model is empty
    * - L_int
-     - 0.7 nH lumped coil outside the macro, Q = 10 at 5 GHz
+     - 0.65 nH lumped coil outside the macro, Q = 10 at 5 GHz
    * - Output load
      - Pad, 0.5 nH bond wire and 50 ohm to VTERM on each output
    * - IBIAS
@@ -179,12 +184,12 @@ beside the behavioural model's.
      - 8
      - 10
    * - Bandwidth (GHz)
-     - 4.17
-     - 3.91
-     - 3.63
-     - 3.37
-     - 3.13
-     - 2.93
+     - 4.00
+     - 3.66
+     - 3.34
+     - 3.06
+     - 2.84
+     - 2.66
 
 5 Electrical characteristics
 ============================
@@ -194,8 +199,8 @@ beside the behavioural model's.
 
 The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V,
 85 C) and ff_cold (1.32 V, 0 C), with wcs passives at the slow corners and
-bcs at the fast one. The source column says how the core was simulated. With
-the core extracted, every other block is simulated from its schematic with
+bcs at the fast one. The core is simulated from its merged extraction with
+pre_layout = 1 on every MOS, and every other block from its schematic with
 estimated wire loads. The runs are named by key in the table below.
 
 .. list-table::
@@ -205,15 +210,14 @@ estimated wire loads. The runs are named by key in the table below.
    * - Key
      - Run
    * - S
-     - ``signoff run signoff/guidewave.toml``
-   * - D
-     - ``make datasheet`` (the eye bench at every corner, identical to that
-       of the sign-off run)
-   * - O
-     - The wake runs of S, 8 fixed-seed mismatch samples at each corner,
-       summarised in runs/offset_spread.txt
+     - ``signoff run signoff/guidewave.toml`` as ``bash .ci/run`` ran it in a
+       fresh clone, figures copied into runs/signoff_guidewave.txt
    * - C
-     - ``signoff run signoff/core.toml``
+     - ``signoff run signoff/core.toml`` in the same CI run
+   * - L
+     - ``make offset-lit``, runs/offset_lit.txt
+   * - Z
+     - ``make zt-mismatch``, runs/zt_mismatch_ss_hot.txt
    * - R
      - ``make rs-sweep``, runs/rs_sweep.txt
 
@@ -232,26 +236,26 @@ The table gives the figures judged at every corner.
      - Source
      - Run
    * - Transimpedance at 100 MHz (dBohm)
+     - 57.38
+     - 57.43
+     - 56.72
      - 58.26
-     - 58.36
-     - 56.78
-     - 59.11
      - at least 56
      - extracted
      - S
    * - -3 dB bandwidth, R_s = 2 ohm (GHz)
-     - 3.91
-     - 3.10
-     - 3.12
-     - 4.25
+     - 3.66
+     - 2.75
+     - 2.78
+     - 4.15
      - at least 5 (unmet)
      - extracted
      - S
    * - Eye opening, PRBS7 at 10 Gb/s, 100 uA pp (%)
-     - 59.5
-     - 54.1
-     - 55.6
-     - 60.0
+     - 58.2
+     - 51.8
+     - 53.1
+     - 61.2
      - at least 50
      - extracted
      - S
@@ -263,70 +267,86 @@ The table gives the figures judged at every corner.
      - 0
      - extracted
      - S
+   * - Output shift with 50 uA of mean light, DC sweep (mV)
+     - 1.33
+     - 1.76
+     - 1.81
+     - 0.99
+     - at most 2.5
+     - extracted
+     - S
    * - Wake-up, PD release to within 5 mV of final (us)
      - 0.42
-     - 0.43
+     - 0.42
      - 0.44
      - 0.42
      - at most 1
      - extracted
      - S
    * - Offset loop phase margin, full filter (deg)
-     - 93.7
-     - 94.8
-     - 95.8
-     - 92.4
+     - 92.2
+     - 92.9
+     - 93.2
+     - 91.4
      - at least 60
      - extracted
      - S
    * - Offset loop phase margin, search (deg)
-     - 83.6
-     - 90.0
-     - 91.7
-     - 68.0
+     - 82.7
+     - 87.2
+     - 88.7
+     - 68.5
      - at least 60
      - extracted
      - S
    * - Offset loop gain at DC
-     - 16.5
-     - 12.5
-     - 10.2
-     - 24.2
+     - 27.2
+     - 20.4
+     - 18.3
+     - 40.9
      - reported
      - extracted
      - S
+   * - Offset loop's closed-loop corner (MHz)
+     - 0.39
+     - 0.20
+     - 0.22
+     - 0.80
+     - under 1 (design target)
+     - extracted
+     - S
    * - Loop range, differential (uA)
-     - 860
-     - 480
-     - 620
-     - 1200
+     - 2580
+     - 590
+     - 770
+     - 4240
      - at least 200
      - extracted
      - S
    * - Bias start-up, every tail to 95% (ns)
-     - 57
-     - 69
-     - 80
-     - 48
+     - 50
+     - 66
+     - 73
+     - 44
      - at most 150
      - extracted
      - S
    * - Input-referred noise, 1 MHz to 5 GHz, estimate from .noise (uA rms)
-     - 3.28
-     - 2.65
-     - 2.99
-     - 3.74
+     - 3.98
+     - 3.04
+     - 3.35
+     - 4.83
      - at most 5 (stretch)
      - extracted
      - S
    * - Active power, buffer loaded (mW)
-     - 44.0
-     - 29.3
-     - 33.2
-     - 59.2
+     - 44.7
+     - 29.8
+     - 35.2
+     - 60.2
      - at most 45 at tt
      - extracted
-     - S (tt), D
+     - S
 
 The table gives the figures judged at one corner or over the mismatch
 samples.
@@ -345,38 +365,49 @@ samples.
      - at least 1.5
      - extracted
      - S
-   * - Offset after trim, worst of 32 samples (mV)
-     - 5.38 (ss_cold)
+   * - Offset after trim, dark, worst of 32 samples (mV)
+     - 3.97 (ss_cold)
      - at most 10
      - extracted
-     - O
-   * - Offset after trim, rms of 32 samples (mV)
-     - 1.95
-     - reported
-     - extracted
-     - O
+     - S
    * - Offset before trim, worst of 32 samples (mV)
-     - 18.5 (ss_cold)
+     - 11.3 (ss_hot)
      - reported
      - extracted
-     - O
+     - S
    * - Wake-up, worst of 32 samples (us)
-     - 0.46 (ss_hot)
+     - 0.43 (ss_hot)
      - at most 1
      - extracted
-     - O
+     - S
+   * - Output offset with 50 uA of mean light, worst of 32 samples (mV)
+     - 4.63 (ss_cold, sample 1)
+     - at most 10
+     - extracted
+     - L
+   * - Output offset with 200 uA of mean light, worst of 32 samples, shift
+       scaled from 50 uA (mV)
+     - 11.6 (ss_cold, sample 1)
+     - reported
+     - extracted
+     - L
+   * - Transimpedance over 8 mismatch samples at ss_hot (dBohm)
+     - 56.08 to 56.87
+     - at least 56 (design target)
+     - extracted
+     - Z
    * - Input-stage output, lower side, ss_cold (V)
-     - 0.816
+     - 0.807
      - at least 0.75
      - extracted
      - S
-   * - Lowest tail voltage, ss_cold (V)
-     - 0.147
-     - at least 0.13
+   * - Tails' drain-source voltage over VDSAT, least, ss_cold (mV)
+     - -26 (second pair)
+     - at least 50 (missed)
      - extracted
      - S
    * - Power-down current, ff at 85 C, light on (uA)
-     - 21.08
+     - 208
      - at most 10 (stretch, missed)
      - extracted
      - S
@@ -385,8 +416,7 @@ samples.
      - 0
      - RTL in Icarus
      - S
-   * - Sequencer bench failures, cocotb around a model of the loop, 2964
-       checks
+   * - Sequencer bench failures, cocotb around a model of the loop
      - 0
      - 0
      - RTL in Icarus
@@ -410,18 +440,10 @@ samples.
 
 The offset after trim comes from transient runs, in which ngspice devices are
 silent. The noise that the comparator samples through its input filter is
-estimated from .noise as 0.89 mV rms at the outputs (noise bench, tt, 82 MHz
+estimated from .noise as 1.54 mV rms at the outputs (noise bench, tt, 82 MHz
 noise bandwidth, core extracted). A trial decision can err only while the
 output lies within about three times that of the threshold, so the offset
-after trim can grow by up to 2.7 mV, to 8.1 mV for the worst sample.
-
-On the schematic of the core, with wire estimates taken from its extraction,
-the bandwidth is 3.17, 2.32, 2.32 and 3.88 GHz at tt, ss_cold, ss_hot and
-ff_cold, and the eye is 41.0% at ss_cold and 41.7% at ss_hot
-(runs/schematic_ac.txt and runs/schematic_eye.txt).
-The schematic keeps the PDK's pre-layout gate overlap, which the extracted
-netlist leaves to the extraction, so the real eye lies between the two
-netlists.
+after trim can grow by up to 4.6 mV, to 8.6 mV for the worst sample.
 
 5.2 Behavioural model
 ---------------------
@@ -442,17 +464,17 @@ corner by the sign-off run (S). The table gives its figures.
      - Source
      - Run
    * - Bandwidth against the transistors' at each corner, worst (%)
-     - 0.20 (ss_hot)
+     - 1.30 (ss_cold)
      - at most 10
      - model
      - S
    * - Transistors' transimpedance less the model's, worst (dB)
-     - 0.041 (ff_cold)
+     - 0.021 (ss_cold)
      - at most 1
      - model
      - S
    * - Eye opening, PRBS15 at 10 Gb/s, 100 uA pp, ss_cold / tt (%)
-     - 50.8 / 54.4
+     - 48.3 / 53.4
      - reported
      - model
      - P
@@ -462,34 +484,42 @@ corner by the sign-off run (S). The table gives its figures.
      - model
      - P
    * - Baseline wander of the offset loop, PRBS15, ss_cold / tt (mV)
-     - 2.64 / 3.23
+     - 2.11 / 2.62
      - reported
      - model
      - P
    * - Offset before trim, 1000 draws a corner, rms / worst (mV)
-     - 4.57 / 15.2 (ss_hot)
+     - 4.15 / 12.4 (ss_hot)
      - reported
      - model
      - M
    * - Offset after trim, 1000 draws a corner, rms / worst (mV)
-     - 1.86 (ss_hot) / 6.11 (tt), none of the 4000 over 10 mV
+     - 1.50 (ss_cold) / 4.87 (tt), none of the 4000 over 10 mV
      - at most 10
      - model
      - M
 
 The runs are ``make model-prbs15`` (P, runs/model_prbs15.txt) and
-``make model-offsets`` (M, runs/model_offsets.txt). The draws' sigmas come
-from the PDK's mismatch terms applied to each device's size and gm/ID, the
-comparator's from its own bench, and the DAC's common error from the spread
-of the first trial step in the transistors' wake runs.
+``make model-offsets`` (M, runs/model_offsets.txt, whose draws were made by
+``make model-offset-check`` with the same commands). The draws' sigmas come
+from the PDK's own mismatch terms, applied to copies of the netlists'
+devices at the blocks' operating point simulated at each corner. The DAC's
+common error comes from the bias block simulated with each term applied,
+and the comparator's threshold from its own bench at the macro's output
+common mode. The search is centred by half an LSB, as in the circuit. The
+model's offset before trim matches the same blocks' settled DC offset, but
+not the transistors' output at the first strobe, which is still settling
+from power-down there (``make model-offset-check``,
+runs/model_offset_check.txt, design notes, section 10.2).
 
 6 Area
 ======
 
-The drawn core measures 142.3 x 75.5 um, 10744 um2, with zero DRC errors in
-the PDK's KLayout deck and an LVS match (run C). The sequencer, routed by
-the stock OpenROAD flow on sg13g2_stdcell, holds 141 cells in 2281 um2 of
-cell area (runs/flow.txt). The other analog blocks are
+The drawn core measures 127.8 x 99.0 um, 12652 um2, with zero DRC errors in
+the PDK's KLayout deck and an LVS match (run C). The offset loop's two
+filter capacitors take 0.027 mm2 of cap_cmim. The sequencer, routed by
+the stock OpenROAD flow on sg13g2_stdcell, holds 143 cells in 2284 um2 of
+cell area (flow bench of run S, runs/signoff_guidewave.txt). The other analog blocks are
 not drawn yet, so the macro's area is not known.
 
 7 Plots
@@ -502,16 +532,16 @@ figures 4 and 5), and the core's picture from the GDS of ``make layout``.
 .. figure:: plots/response_corners.png
 
    Figure 1. Differential transimpedance at the four corners, core
-   extracted, R_s = 2 ohm (run D, ac bench).
+   extracted, R_s = 2 ohm (``make datasheet``, ac bench).
 
 .. figure:: plots/eye_worst.png
 
-   Figure 2. Eye at the worst corner, core extracted (run D, eye bench).
+   Figure 2. Eye at the worst corner, core extracted (``make datasheet``, eye bench).
 
 .. figure:: plots/wake_search.png
 
    Figure 3. Wake-up from PD release and the trim search at tt, dark input,
-   core extracted, nominal sample (run D, wake bench).
+   core extracted, nominal sample (``make datasheet``, wake bench).
 
 .. figure:: plots/bw_vs_rs.png
 
@@ -525,14 +555,13 @@ figures 4 and 5), and the core's picture from the GDS of ``make layout``.
 
 .. figure:: plots/core_layout.png
 
-   Figure 6. Layout of the drawn core, 142.3 x 75.5 um (``make layout``).
+   Figure 6. Layout of the drawn core, 127.8 x 99.0 um (``make layout``).
 
 8 Open items
 ============
 
-``signoff run --release`` ends SIGNOFF PASS on the core's configuration and
-SIGNOFF OPEN on the front end's, whose one open row is the bandwidth, out of
-reach. The table gives each open item with its best figure.
+signoff/pending lists every open item with its reason. The table gives the
+ones that a user of the macro meets, with their best figures.
 
 .. list-table::
    :header-rows: 1
@@ -542,31 +571,29 @@ reach. The table gives each open item with its best figure.
      - Best figure
      - Target
    * - -3 dB bandwidth (out of reach after four recorded attempts)
-     - 3.91 GHz at tt, 3.10 GHz at ss_cold, core extracted
+     - 3.66 GHz at tt, 2.75 GHz at ss_cold (run S)
      - at least 5 GHz
+   * - Tails over VDSAT at ss_cold (a row of the project's own)
+     - -26 mV on the second pair's tail, -9 mV on the first's (run S)
+     - at least 50 mV
+   * - Eye margin held for the blocks still to be drawn
+     - 1.8 points at ss_cold, 3.1 at ss_hot (run S)
+     - 2 points (design target)
    * - Power-down current (stretch)
-     - 21.08 uA at ff, 85 C
+     - 208 uA at ff, 85 C (run S)
      - at most 10 uA
+   * - Loop filter's start-up
+     - up to 1.6 mV of drift after bypass falls at ss_hot, while the filter
+       capacitors settle from VTERM (design notes, section 9.1.4)
+     - none
    * - Input resistance
-     - 17.95 to 24.19 ohm over the corners (runs/drive_corners.txt). It
-       follows the rppd reference, whose corners spread it by about 15%.
+     - 19.2 to 25.6 ohm over the corners (runs/drive_corners.txt). It
+       follows the rppd reference, whose corners spread it by about 10%.
      - 19 to 23 ohm (design target)
-   * - Trim LSB
-     - 0.72 to 1.39 mV over the 32 samples, from the outputs' common mode
-       through the trim PMOS (runs/bias_mismatch_ss_hot.txt)
-     - at most 1 mV (design target)
-   * - Transimpedance over mismatch samples, not a row of the
-       specification
-     - 55.76 to 58.57 dBohm over 8 samples at ss_hot
-       (runs/zt_mismatch_ss_hot.txt)
-     - at least 56 dBohm
-   * - Eye on the schematic of the core
-     - 41.0% at ss_cold, 41.7% at ss_hot (runs/schematic_eye.txt)
-     - at least 50%
    * - Transimpedance at ss, 1.08 V, 85 C with bcs passives, a crossing
        outside the four corners
-     - 55.53 dBohm, core extracted (runs/crossing_ss_hot_bcs.txt)
+     - 55.42 dBohm (runs/crossing_ss_hot_bcs.txt)
      - at least 56 dBohm
    * - CI time
-     - 22 min 21 s on 8 cores, 150.1 CPU-minutes (165 in the run before)
+     - 25 min 19 s on 8 cores, 176.1 CPU-minutes
      - 25 minutes and 150 CPU-minutes (design target)

@@ -823,9 +823,12 @@ only. signoff's extraction gives every device pre_layout = 0, with which the
 kit's model leaves out 9 nm of gate overlap that it expects the extraction
 to supply as gate-to-contact fringe, and Magic's netlist holds little of it.
 The common-gate device alone then carries about 75 fF less at each of its
-source and drain. The true figure lies between the two. C_int is sized for
-the extracted core, because that is the netlist that signoff judges, and
-with 8 um the schematic was still at 45.4% and 46.1%.
+source and drain. C_int was sized for that extracted core, and with 8 um
+the schematic was still at 45.4% and 46.1%. The figures of this section
+belong to that revision. The kit expects an extractor to supply the
+fringe, and Magic does not, so the sign-off netlist now keeps
+pre_layout = 1 on every MOS and every extracted figure since comes from
+it (section 11).
 
 The table below gives the wiring capacitance of each core net in the
 extraction (all of it, to every other net) against the estimate that
@@ -1748,3 +1751,1034 @@ ihp-sg13g2 at 100 MHz and times the routed block with the slow and fast
 Liberty and a 5% derate on the flow's SPEF: setup slack 4.60 ns (PD's
 5 ns bound), hold slack 0.075 ns at fast, no routing violation, 141 cells
 (runs/flow.txt). The flow extracts one SPEF, which both corners share.
+
+8 Tails and bias cells
+======================
+
+The tails were widened and the gain-stage gm cell resized for matching before
+the eye attempts of section 11. Figures in this section come from that
+circuit, with the core from its merged extraction (pre_layout = 1), unless
+named otherwise. The third eye attempt then moved current into the gain
+pairs, and section 11.3 gives the tails' margins and the transimpedance over
+the mismatch samples on the final circuit.
+
+8.1 Tail headroom
+-----------------
+
+The two gain pairs' tails (XMT1 and XMT2, in the drawn core) and the buffer's
+tail (XMTB) keep their finger counts, but each finger is now 16 um wide in the
+core (four times the 4 um unit) and 24 um in the buffer (six times). The tail
+replicas XR1T, XR2T and XRBT in the bias cell have the same finger, so each
+replica still holds its stage's share of the tail. The buffer's replica feed
+XGP6 went from 37 to 36 fingers (4.5 cell units), because the saturated buffer
+tail now carries its replica's full current.
+
+8.1.1 Measurement
+~~~~~~~~~~~~~~~~~
+
+The extracted core's devices are renumbered and merged, so a tail's own
+operating point cannot be read there. The bias bench holds a copy of each tail
+with the same model, width, length and finger count. After the transient the
+copy's gate source is set to the settled tail bias (vt1, vt2 or vtb) and its
+drain source to the settled tail node, and an operating point of the copies is
+solved. The bench prints each tail's VDS less the model's VDSAT (the PSP
+operating-point value vdss) and the least of the three, which the
+tail_headroom row holds to at least 50 mV at ss_cold. The copies read the same
+with the core extracted and from its schematic. tests/test_tail_sizes.py checks
+that each copy equals its tail and that each replica has the tail's finger.
+
+8.1.2 Margins
+~~~~~~~~~~~~~
+
+The margins below are from the bias bench with the core extracted
+(``signoff sim signoff/guidewave.toml bias --corner CORNER``). The figures
+before the change come from the same bench on the previous tails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - First pair tail, VDS / margin (V)
+     - Second pair tail, VDS / margin (V)
+     - Buffer tail, VDS / margin (V)
+   * - ss_cold, before
+     - 0.160 / -0.036
+     - 0.147 / -0.052
+     - 0.153 / -0.078
+   * - ss_cold
+     - 0.160 / 0.025
+     - 0.144 / 0.010
+     - 0.154 / 0.019
+   * - tt
+     - 0.200 / 0.048
+     - 0.254 / 0.104
+     - 0.261 / 0.111
+   * - ss_hot
+     - 0.130 / -0.046
+     - 0.119 / -0.059
+     - 0.127 / -0.050
+   * - ff_cold
+     - 0.267 / 0.124
+     - 0.373 / 0.231
+     - 0.371 / 0.228
+
+Every tail is now in saturation at ss_cold, with VDSAT between 0.134 and
+0.135 V on all three, but the row's 50 mV is missed (9.5 mV on the second
+pair's tail), and at ss_hot every tail is still in triode.
+
+8.1.3 Failures and attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Figure and run
+   * - The tail_headroom row read met with every tail in triode
+     - It judged the least tail voltage against 0.13 V, while the 4 um units
+       need about 0.2 V at ss_cold.
+     - The row judges VDS less VDSAT on copies of the tails.
+     - -0.078 V on the buffer's tail before the change, bias, ss_cold,
+       extracted.
+   * - 50 mV over VDSAT is out of reach from the tails' width alone
+     - In weak inversion the model's VDSAT does not fall below about
+       4 kT/q, 0.099 V at 0 C (a 4/0.5 um device at ss, 0 C and VDS 0.15 V
+       gives 0.123 V at 1.9 uA/um and 0.099 V at 20 nA, in a device deck
+       outside the project's benches). The second pair's
+       tail sits at 0.144 V at ss_cold, so no width gives it more than
+       45 mV. The rest must come from the tail node itself, that is from
+       the pairs' gate-source voltage or the load drops, which are not
+       part of this change.
+     - Open. The tails are widened to the point where every tail is
+       saturated at ss_cold.
+     - Eight times the unit (32 um fingers everywhere, previous gain cell):
+       0.039, 0.017 and 0.017 V, bias, ss_cold, schematic. Chosen sizes:
+       0.025, 0.010 and 0.019 V, extracted.
+   * - Every tail in triode at ss_hot
+     - The VDSAT floor rises with 4 kT/q to about 0.12 V at 85 C, while
+       the tail nodes fall to 0.12 to 0.13 V.
+     - Open, as above. The row is judged at ss_cold only.
+     - -0.059 V on the second pair's tail, bias, ss_hot, extracted.
+   * - Tail nodes fell as the tails widened
+     - The tails in triode had carried less than their replicas asked. Once
+       saturated they carry the full share, and the pairs' gate-source
+       voltage rises with it.
+     - None needed. The transimpedance gains from it (next item).
+     - Second pair's tail 0.147 to 0.144 V at ss_cold, bias, extracted.
+   * - Power 44.62 mW at tt with six-unit buffer fingers
+     - The buffer's tail, no longer on the edge of triode at tt, carried
+       2.7% more (16.26 against 15.83 mA, bias, tt), all of it drawn from
+       VTERM.
+     - XGP6 cut from 37 to 36 fingers, 15.84 mA.
+     - 44.16 mW, eye, tt, extracted (44.0 mW before).
+   * - Power-down current 208 uA at ff, 85 C
+     - The wider tails leak at VGS = 0. 145 uA of it comes from VTERM,
+       through the buffer's tail, and 63 uA from VDD.
+     - Open. The stretch row was already missed at 21.1 uA.
+     - 208.0 uA, pd, ff_cold at 85 C, extracted; 21.1 uA before,
+       schematic.
+
+8.2 Bias-cell matching
+----------------------
+
+The gain-stage gm cell sets every stage's current through the tail replicas,
+and the transimpedance moves by about 0.15 dB for each percent of that current
+at ss_hot. Its 5/0.13 um devices sit at the pairs' density, so their area is
+fixed by the cell's current, and a threshold draw across the old cell's 84 mV
+resistor drop moved the current by 1.3% per mV.
+
+The cell now runs its diode side (XGN1A to XGN1C) at three units in three
+separate 5 um fingers and its resistor side (XGN2A to XGN2D, 16 fingers in four
+instances) at one unit, a density ratio of 16 against 4 before. The fingers
+stay at the pairs' density, so gm still follows the rppd. The resistor is four
+separate rppd segments, because the kit draws 1.5% of sheet resistance per
+instance whatever its size. The resistor's drop is 150 mV at ss_hot and a
+1 mV draw moves the current by 0.75%. The cascode gate branch runs at a
+quarter unit, which returns about 90 uA of the 235 uA that the diode side
+adds at tt.
+
+8.2.1 Results
+~~~~~~~~~~~~~
+
+The transimpedance over the offset row's 8 fixed-seed samples at ss_hot is
+recorded by ``make zt-mismatch`` in runs/zt_mismatch_ss_hot.txt, and the bias
+bench over the same samples by ``make bias-mismatch`` in
+runs/bias_mismatch_ss_hot.txt. The table compares them with the previous
+circuit, core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Before
+     - Now
+   * - Transimpedance at ss_hot, nominal
+     - 56.78 dBohm
+     - 57.51 dBohm
+   * - Transimpedance over 8 samples at ss_hot
+     - 55.76 to 58.57 dBohm, sigma 0.80 dB
+     - 56.98 to 57.59 dBohm, sigma 0.22 dB
+   * - Transimpedance at tt, ss_cold, ff_cold
+     - 58.25, 58.36, 59.11 dBohm (schematic)
+     - 58.26, 58.38, 59.10 dBohm
+   * - Buffer idle current over the samples at ss_hot, a side
+     - 5.1 to 7.5 mA (4 samples, operating point of the model's fit)
+     - 7.08 to 7.40 mA
+   * - Outputs' common mode over the samples at ss_hot
+     - 0.69 to 0.82 V (as above)
+     - 0.703 to 0.717 V
+   * - Active power at tt
+     - 44.0 mW
+     - 44.16 mW
+   * - Start-up at ss_hot
+     - 80.0 ns
+     - 70.3 ns (42.5 to 70.3 ns over the corners)
+   * - Tail replica loops' margin at ff_cold
+     - 93.1 deg (schematic)
+     - 93.8 deg
+
+8.2.2 Failures and attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Figure and run
+   * - 55.76 dBohm on sample 6 at ss_hot
+     - With every device other than the bias block and the standard cells
+       held at its nominal (mm_ok = 0) the sample still gave 55.83 dBohm. The gain cell's current was
+       6% low, the master's 10% low. A 1 mV offset on XGN1's gate moved
+       the cell by 1.3% and the transimpedance by 0.18 dB, while the
+       master's 10% moved it by 0.10 dB only.
+     - Gain cell resized as above. The master cell is left as it was.
+     - ngspice on copies of the ac run decks of the 8-sample run, with an
+       operating point added, ss_hot, extracted.
+   * - Holding chosen devices at nominal shifted every later draw
+     - With mm_ok = 0 an instance takes no random draw, so every instance
+       expanded after it draws another value.
+     - Only devices expanded after the last one studied were held at
+       nominal.
+     - Bias block alone: 55.83 against 55.76 dBohm, sample 6.
+   * - Two diode fingers and a density ratio of 16: sigma 0.63 dB, least
+       sample 56.28 dBohm
+     - The cell's current still spread 3.8% (schematic), and each stage's
+       tail a further 4%, because the replica pairs' draws (one 5/0.13 um
+       finger a side) move the replica tail's VDS against the real tail's,
+       and a tail in triode at ss_hot follows its VDS.
+     - A third diode finger, and the cascode gate branch cut to a quarter
+       unit to pay for it. The cell's spread fell to 1.2%.
+     - make zt-mismatch at each step, ss_hot, extracted.
+   * - Every sample's cell current lies below the nominal, by 1.8% on
+       average
+     - Partly the kit's rppd mismatch, which takes its draws as
+       gauss(1, 1, ...) standard deviations and so does not centre on the
+       nominal. 200 instances of the 2/2.2 um segment at tt read 0.75%
+       above their nominal resistance on average, in a device deck outside
+       the project's benches.
+     - Open. The samples' mean lies 0.27 dB under the nominal.
+     - Cell currents 103.0 to 107.3 uA against 107.1 uA nominal, ss_hot,
+       extracted.
+
+9 Offset loop, centred search and loop range
+============================================
+
+Figures in this section come from the circuit before the eye attempts of
+section 11, with the core from its merged extraction (pre_layout = 1).
+The final circuit's loop figures are in section 11.3.
+
+9.1 Design
+----------
+
+The offset loop's DC gain is raised so that 50 uA of mean light leaves at
+most 2.5 mV at the output, the trim search is centred by half an LSB, and
+the loop range is judged on an absolute criterion. Figures below come from
+``signoff sim`` on the whole front end with the core from its merged
+extraction (pre_layout = 1), except where the loop_block bench (schematic
+blocks on a 950 ohm stand-in chain) is named.
+
+9.1.1 Loop gain
+~~~~~~~~~~~~~~~
+
+The signal current of the sensing pair now passes a PMOS fold of 1 to 2
+and an NMOS mirror of 2 to 26 (formerly 1 to 1 and 2 to 22). The replica's
+return devices grow from 80 to 91.8 um of the replica diode's 100 um, so
+each PMOS diode keeps about 16 uA and each sink unit about 16 uA in the
+dark. C_F doubles to 20.5 pF of cmim per side (117 x 117 um, 0.027 mm2 for
+both sides) and R_F grows from 135 to 175 um of rhigh (about 510 kohm),
+so the closed-loop corner stays under 1 MHz at ff_cold.
+
+The following table gives the loop bench's figures at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC loop gain
+     - Closed-loop corner (MHz)
+     - pm_deg
+     - pm_search_deg
+   * - tt
+     - 30.5
+     - 0.433
+     - 91.9
+     - 80.2
+   * - ss_cold
+     - 23.3
+     - 0.228
+     - 92.6
+     - 86.8
+   * - ss_hot
+     - 18.6
+     - 0.223
+     - 93.2
+     - 88.5
+   * - ff_cold
+     - 45.6
+     - 0.885
+     - 91.2
+     - 62.4
+
+Each row comes from ``signoff sim --out DIR signoff/guidewave.toml loop
+--corner CORNER``. The loop_block bench at ff_cold (bcs passives) gives a
+closed-loop corner of 0.863 MHz, a DC loop gain of 44.5 and a search
+crossing of 31.0 MHz.
+
+9.1.2 Search centring
+~~~~~~~~~~~~~~~~~~~~~
+
+A half-size trim unit (0.3 x 10 um against the LSB unit's 0.3 x 5 um, on
+vbn) sits in the offset loop beside the trim resistors. Its switches are
+driven by byp and bypb, so the unit sinks from sena while bypass is high
+and from senb once bypass falls. A unit on side A raises OUTP, so during
+the search the output sits half an LSB above the output at the same code
+once bypass is low. The search ends on the last code whose search output
+is above the comparator's threshold, 0 to +1 LSB above it, and the final
+output then lies within -1/2 to +1/2 LSB of the threshold. The unit lives
+in offset_loop.spice because that block already receives byp and bypb,
+which keeps the port lists of trim_dac and offset_loop unchanged.
+
+As bypass falls the unit's move of half an LSB settles with the full
+filter's closed-loop time constant (about 0.7 us at the slow corners), so
+the wake bench's offset window, 0.6 us after bypass falls, still holds
+about 40 % of it there.
+
+9.1.3 Loop range
+~~~~~~~~~~~~~~~~
+
+benches/range.sp first opens the loop with the sensing gates held at their
+dark levels and takes the transimpedance Zt from a 20 uA step. It then
+sweeps the closed loop from 0 to 6 mA in 10 uA steps. One copy of a sink
+unit a side sits in the bench with its gate on the loop's mirror node and
+its drain held at the input node, and its VDSAT is read by name. The range
+is the last current at which both copies keep VDS above VDSAT and the
+slope stays under 2 Zt / (1 + 17). A limit already in the dark, and a sweep
+that ends without a limit, print 0.
+
+The following table gives the range bench's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - range_ua
+     - Dark margin (mV)
+     - Loop gain in the dark
+     - shift_50ua_mv
+   * - tt
+     - 2570
+     - 94.8
+     - 30.6
+     - 1.31
+   * - ss_cold
+     - 1430
+     - 64.9
+     - 23.4
+     - 1.72
+   * - ss_hot
+     - 1240
+     - 59.7
+     - 18.7
+     - 1.78
+   * - ff_cold
+     - 4240
+     - 124.0
+     - 45.6
+     - 0.98
+
+Each row comes from ``signoff sim --out DIR signoff/guidewave.toml range
+--corner CORNER``. At tt side B's sinks run out of current near 860 uA,
+after which side A alone holds the input at about half the loop gain
+(slope 45 to 60 ohm against the 92 ohm limit) until its sinks leave
+saturation at 2570 uA.
+
+9.1.4 Offset, light and the eye
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The following table gives the whole-sequence benches on the final circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figures
+   * - system, ss_cold
+     - lit_shift_mv 1.15, lit_settled_mv 1.95, dark 0.80 mV, bit_errors 0,
+       opening 39.4 %, light_decay 0.60
+   * - system, ss_hot
+     - lit_shift_mv 1.15, lit_settled_mv 2.04, dark 0.89 mV, bit_errors 0,
+       opening 40.1 %, light_decay 0.60
+   * - wake, tt, 8 samples
+     - offset 0.11 to 2.16 mV (mean -0.03, rms 1.33), wake_us 0.265 to
+       0.421, nominal 0.423 us
+   * - wake, ss_hot, 8 samples
+     - offset 1.61 to 3.58 mV (mean +0.68, rms 2.57), wake_us 0.354 to
+       0.470, nominal 0.449 us
+   * - eye, ss_cold
+     - opening_pct 40.27 (40.3 before), bit_errors 0, power 29.3 mW
+   * - range, ff at 1.08 V and 85 C (tools/crossings.toml)
+     - range_ua 2140, dark margin 87 mV, loop gain 25.0 in the dark
+
+The runs were ``signoff sim --out DIR signoff/guidewave.toml BENCH --corner
+CORNER``, with ``-j 2 --samples 8`` for wake and ``signoff sim
+tools/crossings.toml range --corner ff_hot_low`` for the crossing. The
+four extra sink units a side leave the ss_cold eye where it was.
+
+At ss_hot the wake bench's samples 1 and 4 still drift after bypass falls,
+by -1.3 and +1.6 mV between 0.70 and 1.44 us, and sample 4 is still rising
+by about 1.3 mV/us in the offset window. The cause is the filter
+capacitors' common mode. In power-down the outputs, and with them sena,
+senb and both capacitors, sit at VTERM. After release the common mode
+falls toward about 0.72 V only through the bypass gates, with a time
+constant near 0.3 us against 20.5 pF, and at ss_hot it is still about 65
+mV high when bypass falls (1.08 V at 0.02 us, 0.81 V at 0.5 us, 0.768 V at
+0.7 us, 0.760 V at 1.44 us). The capacitors' discharge current through the
+two sides' mismatched bypass gates, and then through the mismatched R_F,
+leaves a differential drop between sena - senb and the filter outputs
+that changes as bypass falls (0.24 to 0.81 mV before, 1.4 to 1.5 mV just
+after, in samples 1 and 2), and the output follows it at the full loop's
+pace. The common mode then settles with R_F C_F, about 10 us. Doubling
+C_F made this about six times worse than with 10.3 pF. The offset row is
+still met (3.58 mV at worst at ss_hot), but the capacitors need a
+precharge to the outputs' working level, or a faster common-mode path, in
+the next revision. The figures come from a wake run at ss_hot with two
+samples on a copy of the project whose wake deck also wrote the filter and
+sensing nodes (``signoff sim -j 2 --out DIR signoff/guidewave.toml wake
+--corner ss_hot --samples 2``).
+
+The loop_block bench at the same crossing still finds no range, because
+its stand-in holds the inputs at 0.2 V, below the level that the whole
+front end gives them.
+
+9.1.5 Output offset with light on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make offset-lit`` runs the system bench over the offset row's fixed-seed
+samples at every corner and writes runs/offset_lit.txt: each sample's dark
+mean, settled lit output and shift, the lit output at 200 uA with the
+shift scaled in proportion, and the worst lit output against 10 mV. The
+target was tried on two samples at ss_cold (``make offset-lit
+LIT_CORNERS=ss_cold LIT_SAMPLES=2``, 14 min on two cores, 7.1 CPU-minutes a
+run). The lit outputs were -2.21 and +3.01 mV and the 200 uA figures -3.00
+and +5.75 mV. The shifts of the samples read 0.26 and 0.91 mV against 1.15
+mV nominal and 1.72 mV from the DC sweep, because each sample's dark
+window also holds its own drift after bypass falls (section 9.1.4). The lit
+outputs are settled values and carry no such error, but the 200 uA figures
+inherit it through the shift.
+
+The full run over the 32 samples was made on the final circuit (section
+11.3) with the corners side by side, 36 system runs in about 40 minutes on
+8 cores (runs/offset_lit.txt). The lit output is at most 4.63 mV (ss_cold,
+sample 1), against the offset row's 10 mV, and no sample failed. The
+shifts span 0.25 to 2.35 mV, and the nominal runs' lit_shift_mv reads 0.64
+to 1.30 mV. Scaled to 200 uA, the same sample reaches 11.6 mV, over the
+10 mV of the offset row. On that sample the offset stays within 10 mV up
+to about 160 uA of mean light, by the same linear scaling.
+
+9.1.6 Faults and the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted fault loop_sinks_starved (the NMOS mirror's diode units drawn
+40 um wide) gives range_ua 0 at every corner, with a loop gain of 1.13,
+0.53, 0.69 and 1.93 in the dark at tt, ss_cold, ss_hot and ff_cold. The
+rewritten loop_polarity patch gives pm_deg and pm_search_deg of -180 at
+ss_hot and ff_cold. Both ran as ``signoff sim`` on a patched copy of the
+project. The model bench meets model_agreement and model_transimpedance at
+every corner on the new loop (bw_error_pct 1.79, 1.22, 1.07 and 0.50 at
+tt, ss_cold, ss_hot and ff_cold, zt_error_db at most 0.026).
+
+9.2 Failures and attempts
+-------------------------
+
+The following failures were met on the way, each with the run that showed
+it. All are on the whole front end with the core extracted unless the
+loop_block bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Figure and run
+   * - DC loop gain 16.3 at ss_hot with a 1 to 22 NMOS mirror (one diode
+       unit), short of 17
+     - The PMOS diode at half its former current has half the
+       conductance, and the return device's output conductance at L =
+       0.26 um takes a larger share of the signal current at dioa.
+     - 26 sink units a side.
+     - 16.3 and then 18.6 at ss_hot (loop, ss_hot).
+   * - pm_search_deg 54.1 at ff_cold with the 1 to 26 NMOS mirror
+     - One NMOS diode unit against 26 sink gates put a pole near 60 MHz,
+       under the search crossing of 61 MHz.
+     - The PMOS fold takes a factor of 2 (20 um diode, 40 um mirror) and
+       the NMOS mirror is 2 to 26, which doubles the mirror node's
+       conductance at the same gain.
+     - 62.4 deg at ff_cold, crossing 71 MHz (loop, ff_cold).
+   * - Closed-loop corner 0.975 MHz at ff_cold with C_F doubled and a
+       gain of 38.7
+     - 26 sink units raised the gain by a further 18 %.
+     - R_F from 135 to 175 um of rhigh (30 %). The slow corners' closed
+       loop is slower for it (0.22 MHz, about 0.7 us).
+     - 0.863 MHz (loop_block, ff_cold) and 0.885 MHz (loop, ff_cold).
+   * - Range bench found no limit to 800 uA at tt on saturation alone
+     - Single-ended light steers the pair until side B's sinks run dry
+       near 860 uA, while side A's sinks stay saturated. The loop then
+       holds at about half gain on side A.
+     - The slope is also held against 2 Zt / (1 + 17), and the sweep
+       reaches 6 mA, because at ff_cold the sinks leave saturation only
+       at 4240 uA.
+     - range_ua 2570 at tt, 0 at ff_cold with a 4 mA sweep, 4240 with
+       6 mA (range, tt and ff_cold).
+   * - The open-loop sweep held the gates 1 V high
+     - ngspice's E source read "{closed} * v(flt_p) + {1 - closed} *
+       {hold_p}" as one volt above v(flt_p).
+     - The constant is written as one expression, {(1 - closed) *
+       hold_p}.
+     - Gate and filter within 1 uV in the dark (range, tt).
+   * - First two planted sink faults not caught
+     - The replica's return left at 80 um (every sink asked for 2.5
+       times its current), and side A's return drawn on diob, both leave
+       the sinks saturated, because the loop resets the sinks' currents
+       and the input node has more headroom than the stand-in's 0.2 V.
+     - The fault is a stray zero in the NMOS mirror's diode width (40 um
+       for 4 um), which leaves each sink a tenth of its current and the
+       loop gain 0.5 to 2.
+     - Return at 80 um: 2540, 1400, 1100 uA at tt, ss_cold, ss_hot.
+       Return on diob: 2320, 1240, 660, 3970 uA. Diode at 40 um: 0 at
+       every corner (range on the patched copy).
+   * - System bench's lit shift 1.15 mV at ss_cold and ss_hot against
+       1.72 and 1.78 mV from the DC sweep
+     - The dark window sits 50 to 80 ns after bypass falls, where most of
+       the centring unit's half-LSB move is still settling, so the dark
+       mean reads high.
+     - Both figures are judged against 2.5 mV. The DC one carries no
+       settling error.
+     - system and range, ss_cold and ss_hot.
+   * - The light's drift over the last 500 ns before the pattern grew
+       from 1.3 to 2.6 mV at ss_cold
+     - R_F's 30 % slows the slow corners' closed loop.
+     - The settled lit output is taken from three equally spaced windows
+       as one exponential (decay ratio 0.60 per 350 ns).
+     - system, ss_cold and ss_hot.
+   * - One mismatch sample of the cocotb bench lost its monotonic DAC
+       once the centring unit was drawn
+     - The extra draw moved every later draw of the shared generator.
+     - The centring unit is drawn from a generator of its own.
+     - sh tb/run.sh check, failures = 0.
+
+10 Model offset draws
+=====================
+
+The tables of this section were first made on the circuit before the eye
+attempts of section 11. ``make model-offset-check`` and ``make
+model-offsets`` were run again on the final circuit, and section 10.2
+gives that record.
+
+10.1 Offset draws
+-----------------
+
+The behavioural model draws the front end's offsets before trim as seven
+sources: ios_sink (current at INA less INB), vos_mid and vos_gain (at the
+pairs' outputs), vos_b (buffer input), vos_s (sensing pair), the DAC bits'
+errors e0 to e5 and the DAC's common error e_dac. model/offsets.py takes
+each source's sigma at the run's corner from the PDK's own mismatch terms
+and from simulations of the same netlists that the transistor benches use.
+No gm/ID or current is typed in by hand.
+
+10.1.1 Device sensitivities
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+model/fit.py simulates the blocks at the corner (core extracted) and
+prints the DC level of every net that a matched device sits on. Each
+matched device is then copied into a deck of its own with its terminals
+held at those levels. The PDK's MOS terms are read from
+sg13g2_moslv_mismatch.lib at run time (threshold and mobility over the
+square root of the area, 4 nm of width and 2 nm of length on each
+instance), and each is applied to the copy at its one-sigma size with
+ngspice's alter. The current change of the copy is the device's
+sensitivity at the corner. Pair devices are fed at their side's current
+instead, taken from a copy of their rppd load, and their gate-voltage
+change is read. The rppd loads use the resistor model's own mismatch terms
+(sheet resistance, width and length), switched on one at a time.
+
+The sources are put together as the table below gives. Device counts are
+the netlists'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Source
+     - Parts
+     - Sensitivity taken from
+   * - ios_sink
+     - 55 main sinks a side, 22 loop sinks on 2 diode units, the PMOS fold
+       (1:1), the replica return into the fold, the common-gate device
+       through the sinks' output conductance
+     - copies at the levels of INA, vbn, mira, dioa and rep; the loop's
+       current gain from the copies' currents; the sinks' conductance from
+       a 1 mV step of their drains
+   * - vos_mid
+     - first pair, the input stages' rppd loads (times the first pair's
+       gain), the first pair's rppd loads
+     - pair copy at its load's current; load drop over each rppd copy
+   * - vos_gain
+     - second pair (times its gain), its rppd loads
+     - as above
+   * - vos_b
+     - buffer pair
+     - pair copy at the fitted idle current
+   * - vos_s
+     - sensing pair (four units a side), the trim resistors carrying the
+       DAC's current at code 32
+     - unit copy (its gm from the threshold step); triode copy between
+       OUTP and sena
+   * - e0 to e5
+     - one instance a bit
+     - bit copies at vbn and their drains' levels
+   * - e_dac
+     - the bias cells that set vbn (constant-gm core, its PMOS mirrors, the
+       vbn diode, the rppd)
+     - the bias block and the trim DAC simulated together, each term of
+       each device applied in turn to the block itself
+   * - comparator
+     - threshold, mean included, at the macro's common mode
+     - comparator_offset bench (section 10.1.3)
+
+The filter resistors and the bypass gates carry no DC current, so their
+spread does not move the offset.
+
+10.1.2 Centred search
+~~~~~~~~~~~~~~~~~~~~~
+
+The search in model/offsets.py takes the half-size trim unit as a
+parameter, --centre in LSB. While the filter is bypassed the unit sinks
+from side A, and after the search from side B, so the output during the
+search sits centre/2 LSB above the code's own and ends centre/2 LSB below.
+With --centre 0 the residual spans 0 to +1 LSB, with 0.5 it spans -1/2 to
++1/2 LSB. tools/model_runs.toml runs --centre 0, because the circuit in
+spice/ has no such unit yet. Once the unit lands, the command is changed
+to --centre 0.5 and the fit's DAC instance gets its steering input.
+
+10.1.3 Comparator
+~~~~~~~~~~~~~~~~~
+
+The comparator's threshold is taken at the macro's output common mode,
+VTERM less the mean of OUTP and OUTN at the fit's operating point. The
+table below gives the drop and the threshold over 16 fixed-seed samples of
+the comparator alone (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - Drop below VTERM (V)
+     - Mean (mV)
+     - Sigma (mV)
+   * - tt
+     - 0.410
+     - -0.45
+     - 1.39
+   * - ss_cold
+     - 0.324
+     - -0.45
+     - 1.42
+   * - ss_hot
+     - 0.357
+     - -0.41
+     - 1.37
+   * - ff_cold
+     - 0.485
+     - -0.43
+     - 1.35
+
+The runs are ``signoff sim tools/model_runs.toml comparator_offset
+--corner CORNER --samples 16``, which sets cmdrop as a corner parameter.
+The drop comes from the fit's blocks at the same corner (``signoff sim
+tools/model_runs.toml block_offset --corner CORNER --samples 0``, printed as
+out_cm_drop_v). The threshold moves little with the common mode: at
+ss_cold and ss_hot each of the 16 samples gave the same threshold, within
+the bisection's 0.19 mV step, at 0.410 V as at the corner's own drop.
+
+10.2 Model offset check
+-----------------------
+
+``make model-offset-check`` (outside CI) holds the model's offset before
+trim against the transistors'. The transistor side is the wake bench cut
+short about 50 ns after the first strobe (benches/first_strobe.sp), whose
+offset before trim is the differential output at the strobe's first
+rising mid-supply crossing, as the wake bench takes it, with its sign. It
+runs 32 fixed-seed samples at each of tt, ss_cold, ss_hot and ff_cold
+(core extracted, other blocks from their schematics). Its first 8 samples
+at tt reproduce the wake bench's offset before trim to the printed digit.
+The model side is the 1000 draws of ``make model-offsets`` at the same
+corner. model/offset_check.py prints the model's rms over the
+transistors' and the rank of the worst transistor sample among the
+model's draws, and fails when a ratio lies outside 0.75 to 1.33.
+
+The table below gives the check as recorded in runs/model_offset_check.txt
+(core extracted, model fitted at each corner, search uncentred). The rank
+counts the model's draws at least as large as the worst transistor sample,
+plus one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 14 12 22 22
+
+   * - Corner
+     - Transistors, rms (mV)
+     - Model, rms (mV)
+     - Ratio
+     - Worst sample (mV)
+     - Rank among 1000 draws
+   * - tt
+     - 4.08
+     - 4.63
+     - 1.135
+     - 9.92 (sample 15)
+     - 38
+   * - ss_cold
+     - 6.92
+     - 4.86
+     - 0.701, outside
+     - -18.48 (sample 8)
+     - 1, beyond every draw
+   * - ss_hot
+     - 6.31
+     - 4.95
+     - 0.785
+     - 17.45 (sample 15)
+     - 1, beyond every draw
+   * - ff_cold
+     - 3.89
+     - 4.46
+     - 1.145
+     - -8.29 (sample 8)
+     - 69
+
+The transistor samples took about 44 CPU-seconds each (128 runs). The
+model's four corners took 22 minutes on one core. ss_cold stays outside
+the window for the reason given in section 10.3.
+
+On the final circuit (section 11.3), with the search centred, the check
+gives the record below. It is outside the window at three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 14 12 22 22
+
+   * - Corner
+     - Transistors, rms (mV)
+     - Model, rms (mV)
+     - Ratio
+     - Worst sample (mV)
+     - Rank among 1000 draws
+   * - tt
+     - 5.85
+     - 4.00
+     - 0.684, outside
+     - 13.51 (sample 24)
+     - 1, beyond every draw
+   * - ss_cold
+     - 7.38
+     - 4.04
+     - 0.548, outside
+     - 17.63 (sample 24)
+     - 1, beyond every draw
+   * - ss_hot
+     - 8.07
+     - 4.14
+     - 0.514, outside
+     - 19.27 (sample 24)
+     - 1, beyond every draw
+   * - ff_cold
+     - 4.50
+     - 3.94
+     - 0.877
+     - 10.02 (sample 27)
+     - 10
+
+The same blocks' settled DC offset over the same 32 samples spreads
+4.20 mV rms at tt and 4.02 mV at ss_hot, at most 10.7 mV
+(``signoff sim -j 4 tools/model_runs.toml block_offset --corner
+tt,ss_hot``), against the model's 4.00 and 4.14 mV. The model therefore
+holds the settled offset, and the transistors' output at the first strobe
+is not settled. The loop filter's capacitors, doubled with the loop gain
+(section 9.1.1), start from VTERM and reach their working level through the
+bypass gates only, so the transistors' output at the first strobe carries
+part of that start-up (section 9.1.4). The first strobe's figure is
+reported, not judged, and the offset after trim is met at every sample.
+The check stays on the pending list until the filter is precharged or the
+first trial waits for it.
+
+With the new draws, ``make model-offsets`` gives an offset after trim of
+1.59 to 1.72 mV rms and 4.88 to 5.36 mV at worst over the corners, none of
+the 4000 draws over 10 mV, with the LSB between 0.76 and 1.37 mV
+(build/model_runs/offsets_CORNER/spec/offsets/CORNER/command.log).
+
+10.3 Failures and attempts
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 28 20
+
+   * - Failure
+     - Cause
+     - Fix
+     - Figure and run
+   * - Model offset before trim 4.54 / 4.57 mV rms at ss_cold / ss_hot
+       against the transistors' 7.76 / 6.28 (8 samples); ss_cold sample 8
+       at -18.5 mV beyond all 1000 draws
+     - Hand gm/ID and currents for every device; no load, bias-cell,
+       trim-resistor or common-gate source
+     - Sensitivities from device copies at the blocks' operating point and
+       from the bias block itself (section 10.1)
+     - 4.86 / 4.95 mV rms at ss_cold / ss_hot against 6.92 / 6.31 over 32
+       samples (section 10.2)
+   * - Comparator sigma taken at another common mode
+     - comparator_offset ran 0.245 V below VTERM, where the macro's output
+       sits 0.410 V below at tt (0.324 to 0.485 V over the corners), and
+       one tt figure served every corner
+     - The bench's default is the macro's tt drop, model_runs.toml gives
+       each corner's drop, and the model's table holds each corner's mean
+       and sigma
+     - 1.74 mV (11 samples at 0.245 V, tt) against 1.39 mV (16 samples at
+       0.410 V, tt). The common mode itself moves the threshold by less
+       than the 0.19 mV bisection step (section 10.1.3)
+   * - --at cmdrop had no effect on comparator_offset
+     - signoff writes a --at parameter ahead of the deck, so the deck's own
+       .param cmdrop wins. Corner parameters are written after the deck.
+     - cmdrop is a corner parameter in tools/model_runs.toml
+     - The first runs at ss_cold, ss_hot and ff_cold with --at all ran at
+       0.410 V and were discarded
+   * - DAC common error of 15.7 % taken from the transistors' first trial
+       step
+     - That step is read 60 ns after the code change, where the search
+       loop has not fully settled at the slow corners, so it holds more
+       than the DAC's own spread
+     - The bias cells' effect on the DAC's current, simulated on the bias
+       block
+     - 4.4 % (ff_cold) to 6.8 % (ss_cold), runs/model_offsets.txt
+   * - Model offset before trim below the transistors' at ss_cold and
+       ss_hot (section 10.2)
+     - The output has not settled at the first strobe. In 8 fixed-seed
+       samples at ss_cold the differential output still decays toward its
+       DC level with a time constant of about 100 to 130 ns when the first
+       strobe comes, 237 ns after PD release: sample 1 reads 9.97 mV at the
+       strobe and 10.32, 10.81 and 11.38 mV 16, 36 and 56 ns before, for a
+       DC level near 7.5 mV; sample 7 reads 2.12 mV against about 0.9 mV, and
+       sample 8 reads -18.5 mV at the strobe, -25.0 mV 107 ns before, and
+       extrapolates to about -13 mV.
+       The blocks of the fit at DC with the PDK's mismatch on give 4.75 mV
+       rms over 32 seeds at ss_cold, where the model's draws give 4.8, so
+       the model follows the blocks' DC offset, and the gap lies in the
+       wake bench's timing.
+     - Not fixed here. The wait before the first trial (16 cycles of bias
+       wait and 6 of trial wait) is shorter than the loop's settling from
+       power-down at ss_cold. The model does not hold that transient.
+     - DC: ``signoff sim tools/model_runs.toml block_offset --corner
+       ss_cold`` (32 samples, core extracted, other blocks schematic).
+       Waveforms: the first-strobe deck with its outputs written, 8 samples
+       at ss_cold (core extracted)
+
+11 Eye on the realistic netlist
+===============================
+
+signoff's extraction writes pre_layout = 0 on every MOS, with which the
+kit's model leaves out about 0.15 fF/um of gate overlap a side and expects
+the extractor to supply it as gate-to-contact fringe. Magic's netlist
+holds little of it. One first-pair device (90 um, 18 fingers, 2.75 mA)
+gives 52.6 fF of gate-drain capacitance with pre_layout = 1 and 36.3 fF
+with 0 at ss_cold, and 53.1 and 36.6 fF at tt (overlap bench of
+tools/blocks.toml, runs/blocks.txt). layout/merge_fingers.py therefore
+writes pre_layout = 1 on every MOS of the sign-off netlist, merged or kept
+apart, and tests/test_merge_fingers.py checks it. On that netlist the
+landed design opened the eye 40.3% at ss_cold, where 54.1% had been signed
+off (eye, ss_cold), and its bandwidth fell to 2.30 GHz.
+
+11.1 Where the bandwidth goes at ss
+-----------------------------------
+
+The ac bench on the landed design, with the realistic netlist, splits the
+loss from tt (3.14 GHz) to ss_cold (2.30 GHz) as the table below gives.
+Each row is one ``signoff sim`` run of the ac bench (tools/crossings.toml
+for the crossings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Condition
+     - bw_ghz
+     - Cause
+   * - tt
+     - 3.14
+     -
+   * - tt at 1.08 V
+     - 2.93
+     - lower overdrive
+   * - tt devices, wcs passives
+     - 2.56
+     - rppd loads 10% higher, and the constant-gm current lower with them
+   * - ss devices, bcs passives
+     - 3.30
+     -
+   * - ss_cold
+     - 2.30
+     - all of the above
+
+The passives' corner costs most. The constant-gm bias holds each stage's
+gm R over the corners, so the gain stays flat while every pole moves with
+the rppd. The amplifier alone (drive, ss_cold) gives 2.0 GHz against
+3.2 GHz at the common-gate node, so the two pairs limit the chain. The
+neutralising capacitors already match the devices' gate-drain capacitance
+with the overlap kept (about 49 fF of cmim at tt and 54 fF at wcs, against
+52.6 to 53.1 fF), so no more may be cancelled there without peaking.
+
+On the landed design, every change that traded transimpedance for bandwidth at fixed currents
+gave about 5% of bandwidth per dB: the pairs' loads cut by 12% gave 2.50
+against 2.30 GHz at ss_cold with the gm cell 10% stronger to hold the
+transimpedance (48.2 mW at tt), and a buffer of 100 um in place of 140 um
+gave 2.47 GHz at 1.5 dB less. About 2.9 GHz at ss was needed.
+
+11.2 Attempts
+-------------
+
+Three attempts were recorded, each on the circuit with the tails, bias
+cells and loop of sections 8 and 9 in place. Each record in runs/ gives
+the change, the commands and the figures at ss_cold and ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 16 16 16
+
+   * - No.
+     - Change
+     - ss_cold (%)
+     - ss_hot (%)
+     - Kept
+   * - 1
+     - C_int cut from 0.35 pF to 60 fF, ladder retuned
+       (runs/eye_attempt_1.txt)
+     - 42.7
+     - 43.8
+     - yes
+   * - 2
+     - Pairs' loads cut by 6%, spending the transimpedance margin
+       (runs/eye_attempt_2.txt)
+     - 45.2
+     - 46.3
+     - no, 0.5 dB left at ss_hot where the mismatch samples need 0.53
+   * - 3
+     - Current moved from the buffer into the pairs at the same load drops,
+       R_D raised 3%, L_int 0.65 nH (runs/eye_attempt_3.txt)
+     - 51.8
+     - 53.1
+     - yes
+
+The third attempt works because a pair's gain at a fixed drop is gm/ID
+times the drop, which falls only slowly with density, while its node's R
+falls with its current. The pairs take 25% more current (2.75 and 2.1 mA
+a side) and loads a fifth lower, and the buffer gives up 11% (7.0 mA a
+side) so that the power at tt stays at 44.7 mW. L_int was retuned last,
+because the faster amplifier moved the ladder's best point from 0.7 to
+0.65 nH (49.9% and 51.5% at ss_cold). The cost is headroom: the denser
+pairs need more gate-source voltage, and their tails drop into triode at
+ss_cold (section 11.3).
+
+11.3 Final circuit
+------------------
+
+The table below gives the final circuit at every corner, core from its
+merged extraction (``signoff sim signoff/guidewave.toml eye``, ``ac``,
+``ladder``, ``bias``, ``loop`` and ``range``, and ``make zt-mismatch``).
+runs/signoff_guidewave.txt holds the same figures from the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 19
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Eye opening (%)
+     - 58.2
+     - 51.8
+     - 53.1
+     - 61.2
+   * - Bandwidth (GHz)
+     - 3.66
+     - 2.75
+     - 2.78
+     - 4.15
+   * - Transimpedance (dBohm)
+     - 57.38
+     - 57.43
+     - 56.72
+     - 58.26
+   * - DC loop gain
+     - 27.2
+     - 20.4
+     - 18.3
+     - 40.9
+   * - Loop margin, full filter and search (deg)
+     - 92.2, 82.7
+     - 92.9, 87.2
+     - 93.2, 88.7
+     - 91.4, 68.5
+   * - Loop range (uA)
+     - 2580
+     - 590
+     - 770
+     - 4240
+   * - DC shift with 50 uA of light (mV)
+     - 1.33
+     - 1.76
+     - 1.81
+     - 0.99
+
+The power is 44.70 mW at tt, the coil gain 1.88 at tt, and the response
+peaks by 0 dB at ff_cold. Over the 8 mismatch samples at ss_hot the
+transimpedance spans 56.08 to 56.87 dBohm (runs/zt_mismatch_ss_hot.txt).
+The common-gate outputs sit at 0.807 V at ss_cold. Over the same 8 samples
+at ss_hot the outputs' common mode spans 0.740 to 0.754 V and the lower
+common-gate output 0.712 to 0.778 V (``make bias-mismatch``,
+runs/bias_mismatch_ss_hot.txt). The tails' margins
+over VDSAT at ss_cold are -9, -26 and +30 mV for the first pair, the
+second pair and the buffer (bias), so the tail_headroom row is missed and
+stays on the pending list. The eye keeps 1.8 of the 2 points held for the
+wiring of the blocks drawn next at ss_cold, and 3.1 at ss_hot.

@@ -377,17 +377,161 @@ which of its parameters the draws move. One finding came of it.
      - Mismatch moves every stage's current, and the transimpedance with
        it.
      - serious
-     - None yet. The constant-gm cells' pairs are 5 um by 0.13 um devices,
-       whose 4.8 mV threshold draw and 2 nm length draw appear across a
-       reference resistor of a few tens of mV, so the master currents move
-       by about 15% a sample. Over 4 samples at ss_hot the buffer's idle
-       current spans 5.1 to 7.5 mA a side and the outputs' common mode
-       0.69 to 0.82 V, which also spreads the trim PMOS's resistance from
-       440 to 990 ohm (runs/bias_mismatch_ss_hot.txt). Larger cell devices
-       at the same density would cut the draw, at the cost of the cells'
-       current and start-up.
-     - The specification states transimpedance without mismatch, so no
-       row judges it. Over 8 samples at ss_hot the transistors give 55.76
-       to 58.57 dBohm, one sample under 56 (model bench, transistor
-       reference, runs/zt_mismatch_ss_hot.txt). Pending as
-       transimpedance_mismatch, and the trim LSB's spread as dac_lsb.
+     - The gain-stage gm cell's diode side carries three units in three
+       separate fingers and its resistor side one unit in 16 fingers, a
+       density ratio of 16 in place of 4, over a resistor of four separate
+       rppd segments with a drop of 150 mV at ss_hot. A 1 mV threshold draw
+       moves the cell's current by 0.75% (1.3% before). The fingers stay
+       at the pairs' own density, so gm R still follows the rppd. The
+       master cell was left as it was, because its draws move the
+       transimpedance by about 0.1 dB only (design notes, section 8.2).
+     - ``make zt-mismatch`` (runs/zt_mismatch_ss_hot.txt): over the 8
+       fixed-seed samples at ss_hot the final circuit gives 56.08 to 56.87
+       dBohm, against 55.76 to 58.57 before. ``make bias-mismatch``
+       (runs/bias_mismatch_ss_hot.txt) gives the buffer's idle current and
+       the outputs' common mode over the same samples.
+
+5 Findings on the signed-off front end
+======================================
+
+The signed-off front end was read again with its netlists, benches,
+measurements, model and sequencer, and its core was simulated with the
+kit's pre-layout switch on. Each finding below gives its fix and the test
+or run that covers it. Figures are from the final circuit with the core
+from its merged extraction (pre_layout = 1), unless a run names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R17
+     - Every front-end row was signed off on a core without its
+       gate-to-contact fringe.
+     - serious
+     - layout/merge_fingers.py writes pre_layout = 1 on every MOS of the
+       core's sign-off netlist, merged or kept apart. signoff's own
+       extraction writes pre_layout = 0, where the kit expects the
+       extractor to supply the fringe and Magic does not: a first-pair
+       device gives 52.6 fF of gate-drain capacitance with the switch on
+       and 36.3 fF with it off at ss_cold (overlap bench of
+       tools/blocks.toml, runs/blocks.txt). signoff/pending
+       keeps this as a 'tool:' row. C_int was resized on the new netlist
+       (60 fF in place of 0.35 pF) and the eye was won back (R26).
+     - tests/test_merge_fingers.py; every front-end row of
+       ``signoff run signoff/guidewave.toml`` now runs on that netlist.
+   * - R18
+     - The offset was judged in the dark only, and the search ended
+       one-sided.
+     - serious
+     - The DC loop gain was raised to 18.3 at its lowest corner (ss_hot)
+       with a PMOS fold of 1 to 2 and a sink mirror of 2 to 26. A
+       half-size trim unit steered by the bypass signal centres the search
+       by half an LSB. The system bench prints the lit-minus-dark shift.
+     - lit_offset_shift (system bench) and lit_offset_shift_dc (range
+       bench's DC sweep), rows of the project's own at every corner, at
+       most 2.5 mV: 1.76 and 1.81 mV at ss_cold and ss_hot on the DC
+       sweep. The cocotb bench checks every residual within half an LSB.
+       ``make offset-lit`` records the lit output of the 32 samples and
+       the 200 uA figure (runs/offset_lit.txt).
+   * - R19
+     - The loop-range bench could not fail.
+     - serious
+     - The range bench holds a copy of a sink unit on each side, gate on
+       the mirror node and drain at the input node, and ends the range
+       where a copy reaches its VDSAT or the closed loop's slope exceeds
+       2 Zt / (1 + 17). A limit already in the dark, or none within the
+       6 mA sweep, prints 0. Zt comes from an open-loop sweep with the
+       sensing gates held at their dark levels. The closed sweep joins
+       gates and filter outputs through a unity E source, which carries no
+       current and so equals the macro's own connection at DC. The loop
+       bench prints the DC loop gain.
+     - loop_range row (590 uA at ss_cold at worst) and the planted fault
+       loop_sinks_starved (the sink mirror's diode drawn 40 um wide),
+       which gives 0 at every corner.
+   * - R20
+     - The model's offset draws were not calibrated to the transistors.
+     - serious
+     - model/offsets.py takes every sensitivity from copies of the
+       netlists' devices at the blocks' simulated operating point, with
+       the PDK's own mismatch terms, adds the loads', bias cells' and trim
+       resistors' spreads, and takes the comparator's threshold at the
+       macro's common mode.
+     - ``make model-offset-check`` (runs/model_offset_check.txt), outside
+       CI, 32 samples a corner: ratio 0.684, 0.548, 0.514 and 0.877 at tt,
+       ss_cold, ss_hot and ff_cold, outside the window at three corners.
+       The blocks' settled DC offset over the same samples agrees with the
+       model (4.20 against 4.00 mV rms at tt), and the transistors'
+       output is still settling from power-down at the first strobe.
+       Pending as model_offset_check and filter_startup.
+   * - R21
+     - The tail-headroom row checked 0.13 V, not saturation.
+     - serious
+     - The row judges each tail's VDS less its VDSAT, at least 50 mV at
+       ss_cold. The tails were widened to four times the unit, replicas
+       alike. The kit's VDSAT does not fall below about 4 kT/q however
+       wide the tail, so width alone gave at most 10 to 39 mV, and the
+       eye's third attempt then spent the headroom on denser pairs.
+     - tail_headroom row, missed: -26 mV on the second pair's tail at
+       ss_cold (bias). Pending with its analysis.
+   * - R22
+     - README figures disagreed with their records.
+     - minor
+     - Every README and datasheet figure now names the record in runs/
+       that holds it, remade on the final circuit, or says that it comes
+       from an earlier revision.
+     - A read of README against runs/ before landing.
+   * - R23
+     - .ci/run took PYTHON_EXE from its environment.
+     - minor
+     - .ci/run takes the first interpreter that imports klayout.db when
+       PYTHON_EXE is unset, and prints which.
+     - .ci/run in an environment without PYTHON_EXE.
+   * - R24
+     - The offset budget with light on exceeded 10 mV.
+     - serious
+     - The light term is held to 2.5 mV at 50 uA by a loop gain of at
+       least 17, with C_F doubled to 20.5 pF and R_F raised to about
+       510 kohm so that the closed-loop corner stays under 1 MHz at
+       ff_cold with bcs passives (0.86 MHz, loop_block). The loop stays a
+       low-pass.
+     - As R18. The closed-loop corner is printed by the loop bench
+       (0.80 MHz at ff_cold).
+   * - R25
+     - A VDSAT probe cannot run on the extracted netlist.
+     - serious
+     - Copies of each tail in the bias bench and of a sink unit in the
+       range bench, set from the settled nets, give each operating point
+       by name. tests/test_tail_sizes.py checks that each copy matches its
+       device.
+     - tail_headroom and loop_range rows.
+   * - R26
+     - The eye attempts came before the circuit changes that move the eye.
+     - serious
+     - The tails, bias cells and loop were changed first, and three eye
+       attempts were then made on that circuit (design notes, section 11).
+       The third moved current from the buffer into the pairs and met the
+       eye at every corner.
+     - eye row: 51.8% at ss_cold, 53.1% at ss_hot. The 2 points held for
+       the wiring of the blocks drawn next are missed by 0.2 at ss_cold
+       and stay pending as eye_margin.
+   * - R27
+     - The CI budget was already over.
+     - serious
+     - The block benches that hold no row (drive, loop_block, comparator,
+       comparator_offset, seq_smoke) moved to ``make blocks``. The long
+       checks are make targets outside CI.
+     - CI time printed by .ci/run: 25 min 19 s and 176.1 CPU-minutes on 8 cores in a fresh clone, against 25 minutes and 150 CPU-minutes, pending as ci_time.
+   * - R28
+     - Block rows that capacitance cannot move, and a model check blind at
+       8 samples.
+     - serious
+     - The model check uses 32 seeds a corner on a deck that stops after
+       the first strobe. The drawn blocks' rows are set in the plan for
+       the blocks still to be drawn.
+     - runs/model_offset_check.txt. The blocks' rows come with their
+       layouts.
