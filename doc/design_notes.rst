@@ -2780,5 +2780,15 @@ common-gate output 0.712 to 0.778 V (``make bias-mismatch``,
 runs/bias_mismatch_ss_hot.txt). The tails' margins
 over VDSAT at ss_cold are -9, -26 and +30 mV for the first pair, the
 second pair and the buffer (bias), so the tail_headroom row is missed and
-stays on the pending list. The eye keeps 1.8 of the 2 points held for the
+stays on the pending list.
+
+Three attempts at that row were recorded before the eye's third attempt
+spent the headroom. Tails four times the unit width gave 25, 10 and 19 mV
+(section 8.1.2), tails eight times the unit 39, 17 and 17 mV on the
+schematic (section 8.1.3), and the four-times tails with both pairs' loads
+8% shorter gave 26, 29 and 32 mV at 56.19 dBohm at ss_hot (bias and ac, on
+a copy of the project with the loads changed in the schematic and the
+merged extraction). The model's VDSAT stops near 4 kT/q, so the rest can
+come only from the tail nodes, that is from the pairs' gate-source voltage
+or the loads' drops, and both are spent on the eye and the transimpedance. The eye keeps 1.8 of the 2 points held for the
 wiring of the blocks drawn next at ss_cold, and 3.1 at ss_hot.
