@@ -198,22 +198,26 @@ datasheet: venv rtl layout extracted
 	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/core.gds -rd png=$(PLOTS)/core_layout.png
 	$(PYTHON) tools/plots.py $(PLOT_INPUTS) --out $(PLOTS)
 
-# Shortest bench of each block at the corner crossings, recorded with its command
+# Shortest bench of each block at the corner crossings, recorded with its
+# command. The crossings run side by side, one core each.
 CROSSINGS := ss_bcs ff_hot_low tt_wcs tt_bcs
 crossings: venv rtl layout extracted
-	mkdir -p runs
+	mkdir -p runs $(BUILD)/crossings
+	for corner in $(CROSSINGS); do \
+	  { for bench in ac startup loop_block comparator range eye; do \
+	      signoff sim --out $(BUILD)/crossings/$$corner/$$bench tools/crossings.toml $$bench --corner $$corner; \
+	    done; } > $(BUILD)/crossings/$$corner.log 2>&1 & \
+	done; wait
 	{ echo "# make crossings: signoff sim tools/crossings.toml BENCH --corner CORNER"; \
-	  for corner in $(CROSSINGS); do \
-	    for bench in ac startup loop_block comparator range eye; do \
-	      signoff sim tools/crossings.toml $$bench --corner $$corner; \
-	    done; \
-	  done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/crossings.txt
+	  for corner in $(CROSSINGS); do cat $(BUILD)/crossings/$$corner.log; done; \
+	} 2>&1 | grep -v '^Not a sign-off' | tee runs/crossings.txt
 
 # Eye with light on at every wake mismatch sample, which holds the worst offset
+RANGE_JOBS ?= 3
 range-run: venv rtl
 	mkdir -p runs
-	{ echo "# make range-run: signoff sim $(CONFIG) eye --corner tt --samples 8"; \
-	  signoff sim $(CONFIG) eye --corner tt --samples 8; } 2>&1 | grep -v '^Not a sign-off' | tee runs/range_run.txt
+	{ echo "# make range-run: signoff sim -j $(RANGE_JOBS) $(CONFIG) eye --corner tt --samples 8"; \
+	  signoff sim -j $(RANGE_JOBS) --out $(BUILD)/range_run $(CONFIG) eye --corner tt --samples 8; } 2>&1 | grep -v '^Not a sign-off' | tee runs/range_run.txt
 
 # The core's benches on the whole front end, extracted and from the schematic,
 # recorded with their command

@@ -2782,6 +2782,18 @@ over VDSAT at ss_cold are -9, -26 and +30 mV for the first pair, the
 second pair and the buffer (bias), so the tail_headroom row is missed and
 stays on the pending list.
 
+``make crossings`` on the final circuit (runs/crossings.txt) gives at the
+four crossings a transimpedance of 56.31 to 57.78 dBohm, an eye of 53.5%
+(tt with wcs passives) to 63.5%, a loop range on the whole front end of
+1560 to 2670 uA, start-up within 68 ns and comparator decisions within
+1.32 ns. loop_block still finds no range at ff, 1.08 V, 85 C, because its
+stand-in holds the inputs at 0.2 V (section 9.1.4), while the whole front
+end gives 2120 uA there. ``make range-run`` (runs/range_run.txt) opens the
+eye 57.6 to 58.4% over the 8 mismatch samples at tt with the pattern's mean
+light on, with no bit error. Over those samples the power spans 42.8 to
+45.7 mW, so the nominal 44.7 mW leaves no room for the mismatch, although
+the specification states the power at the typical corner alone.
+
 Three attempts at that row were recorded before the eye's third attempt
 spent the headroom. Tails four times the unit width gave 25, 10 and 19 mV
 (section 8.1.2), tails eight times the unit 39, 17 and 17 mV on the

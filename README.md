@@ -85,7 +85,7 @@ make test
 
 Both build what they need, the pinned venv in build/venv (requirements.txt) included. `make signoff` builds the sequencer image for Icarus, the core's layout and its extracted netlist and the behavioural model, and runs `signoff run` on each configuration in signoff/. `make test` runs the sequencer's cocotb bench and its Icarus reset test, and the Python tests of the measurements, the model's fits, the plots' readers and the netlist merge. `make sim BENCH=ac CORNER=tt` runs one bench at one corner. `bash .ci/run` builds, tests and signs off from a fresh clone, and prints its wall time.
 
-Longer runs are make targets that record their commands and results in runs/. None of them runs in CI. The records of `make core-extracted`, `make offset-spread`, `make crossings`, `make range-run` and `make flow` were not made again on the final circuit. They belong to the revision signed off before the realistic netlist (pre_layout = 1), and no current figure here is taken from them.
+Longer runs are make targets that record their commands and results in runs/. None of them runs in CI. The records of `make core-extracted`, `make offset-spread` and `make flow` were not made again on the final circuit. They belong to the revision signed off before the realistic netlist (pre_layout = 1), and no current figure here is taken from them.
 
 | Target | Record |
 |---|---|
