@@ -272,10 +272,12 @@ marked extracted (the drawn core simulated from its layout).
        end and finds where the closed loop's slope doubles. It runs at the
        crossings too, with the eye.
      - loop_range, a row of the project's own (at least 200 uA), met at
-       every corner with 400 uA or more. ``make crossings`` runs it and the
-       eye at the crossings with the core extracted (runs/crossings.txt):
-       310 to 1200 uA and eyes of 55.2% or more, so the stand-in's finding
-       does not hold on the whole front end.
+       every corner with 590 uA or more, judged since R19 on the sinks'
+       saturation and the closed loop's slope. ``make crossings`` runs it
+       and the eye at the crossings with the core extracted
+       (runs/crossings.txt, final circuit): 1560 to 2670 uA and eyes of
+       53.5% or more, so the stand-in's finding does not hold on the whole
+       front end.
    * - R9
      - The common-gate bias fault could not be caught.
      - serious
