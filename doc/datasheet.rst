@@ -595,5 +595,5 @@ ones that a user of the macro meets, with their best figures.
      - 55.42 dBohm (runs/crossing_ss_hot_bcs.txt)
      - at least 56 dBohm
    * - CI time
-     - 25 min 19 s on 8 cores, 176.1 CPU-minutes
+     - 23 min 57 s on 8 cores, 165.6 CPU-minutes (176.1 in the run before)
      - 25 minutes and 150 CPU-minutes (design target)

@@ -527,7 +527,7 @@ from its merged extraction (pre_layout = 1), unless a run names another.
      - The block benches that hold no row (drive, loop_block, comparator,
        comparator_offset, seq_smoke) moved to ``make blocks``. The long
        checks are make targets outside CI.
-     - CI time printed by .ci/run: 25 min 19 s and 176.1 CPU-minutes on 8 cores in a fresh clone, against 25 minutes and 150 CPU-minutes, pending as ci_time.
+     - CI time printed by .ci/run: 23 min 57 s and 165.6 CPU-minutes on 8 cores in a fresh clone (25 min 19 s and 176.1 in the run before), against 25 minutes and 150 CPU-minutes, pending as ci_time.
    * - R28
      - Block rows that capacitance cannot move, and a model check blind at
        8 samples.

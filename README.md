@@ -61,7 +61,7 @@ The sequencer is taken from its RTL to GDS by the stock OpenROAD-flow-scripts on
 
 Five faults are planted and caught: crossed sensing-pair mirrors (loop_stability), the sink mirror's diode drawn ten times too wide (loop_range), the buffer's tail on the second pair's tail line in the analog top (model_transimpedance, a slip that no block fit sees), a bit kept on the wrong comparator sense (logic_bench) and a gain-pair finger wired to the other side (core LVS).
 
-signoff/pending lists what is still open: the bandwidth row, out of reach after four recorded attempts, the tail-headroom row of the project's own, the stretch row of power-down current, signoff's pre_layout setting, and the plan's own targets still missed, each with its best figure. `bash .ci/run` in a fresh clone with an empty HOME took 25 min 19 s on 8 cores and 176.1 CPU-minutes (user and system time of all it ran), against the plan's 25 minutes and 150 CPU-minutes.
+signoff/pending lists what is still open: the bandwidth row, out of reach after four recorded attempts, the tail-headroom row of the project's own, the stretch row of power-down current, signoff's pre_layout setting, and the plan's own targets still missed, each with its best figure. `bash .ci/run` in a fresh clone with an empty HOME took 23 min 57 s on 8 cores and 165.6 CPU-minutes (user and system time of all it ran), against the plan's 25 minutes and 150 CPU-minutes, and 25 min 19 s and 176.1 CPU-minutes in the run before on the same circuit.
 
 ## Sign-off verdicts
 
