@@ -122,7 +122,7 @@ XM1B midp inn tail1 vss sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.6p pd=96
 XR1A vdd midn vss rppd w=6u l=2.53u b=0
 XR1B vdd midp vss rppd w=6u l=2.53u b=0
 
-* Cross-coupled 50 fF, below the 54 fF gate-drain capacitance of each device,
+* Cross-coupled 50 fF, below the 53 fF gate-drain capacitance of each device,
 * cancels the Miller part of Cgd. Keep it at or below Cgd to avoid a negative
 * input capacitance, which peaks the response.
 XC1A inp midp cap_cmim w=5.7u l=5.7u

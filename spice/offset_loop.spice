@@ -38,7 +38,7 @@ XSBH   senb  bypb  uh    vss  sg13_lv_nmos w=0.3u l=0.13u     ad=0.102p as=0.102
 * ----------------------------------------------------------------------------
 * RF is 370 squares of rhigh (about 510 kohm), above the usual 220 kohm,
 * so that the closed-loop corner stays under 1 MHz at ff_cold with bcs
-* passives, where the loop gain is highest (45). CF is 20.5 pF of cmim,
+* passives, where the loop gain is highest (41). CF is 20.5 pF of cmim,
 * 0.027 mm2 for both sides. CF doubled with the loop gain to hold the
 * search crossing, which the bypass gates set, near where it was.
 XRFA   sena  fltp  vss   rhigh w=0.5u l=175u b=0
@@ -47,7 +47,7 @@ XCFA   fltp  vss   cap_cmim w=117u l=117u
 XCFB   fltn  vss   cap_cmim w=117u l=117u
 
 * Bypass gates. The PMOS carries most of the current near 1 V. 1.0 um sets
-* the search crossing low enough for 62 deg at ff_cold, where the signal
+* the search crossing low enough for 68 deg at ff_cold, where the signal
 * path's gain is highest, and still settles a trial within 60 ns at ss_hot.
 XTPA   sena  bypb  fltp  vdd  sg13_lv_pmos w=1.0u l=0.5u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XTNA   sena  byp   fltp  vss  sg13_lv_nmos w=1.0u l=0.5u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
