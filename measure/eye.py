@@ -50,7 +50,8 @@ def best_latency(samples, pattern):
 
 
 def judge(samples, pattern, latency):
-    """Opening in percent and sign errors of one sampling phase."""
+    """(opening over the swing, opening over the amplitude, sign errors) of
+    one sampling phase, both openings in percent."""
     ones, zeros = [], []
     errors = 0
     for index, value in enumerate(samples):
@@ -58,14 +59,25 @@ def judge(samples, pattern, latency):
         (ones if bit else zeros).append(value)
         if (value > 0) != bool(bit):
             errors += 1
-    swing = sum(ones) / len(ones) - sum(zeros) / len(zeros)
-    if swing <= 0:
-        return None, errors
-    return (min(ones) - max(zeros)) / swing * 100.0, errors
+    if not ones or not zeros:
+        return None, None, errors
+
+    inner = min(ones) - max(zeros)
+    outer = max(ones) - min(zeros)
+    amplitude = sum(ones) / len(ones) - sum(zeros) / len(zeros)
+    if amplitude <= 0 or outer <= 0:
+        return None, None, errors
+    return inner / outer * 100.0, inner / amplitude * 100.0, errors
 
 
 def measure(times, diff, start, bit_time=BIT_TIME, phases=20):
-    """(opening_pct, bit_errors, latency_s) at the best sampling phase."""
+    """(opening_pct, opening_amplitude_pct, bit_errors, latency_s).
+
+    opening_pct is the inner eye over the outer eye, lowest one less highest
+    zero over highest one less lowest zero. opening_amplitude_pct divides the
+    same inner eye by mean one less mean zero, which ISI lowers. Each is
+    taken at its own best phase, and the errors and latency at the first's.
+    """
     pattern = prbs7_bits(PERIOD_BITS)
     first = start + PERIOD_BITS * bit_time
     end = start + PERIODS * PERIOD_BITS * bit_time
@@ -77,20 +89,22 @@ def measure(times, diff, start, bit_time=BIT_TIME, phases=20):
         raise MeasureError("data end at %.4g s, before the pattern ends (%.4g s)"
                            % (times[-1], end))
 
-    best = None
+    best, best_amplitude = None, None
     for step in range(phases):
         phase = step * bit_time / phases
         instants = [first + index * bit_time + phase for index in range(count)]
         samples = sample(times, diff, instants)
         latency = best_latency(samples, pattern)
-        opening, errors = judge(samples, pattern, latency)
+        opening, opening_amplitude, errors = judge(samples, pattern, latency)
         if opening is None:
             continue
         if best is None or opening > best[0]:
             best = (opening, errors, latency * bit_time + phase)
+        if best_amplitude is None or opening_amplitude > best_amplitude:
+            best_amplitude = opening_amplitude
     if best is None:
         raise MeasureError("no sampling phase separates ones from zeros")
-    return best
+    return best[0], best_amplitude, best[1], best[2]
 
 
 def main(argv=None):
@@ -103,9 +117,10 @@ def main(argv=None):
 
     times, (outp, outn) = read_wrdata(data_path(args.file), 2)
     diff = [p - n for p, n in zip(outp, outn)]
-    opening, errors, latency = measure(times, diff, args.start, phases=args.phases)
-    return [("opening_pct", opening), ("bit_errors", errors),
-            ("latency_ps", latency * 1e12)]
+    opening, opening_amplitude, errors, latency = measure(
+        times, diff, args.start, phases=args.phases)
+    return [("opening_pct", opening), ("opening_amplitude_pct", opening_amplitude),
+            ("bit_errors", errors), ("latency_ps", latency * 1e12)]
 
 
 if __name__ == "__main__":

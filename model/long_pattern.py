@@ -89,11 +89,13 @@ def measure(times, diff, bits, phases=20):
         values, wanted = samples[judged], expected[judged]
         ones, zeros = values[wanted > 0], values[wanted < 0]
         swing = ones.mean() - zeros.mean()
-        opening = (ones.min() - zeros.max()) / swing * 100
+        inner = ones.min() - zeros.max()
+        opening = inner / swing * 100
+        opening_swing = inner / (ones.max() - zeros.min()) * 100
         errors = int(np.sum((values > 0) != (wanted > 0)))
         if best is None or opening > best[0]:
-            best = (opening, errors, swing, values, wanted)
-    opening, errors, swing, values, wanted = best
+            best = (opening, errors, swing, values, wanted, opening_swing)
+    opening, errors, swing, values, wanted, opening_swing = best
 
     # Decision level in windows of WANDER_BITS: midway between the means
     levels = []
@@ -102,7 +104,7 @@ def measure(times, diff, bits, phases=20):
         part, sign = values[window], wanted[window]
         levels.append(0.5 * (part[sign > 0].mean() + part[sign < 0].mean()))
     wander = max(levels) - min(levels)
-    return opening, errors, swing, wander
+    return opening, opening_swing, errors, swing, wander
 
 
 def main(argv=None):
@@ -120,13 +122,14 @@ def main(argv=None):
         end = T_START + (len(bits) + 4) * BIT_TIME
         run_ngspice(deck(end, work / "prbs15.spice"), work)
         times, (outp, outn) = read_wrdata(work / "prbs15_wave.txt", 2)
-        opening, errors, swing, wander = measure(times, [p - n for p, n in zip(outp, outn)], bits)
+        opening, opening_swing, errors, swing, wander = measure(times, [p - n for p, n in zip(outp, outn)], bits)
     except (SimulationError, MeasureError) as error:
         print("model prbs15: %s" % error, file=sys.stderr)
         return 1
 
     print("bits_judged = %d" % (len(bits) - 1000))
-    print("opening_pct = %.2f" % opening)
+    print("opening_pct = %.2f" % opening_swing)
+    print("opening_amplitude_pct = %.2f" % opening)
     print("bit_errors = %d" % errors)
     print("swing_mv = %.2f" % (swing * 1e3))
     print("wander_mv = %.3f" % (wander * 1e3))

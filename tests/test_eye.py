@@ -56,12 +56,26 @@ def zeros_after(first, count):
     return [i for i in range(first, len(PATTERN)) if not PATTERN[i]][:count]
 
 
-def expected_opening(levels):
+def expected_openings(levels):
+    """(over the swing, over the amplitude) of the judged window, in %."""
     window = range(PERIOD_BITS, 3 * PERIOD_BITS)
     ones = [levels[i] for i in window if PATTERN[i]]
     zeros = [levels[i] for i in window if not PATTERN[i]]
-    swing = sum(ones) / len(ones) - sum(zeros) / len(zeros)
-    return (min(ones) - max(zeros)) / swing * 100
+    inner = min(ones) - max(zeros)
+    amplitude = sum(ones) / len(ones) - sum(zeros) / len(zeros)
+    return inner / (max(ones) - min(zeros)) * 100, inner / amplitude * 100
+
+
+def pulse_levels(taps, amplitude=0.01):
+    """Each bit's level from a pulse response: taps[k] of bit n - k."""
+    levels = []
+    for index in range(len(PATTERN)):
+        level = 0.0
+        for lag, tap in enumerate(taps):
+            bit = PATTERN[index - lag] if index >= lag else PATTERN[0]
+            level += tap * amplitude * (1 if bit else -1)
+        levels.append(level)
+    return levels
 
 
 def measure(tmp_path, levels, **options):
@@ -74,6 +88,7 @@ def measure(tmp_path, levels, **options):
 def test_clean_eye_is_fully_open(tmp_path):
     figures = measure(tmp_path, levels_with({}))
     assert figures["opening_pct"] == pytest.approx(100.0, abs=0.01)
+    assert figures["opening_amplitude_pct"] == pytest.approx(100.0, abs=0.01)
     assert figures["bit_errors"] == 0
     assert DELAY * 1e12 < figures["latency_ps"] < (DELAY + BIT_TIME) * 1e12
 
@@ -85,9 +100,36 @@ def test_worst_one_and_zero_in_either_order(tmp_path, first, second):
     levels = levels_with({one_a: first, one_b: second,
                           zero_a: -second, zero_b: -first})
     figures = measure(tmp_path, levels)
-    assert figures["opening_pct"] == pytest.approx(expected_opening(levels), abs=0.05)
-    assert figures["opening_pct"] == pytest.approx(
-        (0.004 + 0.004) / 0.02 * 100, abs=0.5)
+    over_swing, over_amplitude = expected_openings(levels)
+    assert figures["opening_pct"] == pytest.approx(over_swing, abs=0.05)
+    assert figures["opening_pct"] == pytest.approx((0.004 + 0.004) / 0.02 * 100, abs=0.05)
+    assert figures["opening_amplitude_pct"] == pytest.approx(over_amplitude, abs=0.05)
+    assert figures["bit_errors"] == 0
+
+
+def test_overshoot_widens_the_swing_only(tmp_path):
+    # One high one and one low zero leave the inner eye and the means almost
+    # as they were, but widen the outer eye from 20 to 30 mV.
+    one, zero = ones_after(150, 1)[0], zeros_after(160, 1)[0]
+    levels = levels_with({one: 0.02, zero: -0.02})
+    figures = measure(tmp_path, levels)
+    assert figures["opening_pct"] == pytest.approx(0.02 / 0.04 * 100, abs=0.05)
+    assert figures["opening_amplitude_pct"] == pytest.approx(
+        expected_openings(levels)[1], abs=0.05)
+    assert figures["opening_amplitude_pct"] > 95
+
+
+def test_pulse_response_with_isi(tmp_path):
+    # Taps 0.6, 0.25 and 0.15: the inner eye is 2 x 0.2 and the outer eye
+    # 2 x 1.0 of the amplitude, so 20% of the swing, while the means differ
+    # by about 2 x 0.6 and the amplitude figure reads about 33%.
+    levels = pulse_levels([0.6, 0.25, 0.15])
+    figures = measure(tmp_path, levels)
+    over_swing, over_amplitude = expected_openings(levels)
+    assert over_swing == pytest.approx(20.0, abs=0.01)
+    assert figures["opening_pct"] == pytest.approx(over_swing, abs=0.05)
+    assert figures["opening_amplitude_pct"] == pytest.approx(over_amplitude, abs=0.05)
+    assert 30 < figures["opening_amplitude_pct"] < 36
     assert figures["bit_errors"] == 0
 
 

@@ -95,8 +95,9 @@ def test_prbs15_period():
 def test_pattern_opening_and_errors():
     bits = long_pattern.prbs15_bits(4000)
     times, wave = synthetic_wave(bits, 0.03, -0.03)
-    opening, errors, swing, wander = long_pattern.measure(times, wave, bits)
+    opening, opening_swing, errors, swing, wander = long_pattern.measure(times, wave, bits)
     assert opening == pytest.approx(100, abs=0.5)
+    assert opening_swing == pytest.approx(100, abs=0.5)
     assert errors == 0
     assert swing == pytest.approx(0.06, rel=1e-3)
     assert wander == pytest.approx(0, abs=1e-6)
@@ -105,10 +106,10 @@ def test_pattern_opening_and_errors():
 def test_pattern_offset_gives_errors_and_wander():
     bits = long_pattern.prbs15_bits(4000)
     times, wave = synthetic_wave(bits, 0.03, -0.03, wander=0.004)
-    _, _, _, wander = long_pattern.measure(times, wave, bits)
+    _, _, _, _, wander = long_pattern.measure(times, wave, bits)
     assert 0.005 < wander < 0.0081
     times, wave = synthetic_wave(bits, -0.01, -0.05)
-    _, errors, _, _ = long_pattern.measure(times, wave, bits)
+    _, _, errors, _, _ = long_pattern.measure(times, wave, bits)
     assert errors > 1000
 
 
