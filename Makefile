@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff blocks rs-sweep range-run datasheet crossings offset-spread offset-lit zt-mismatch bias-mismatch flow model model-offsets model-offset-check model-prbs15 model-rs-sweep clean
+.PHONY: all venv rtl layout extracted core-extracted tables prbs sim test logic signoff blocks eye-system rs-sweep range-run datasheet crossings offset-spread offset-lit zt-mismatch bias-mismatch flow model model-offsets model-offset-check model-prbs15 model-rs-sweep clean
 
 all: rtl
 
@@ -147,14 +147,62 @@ signoff: venv rtl layout extracted model
 	exit $$status
 
 # Block benches that hold no row, at the specification's corners, recorded
-# with their command. They left CI to keep its CPU time.
-BLOCK_BENCHES := drive loop_block comparator comparator_offset seq_smoke overlap
+# with their command. They left CI to keep its CPU time. The comparator's
+# offset is taken at each corner's output common mode from the macro's own
+# wake run, and the supply rejection also over the 8 mismatch samples.
+BLOCK_BENCHES := drive loop_block comparator seq_smoke overlap
+BLOCK_CORNERS := tt ss_cold ss_hot ff_cold ss_hot_bcs
 BLOCKS_JOBS   ?= 2
+BLOCKS_WAKE   := $(BUILD)/blocks_wake
+comma         := ,
+empty         :=
+space         := $(empty) $(empty)
 blocks: venv rtl layout extracted
-	mkdir -p runs
-	{ echo "# make blocks: signoff sim -j $(BLOCKS_JOBS) --out $(BUILD)/blocks tools/blocks.toml $(BLOCK_BENCHES)"; \
+	mkdir -p runs $(BUILD)
+	signoff sim -j $(BLOCKS_JOBS) --out $(BLOCKS_WAKE) $(CONFIG) wake \
+	  --corner $(subst $(space),$(comma),$(BLOCK_CORNERS)) --samples 0 > $(BLOCKS_WAKE).log 2>&1 || true
+	( echo "# make blocks: signoff sim -j $(BLOCKS_JOBS) --out $(BUILD)/blocks tools/blocks.toml $(BLOCK_BENCHES)"; \
 	  signoff sim -j $(BLOCKS_JOBS) --out $(BUILD)/blocks tools/blocks.toml $(BLOCK_BENCHES); \
-	} 2>&1 | grep -v '^Not a sign-off' | tee runs/blocks.txt
+	  echo "# make blocks: signoff sim -j $(BLOCKS_JOBS) --out $(BUILD)/blocks_supply tools/blocks.toml supply --corner tt,ss_cold --samples 8"; \
+	  signoff sim -j $(BLOCKS_JOBS) --out $(BUILD)/blocks_supply tools/blocks.toml supply --corner tt,ss_cold --samples 8; \
+	  echo "# make blocks: output common mode below VTERM (out_cm_drop_v) from signoff sim $(CONFIG) wake --corner CORNER --samples 0"; \
+	  for corner in $(BLOCK_CORNERS); do \
+	    drop=$$(sed -n 's/^out_cm_drop_v *= *\([^ ]*\).*/\1/p' $(BLOCKS_WAKE)/spec/wake/$$corner/*.log | tail -1); \
+	    test -n "$$drop" || { echo "blocks: no out_cm_drop_v in the wake run at $$corner" >&2; exit 1; }; \
+	    echo "# signoff sim --out $(BUILD)/blocks_comparator/$$corner tools/blocks.toml comparator_offset --corner $$corner --at cmdrop=$$drop"; \
+	    signoff sim --out $(BUILD)/blocks_comparator/$$corner tools/blocks.toml comparator_offset \
+	      --corner $$corner --at cmdrop=$$drop || exit 1; \
+	  done; \
+	) > $(BUILD)/blocks.txt 2>&1; status=$$?; \
+	grep -v '^Not a sign-off' $(BUILD)/blocks.txt > runs/blocks.txt; cat runs/blocks.txt; exit $$status
+
+# The eye bench against the whole sequence at every corner, both figures
+# side by side, each taken from its run log. The system bench steps its
+# pattern window at the eye bench's 5 ps.
+EYE_SYSTEM_CORNERS := tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs
+EYE_SYSTEM_RUN     := $(BUILD)/eye_system
+eye-system: venv rtl layout extracted
+	mkdir -p runs
+	signoff sim -j 2 --out $(EYE_SYSTEM_RUN) $(CONFIG) eye system --corner $(EYE_SYSTEM_CORNERS) \
+	  --samples 0 > $(EYE_SYSTEM_RUN).log 2>&1 || true
+	{ echo "# make eye-system: signoff sim -j 2 --out $(EYE_SYSTEM_RUN) $(CONFIG) eye system --corner $(EYE_SYSTEM_CORNERS) --samples 0"; \
+	  echo "# core extracted; eye over the swing and over the amplitude, in %"; \
+	  printf '%-11s %10s %10s %10s %10s %10s\n' corner eye_swing sys_swing eye_ampl sys_ampl difference; \
+	  for corner in $$(echo $(EYE_SYSTEM_CORNERS) | tr , ' '); do \
+	    line=$$corner; \
+	    for bench in eye system; do \
+	      for name in opening_pct opening_amplitude_pct; do \
+	        value=$$(sed -n "s/^$$name = //p" $(EYE_SYSTEM_RUN)/spec/$$bench/$$corner/*.log | tail -1); \
+	        test -n "$$value" || { echo "eye-system: no $$name in $$bench at $$corner" >&2; exit 1; }; \
+	        eval "$${bench}_$$name=$$value"; \
+	      done; \
+	    done; \
+	    printf '%-11s %10.2f %10.2f %10.2f %10.2f %10.2f\n' $$corner $$eye_opening_pct $$system_opening_pct \
+	      $$eye_opening_amplitude_pct $$system_opening_amplitude_pct \
+	      $$(awk "BEGIN { print $$eye_opening_amplitude_pct - $$system_opening_amplitude_pct }"); \
+	  done; } > $(EYE_SYSTEM_RUN).txt
+	cp $(EYE_SYSTEM_RUN).txt runs/eye_system.txt
+	cat runs/eye_system.txt
 
 # Bandwidth against the photodiode's series resistance, recorded with its command
 RS_JOBS ?= 3
@@ -183,7 +231,7 @@ clean:
 # status is dropped. plots.py fails instead on any run that printed no figure.
 DATASHEET         := $(BUILD)/datasheet
 DATASHEET_JOBS    ?= 3
-DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs
 MODEL_RS_SWEEP    ?= runs/model_rs_sweep.txt
 OFFSET_DRAWS      ?= runs/offset_draws.csv
 PLOTS             ?= doc/plots
@@ -194,6 +242,7 @@ datasheet: venv rtl layout extracted
 	$(PYTHON) tools/plots.py --check $(PLOT_INPUTS)
 	signoff sim -j $(DATASHEET_JOBS) --out $(DATASHEET)/ac_eye $(CONFIG) ac eye --corner $(DATASHEET_CORNERS) || true
 	signoff sim --out $(DATASHEET)/wake $(CONFIG) wake --corner tt --samples 0 || true
+	signoff sim -j 2 --out $(DATASHEET)/supply tools/blocks.toml supply --corner tt,ss_cold --samples 0 || true
 	mkdir -p $(PLOTS)
 	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/core.gds -rd png=$(PLOTS)/core_layout.png
 	$(PYTHON) tools/plots.py $(PLOT_INPUTS) --out $(PLOTS)

@@ -5,14 +5,12 @@ Comparator offset and memory by bisection at the sequencer's strobe spacing
 * Strobes come 80 ns apart as in the search. The first strobe decides a
 * 20 mV input of either sign, the second a test input that a seven-step
 * bisection moves to the threshold. The offset is the mean of the two
-* thresholds and the memory their difference. Run with the macro's common
-* mode, which sits cmdrop below VTERM: 0.410 V at tt, 0.324 V at ss_cold,
-* 0.357 V at ss_hot and 0.485 V at ff_cold (the model fit's operating point
-* of the blocks, VTERM less the mean of OUTP and OUTN). Give the other
-* corners' drop with --at cmdrop=VALUE.
+* thresholds and the memory their difference. The inputs sit at the
+* macro's output common mode, cmdrop below VTERM, which the deck leaves
+* undefined so that a run without it fails. make blocks takes each corner's
+* drop from the wake bench's out_cm_drop_v and passes it with --at.
 .include $ROOT/spice/comparator.spice
 
-.param cmdrop = 0.410
 .param vpre = 20m
 .param vtest = 0
 

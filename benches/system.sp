@@ -35,6 +35,12 @@ xboard    a inp inn outp outn ibias vterm 0                     board
 xdut      inp inn outp outn ibias clk pd ready vdd 0            guidewave
 cready    ready 0 20f
 
+* The pattern window is stepped as the eye bench is, 5 ps at most: this
+* source's corners put a breakpoint every 5 ps from t_start on, while the
+* 0.5 ns cap serves the wake, trim and light before it.
+vstep     step  0 pulse(0 1 {t_start} 5p 5p 0 10p)
+rstep     step  0 1k
+
 vpd       pds   0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
 rpd       pds   pd 50
 vclk      clks  0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)

@@ -30,9 +30,13 @@ rclk      clks  clk 50
 .tran 0.1n 1.45u 0 0.5n
 
 .control
-save outp outn ready xdut.xafe.strobe xdut.xafe.compq
+save outp outn vterm ready xdut.xafe.strobe xdut.xafe.compq
 + xdut.xafe.d0 xdut.xafe.d1 xdut.xafe.d2 xdut.xafe.d3 xdut.xafe.d4 xdut.xafe.d5
 run
+
+* Output common mode below VTERM, settled, for the comparator's offset bench
+let drop = v(vterm) - (v(outp) + v(outn)) / 2
+meas tran out_cm_drop_v avg drop from=1.35u to=1.45u
 wrdata wake_wave.txt v(outp) v(outn) v(ready) v(xdut.xafe.strobe)
 wrdata wake_code.txt v(xdut.xafe.compq) v(xdut.xafe.d0) v(xdut.xafe.d1)
 + v(xdut.xafe.d2) v(xdut.xafe.d3) v(xdut.xafe.d4) v(xdut.xafe.d5)

@@ -22,7 +22,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError, read_wrdata
 from tools.prbs import BIT_TIME, PERIOD_BITS
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ss_hot_bcs"]
+EYE_CORNER = "ss_cold"
+SUPPLY_CORNERS = ["tt", "ss_cold"]
 SIZE = (5.6, 3.5)
 DPI = 100
 COLOURS = 64
@@ -169,10 +171,10 @@ def response(runs, out):
 
 
 def eye(runs, out):
-    openings = {corner: printed_figure(bench_dir(runs, "eye", corner), "opening_pct")
+    openings = {corner: (printed_figure(bench_dir(runs, "eye", corner), "opening_pct"),
+                         printed_figure(bench_dir(runs, "eye", corner), "opening_amplitude_pct"))
                 for corner in CORNERS}
-    worst = min(openings, key=openings.get)
-    times, (outp, outn) = waveform(bench_dir(runs, "eye", worst) / "eye_wave.txt", 2)
+    times, (outp, outn) = waveform(bench_dir(runs, "eye", EYE_CORNER) / "eye_wave.txt", 2)
 
     # Last two of three pattern periods, as the measurement judges them
     first = EYE_START + PERIOD_BITS * BIT_TIME
@@ -191,10 +193,33 @@ def eye(runs, out):
     axis.set_xlabel("time (ps)")
     axis.set_ylabel("OUTP - OUTN (mV)")
     axis.grid(True, alpha=0.3)
+    over_swing, over_amplitude = openings[EYE_CORNER]
     axis.set_title("Eye, PRBS7 at 10 Gb/s, 100 uA pp, %s, core extracted\n"
-                   "opening %.1f%% (worst of the four corners)" % (worst, openings[worst]))
-    save(figure, out / "eye_worst.png")
-    return worst, openings
+                   "opening %.1f%% of the swing, %.1f%% of the amplitude"
+                   % (EYE_CORNER, over_swing, over_amplitude))
+    save(figure, out / "eye_ss_cold.png")
+    return openings
+
+
+def supply(runs, out):
+    figure, axes = plt.subplots(1, 2, figsize=(SIZE[0], 3.2), sharey=True)
+    for axis, name, label in ((axes[0], "vdd", "VDD"), (axes[1], "vterm", "VTERM")):
+        for corner in SUPPLY_CORNERS:
+            run = bench_dir(runs, "supply", corner)
+            frequency, (differential, common) = waveform(run / ("supply_%s.txt" % name), 2)
+            line, = axis.semilogx([f / 1e9 for f in frequency], differential,
+                                  label="%s, differential" % corner)
+            axis.semilogx([f / 1e9 for f in frequency], common, linestyle="--",
+                          color=line.get_color(), label="%s, common mode" % corner)
+        axis.set_xlim(1e-3, 5)
+        axis.xaxis.set_major_formatter(FormatStrFormatter("%g"))
+        axis.set_xlabel("frequency (GHz)")
+        axis.set_title("from %s" % label)
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].set_ylabel("output per volt of supply (dB)")
+    axes[0].legend(loc="lower right", fontsize="small")
+    figure.suptitle("Supply rejection, nominal circuit, core extracted")
+    save(figure, out / "supply_rejection.png")
 
 
 def wake(runs, out):
@@ -294,16 +319,19 @@ def main():
 
         args.out.mkdir(parents=True, exist_ok=True)
         response(args.runs / "ac_eye", args.out)
-        worst, openings = eye(args.runs / "ac_eye", args.out)
+        openings = eye(args.runs / "ac_eye", args.out)
         wake(args.runs / "wake", args.out)
+        supply(args.runs / "supply", args.out)
         bandwidth_rs(transistor, model, args.model_corner, args.out)
         offsets(draws, args.model_corner, args.out)
     except InputError as error:
         print("plots.py: %s" % error, file=sys.stderr)
         return 1
 
-    print("eye: %s" % ", ".join("%s %.1f%%" % item for item in openings.items()))
-    print("worst eye at %s" % worst)
+    print("eye over the swing: %s" % ", ".join(
+        "%s %.1f%%" % (corner, figures[0]) for corner, figures in openings.items()))
+    print("eye over the amplitude: %s" % ", ".join(
+        "%s %.1f%%" % (corner, figures[1]) for corner, figures in openings.items()))
     return 0
 
 
