@@ -1,6 +1,6 @@
 guidewave drive: amplifier alone, test current straight into INA
 * ============================================================================
-* drive.sp    Bandwidth of each amplifier node and the input node's R and C
+* drive.sp    Gain and bandwidth of each stage, input R and C
 * ============================================================================
 * With no photodiode or pad on the pins, a current into INP passes L_int
 * unchanged and enters INA itself, so the ladder takes no part. INN is left
@@ -23,14 +23,16 @@ cready    ready 0 20f
 .ac dec 40 1e6 30e9
 
 .control
-save outp outn xdut.ina xdut.cga xdut.cgb xdut.gain_p xdut.gain_n
+save outp outn xdut.ina xdut.cga xdut.cgb xdut.midp xdut.midn xdut.gain_p xdut.gain_n
 run
 
 * -3 dB corner of each node against its own 100 MHz level
 let cg_db   = db(v(xdut.cga) - v(xdut.cgb))
+let mid_db  = db(v(xdut.midp) - v(xdut.midn))
 let gain_db = db(v(xdut.gain_p) - v(xdut.gain_n))
 let out_db  = db(v(outp) - v(outn))
 meas ac cg100   find cg_db   at=100e6
+meas ac mid100  find mid_db  at=100e6
 meas ac gain100 find gain_db at=100e6
 meas ac out100  find out_db  at=100e6
 let cg_edge   = cg100 - 3
@@ -51,6 +53,13 @@ meas ac b1g    find b_in   at=1e9
 meas ac zre4g  find zin_re at=4e9
 meas ac zim4g  find zin_im at=4e9
 
+* Each stage's gain at 100 MHz. The common-gate figure is its
+* transimpedance, so the stages add up to amp_zt_dbohm.
+let first_pair_db  = mid100 - cg100
+let second_pair_db = gain100 - mid100
+let pairs_db       = gain100 - cg100
+let buffer_db      = out100 - gain100
+
 let cg_bw_ghz      = cg_f3 / 1e9
 let gain_bw_ghz    = gain_f3 / 1e9
 let amp_bw_ghz     = out_f3 / 1e9
@@ -60,6 +69,11 @@ echo "cg_bw_ghz = $&cg_bw_ghz"
 echo "gain_bw_ghz = $&gain_bw_ghz"
 echo "amp_bw_ghz = $&amp_bw_ghz"
 echo "amp_zt_dbohm = $&out100"
+echo "cg_zt_dbohm = $&cg100"
+echo "first_pair_db = $&first_pair_db"
+echo "second_pair_db = $&second_pair_db"
+echo "pairs_db = $&pairs_db"
+echo "buffer_db = $&buffer_db"
 echo "rin_ohm = $&rin_ohm"
 echo "cin_pf = $&cin_pf"
 echo "zin_re_4g_ohm = $&zre4g"

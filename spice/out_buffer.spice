@@ -9,8 +9,10 @@
 * ----------------------------------------------------------------------------
 * 7.0 mA a side in 140 um (50 uA/um, 2 gm-cell units a finger), gain
 * about 2.3 into 50 ohm at tt. The load is off chip, so the gain follows the rppd
-* only through the tail, whose gm goes as 1/R and so cancels the
-* common-gate load's spread.
+* only through the tail current. That current goes about as R^-1.3, so
+* at this density gm goes only about as R^-0.5 and cancels about half of
+* the common-gate load's spread. More current at ss_hot_bcs would take
+* the outputs below the offset loop's input range.
 XMBA outn inp tail vss sg13_lv_nmos w=140u l=0.13u ng=28 ad=26.6p as=28.1p pd=150.6u ps=161.2u
 XMBB outp inn tail vss sg13_lv_nmos w=140u l=0.13u ng=28 ad=26.6p as=28.1p pd=150.6u ps=161.2u
 
