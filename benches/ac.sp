@@ -30,8 +30,10 @@ let bw = f3db / 1e9
 let peaking = peak - zt100
 let zt_re = real(v(outp) - v(outn))
 meas ac re100 find zt_re at=100e6
+let zt_im = imag(v(outp) - v(outn))
 let polarity = re100 / abs(re100)
 wrdata ac_response.txt zt_db
+wrdata ac_complex.txt zt_re zt_im
 echo "zt_dbohm = $&zt100"
 echo "polarity = $&polarity"
 echo "bw_ghz = $&bw"

@@ -10,9 +10,8 @@ root as
     python3 tools/eye_swing.py stretch RUN/spec/ac/ss_cold/ac_complex.txt
     python3 tools/eye_swing.py cursors RUN/spec/eye/ss_cold/eye_wave.txt
 
-stretch reads the ac deck's differential output written as
-``wrdata ac_complex.txt real(v(outp) - v(outn)) imag(v(outp) - v(outn))``,
-which the ac deck does not write by itself.
+stretch reads the real and imaginary parts of the differential output that
+the ac deck writes into ac_complex.txt.
 """
 
 import argparse
