@@ -41,12 +41,38 @@ vcopygb   copygb 0 dc 0
 vcopydb   copydb 0 dc 0
 xcopyb    copydb copygb 0 0 sg13_lv_nmos w=4032u l=0.5u ng=168 ad=766.08p as=773.28p pd=4095.84u ps=4144.44u
 
+* ----------------------------------------------------------------------------
+* Load copies
+* ----------------------------------------------------------------------------
+* Each input stage's current is read on a copy of its load (XRD in
+* spice/core.spice) at that side's settled drop, set after the transient as
+* the tail copies are. Copies of the common-gate device at that side's
+* levels read up to 12 % away from these over the samples at ss_cold,
+* because of their own length draw.
+vrdcopya  rdcopya 0 dc 0
+xrdcopya  rdcopya 0 0 rppd w=10u l=2.65u b=0
+vrdcopyb  rdcopyb 0 dc 0
+xrdcopyb  rdcopyb 0 0 rppd w=10u l=2.65u b=0
+
 .tran 0.5n 400n
 
 .control
 let schematic = @vnetlist[dc]
 save xdut.cga xdut.cgb xdut.ina xdut.inb outp outn vdd#branch vterm#branch
-+    xdut.xbuffer.tail xdut.vt1 xdut.vt2 xdut.vtb
++    xdut.xbuffer.tail xdut.vt1 xdut.vt2 xdut.vtb xdut.vcg xdut.vbn vdd
++    vrdcopya#branch vrdcopyb#branch
++    @n.xdut.xbias.xmn1a.nsg13_lv_nmos[ids]
++    @n.xdut.xbias.xmn1b.nsg13_lv_nmos[ids]
++    @n.xdut.xbias.xmn2a.nsg13_lv_nmos[ids]
++    @n.xdut.xbias.xmn2b.nsg13_lv_nmos[ids]
++    @n.xdut.xbias.xmn2c.nsg13_lv_nmos[ids]
++    @n.xdut.xbias.xmn2d.nsg13_lv_nmos[ids]
++    @n.xdut.xbias.xmn2e.nsg13_lv_nmos[ids]
++    @n.xdut.xbias.xmn2f.nsg13_lv_nmos[ids]
++    @n.xdut.xbias.xmn2g.nsg13_lv_nmos[ids]
++    @n.xdut.xbias.xmn2h.nsg13_lv_nmos[ids]
++    @n.xdut.xbias.xmn3.nsg13_lv_nmos[ids]
++    @n.xdut.xbias.xmn4.nsg13_lv_nmos[ids]
 if schematic > 0.5
   save xdut.xcore.xgain.tail1 xdut.xcore.xgain.tail2
 else
@@ -81,6 +107,40 @@ echo "out_cm_v = $&outcm"
 echo "idd_ma = $&idd_ma"
 echo "iterm_ma = $&iterm_ma"
 
+* Bias devices that set the input stages' current, and the levels for the
+* load copies
+meas tran vcg_v avg v(xdut.vcg) from=350n to=400n
+meas tran vbn_v avg v(xdut.vbn) from=350n to=400n
+meas tran supply avg v(vdd) from=350n to=400n
+let drop_a = supply - cga
+let drop_b = supply - cgb
+meas tran i_xmn1a avg @n.xdut.xbias.xmn1a.nsg13_lv_nmos[ids] from=350n to=400n
+meas tran i_xmn1b avg @n.xdut.xbias.xmn1b.nsg13_lv_nmos[ids] from=350n to=400n
+meas tran i_xmn2a avg @n.xdut.xbias.xmn2a.nsg13_lv_nmos[ids] from=350n to=400n
+meas tran i_xmn2b avg @n.xdut.xbias.xmn2b.nsg13_lv_nmos[ids] from=350n to=400n
+meas tran i_xmn2c avg @n.xdut.xbias.xmn2c.nsg13_lv_nmos[ids] from=350n to=400n
+meas tran i_xmn2d avg @n.xdut.xbias.xmn2d.nsg13_lv_nmos[ids] from=350n to=400n
+meas tran i_xmn2e avg @n.xdut.xbias.xmn2e.nsg13_lv_nmos[ids] from=350n to=400n
+meas tran i_xmn2f avg @n.xdut.xbias.xmn2f.nsg13_lv_nmos[ids] from=350n to=400n
+meas tran i_xmn2g avg @n.xdut.xbias.xmn2g.nsg13_lv_nmos[ids] from=350n to=400n
+meas tran i_xmn2h avg @n.xdut.xbias.xmn2h.nsg13_lv_nmos[ids] from=350n to=400n
+meas tran i_xmn3 avg @n.xdut.xbias.xmn3.nsg13_lv_nmos[ids] from=350n to=400n
+meas tran i_xmn4 avg @n.xdut.xbias.xmn4.nsg13_lv_nmos[ids] from=350n to=400n
+let master_diode = i_xmn1a + i_xmn1b
+let master_resistor = i_xmn2a + i_xmn2b + i_xmn2c + i_xmn2d + i_xmn2e + i_xmn2f + i_xmn2g + i_xmn2h
+let vbn_diode = i_xmn3
+let vcg_replica = i_xmn4
+let master_diode_ua = 1e6 * master_diode
+let master_resistor_ua = 1e6 * master_resistor
+let vbn_diode_ua = 1e6 * vbn_diode
+let vcg_replica_ua = 1e6 * vcg_replica
+echo "master_diode_ua = $&master_diode_ua"
+echo "master_resistor_ua = $&master_resistor_ua"
+echo "vbn_diode_ua = $&vbn_diode_ua"
+echo "vcg_replica_ua = $&vcg_replica_ua"
+echo "vcg_v = $&vcg_v"
+echo "vbn_v = $&vbn_v"
+
 * Tail copies at the settled bias
 alter vcopyg1 dc = $&gate1
 alter vcopyd1 dc = $&tail1
@@ -88,6 +148,8 @@ alter vcopyg2 dc = $&gate2
 alter vcopyd2 dc = $&tail2
 alter vcopygb dc = $&gateb
 alter vcopydb dc = $&tailb
+alter vrdcopya dc = $&drop_a
+alter vrdcopyb dc = $&drop_b
 op
 let vds1 = @n.xcopy1.nsg13_lv_nmos[vds]
 let vds2 = @n.xcopy2.nsg13_lv_nmos[vds]
@@ -115,5 +177,11 @@ echo "tail_margin_min_v = $&margin_low"
 echo "tail1_ma = $&current1"
 echo "tail2_ma = $&current2"
 echo "tailb_ma = $&currentb"
+
+* Input stages' currents on the load copies
+let cg_a = -1000 * i(vrdcopya)
+let cg_b = -1000 * i(vrdcopyb)
+echo "cg_a_ma = $&cg_a"
+echo "cg_b_ma = $&cg_b"
 .endc
 .end

@@ -2804,3 +2804,149 @@ merged extraction). The model's VDSAT stops near 4 kT/q, so the rest can
 come only from the tail nodes, that is from the pairs' gate-source voltage
 or the loads' drops, and both are spent on the eye and the transimpedance. The eye keeps 1.8 of the 2 points held for the
 wiring of the blocks drawn next at ss_cold, and 3.1 at ss_hot.
+
+12 Input-stage current over the mismatch samples
+================================================
+
+The eye_samples row asks for the eye's amplitude figure at 50% or more on
+each of the 8 fixed-seed mismatch samples at ss_cold. The samples that
+missed it drew 10% less current in the input stages than the nominal run,
+and that current follows the master constant-gm cell through the vbn
+diode and the 55 sink units a side. The cell's 5/0.13 um units sat in
+moderate inversion with only 70 mV across the rppd at ss_cold, so a few
+millivolts of threshold draw between the diode and the resistor side moved
+the current by 9% (one sigma). The master's units are now 40/0.26 um in
+weak inversion, two and eight separate instances over two rppd segments,
+and its PMOS mirrors are two 32/1 um instances a device. The vbn diode and
+the vcg replica are left as they were, because the input stages' current
+over the vbn diode's spreads by less than 5% over the samples, and a second
+diode unit would cost about 0.1 mA at tt, where 0.3 mW of the power row is
+left. Every figure below is from the core's merged extraction with
+pre_layout = 1 and the bias block's schematic.
+
+12.1 Failures and attempts
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Figure and run
+   * - Eye under 50% on 5 of the 8 samples at ss_cold (49.1 to 52.0%)
+     - The master cell's current spread 57.9 to 75.2 uA against 66.2 uA
+       nominal, and the input stages' current 2.92 to 3.76 mA against
+       3.31 mA. The resistor drop is 70 mV, and the 5/0.13 um units draw
+       about 5 mV of threshold between the two sides.
+     - Master units made long and wide, each a separate instance (entries
+       below).
+     - bias and eye, ss_cold, 8 samples (runs/bias_samples_ss_cold.txt,
+       runs/eye_samples_ss_cold.txt).
+   * - IBIAS set part of the reference once the master was long
+     - With 10/0.5 um units vn fell to 0.41 V at ss_cold, where XMKD could
+       not take IBIAS. The kick node rose to 0.46 V and XMKS added 10.6 uA
+       to the resistor side, so the diode side ran 79 uA against 68 uA.
+     - XMKD's gate moved from vn to vcg, which sits at 0.76 to 0.82 V once
+       the cell runs and at 0 V in power-down.
+     - Kick node at 3 to 4.4 mV, XMKS at most 1.2 nA, every corner, bias.
+   * - Transimpedance 55.25 dBohm at ss_hot_bcs with 10/0.5 um units
+     - Long units make the cell's current climb faster with temperature
+       than the short ones did. With the tt current held, ss_hot ran at
+       95 uA (79 uA before) and ss_hot_bcs at 119 uA (99 uA), and the
+       lower common-gate output left the pairs' tails in triode. Units of
+       40/0.5 um in weak inversion gave the same slope (121 uA at
+       ss_hot_bcs for 104 uA at tt).
+     - Rejected. L held at 0.26 um, where ss_hot_bcs runs at 110 uA.
+     - ac and bias at the five corners.
+   * - Worst sample at 50.34% with 5/0.26 um units
+     - The drop across the rppd stayed at 68 mV at ss_cold, so the
+       current still spread 62.6 to 72.8 uA.
+     - Units widened into weak inversion.
+     - eye, ss_cold, 8 samples, 50.34 to 52.23%.
+   * - Ratio 8:1 for a larger drop
+     - 16 resistor-side units raised the drop to 91 mV, but the current's
+       temperature slope rose too (ss_hot_bcs 1.17 times tt, against
+       1.13).
+     - Rejected.
+     - bias at the five corners.
+   * - Worst sample at 50.90% with 20/0.26 um units
+     - Four times the gate area halved the threshold term, while the drop
+       fell only to 51 mV at ss_cold. The current spread 64.6 to 71.3 uA.
+     - Units widened to 40 um.
+     - eye, ss_cold, 8 samples, 50.90 to 52.11%.
+   * - An rppd length edit reached the gain-stage cell's segments
+     - A text substitution on the master's segment length matched the
+       gain-stage cell's rppd lines, which have the same length. One ac
+       and bias run and one bias run over the samples were made with them
+       changed.
+     - Segments restored and the run repeated.
+     - That run's figures were dropped.
+
+12.2 Final circuit
+------------------
+
+The master's units are 40/0.26 um, with 2 x 2.18 um of rppd, and the cell
+runs at 100.7 uA at tt. The table below gives the figures at the five
+corners (``signoff sim signoff/guidewave.toml ac bias``, ``eye --samples 0``
+and ``startup``). The figures of section 11.3 are from the circuit before
+this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ss_hot_bcs
+   * - Master current (uA)
+     - 100.7
+     - 69.2
+     - 92.4
+     - 116.2
+     - 110.4
+   * - Transimpedance (dBohm)
+     - 57.40
+     - 57.49
+     - 56.91
+     - 58.22
+     - 55.47
+   * - Bandwidth (GHz)
+     - 3.65
+     - 2.78
+     - 2.98
+     - 4.07
+     - 3.94
+   * - Eye's amplitude figure (%)
+     - 58.21
+     - 51.89
+     - 54.60
+     - 61.28
+     -
+   * - Start-up (ns)
+     - 56
+     - 100
+     - 95
+     - 48
+     - 94
+
+The power at tt is 44.69 mW. Over the 8 samples at ss_cold the eye's
+amplitude figure spans 51.26 to 52.08% and the lower common-gate output
+0.777 to 0.802 V. Over the 8 samples at ss_hot the transimpedance spans
+56.11 to 57.29 dBohm. The wake run at ss_cold wakes in 0.43 us with
+0.41 mV of offset, and its 8 samples in 0.28 to 0.42 us with 0.08 to
+2.25 mV. The loop margins are 91.5 deg (full filter), 69.4 deg (search)
+and 92.6 deg (tail replicas) at worst over the five corners.
+
+Start-up after power-down now takes 100 ns at ss_cold against 66 ns,
+because vn carries about 30 times and vp 4 times the gate area they
+carried, and the kick now follows vcg. The input resistance of 30 common-gate units at the vcg
+replica's current (startup bench) moves from 33.6 to 29.9 ohm between
+ss_hot and ss_hot_bcs, following the rppd by 11% against 13.5% before,
+and it falls 7% from ss_cold to ss_hot, where it held within 1% before.
+The higher current at the hot corners raised the transimpedance at ss_hot
+from 56.72 to 56.91 dBohm and the bandwidth there from 2.78 to 2.98 GHz.

@@ -260,12 +260,12 @@ def run_copies(nodes, idle, statistics, work):
 # ----------------------------------------------------------------------------
 # Devices of the bias block that set vbn: the constant-gm core, its
 # mirrors, the vbn diode and the rppd that sets the gm
-BIAS_MOS = [("xmn1", "nmos", 5e-6, 0.13e-6), ("xmn2a", "nmos", 5e-6, 0.13e-6),
-            ("xmn2b", "nmos", 5e-6, 0.13e-6), ("xmn2c", "nmos", 5e-6, 0.13e-6),
-            ("xmn2d", "nmos", 5e-6, 0.13e-6), ("xmp1", "pmos", 32e-6, 0.5e-6),
-            ("xmp2", "pmos", 32e-6, 0.5e-6), ("xmp3", "pmos", 32e-6, 0.5e-6),
-            ("xmn3", "nmos", 4e-6, 0.5e-6)]
-BIAS_RESISTORS = ["xrsrc"]
+BIAS_MOS = ([("xmn1" + unit, "nmos", 40e-6, 0.26e-6) for unit in "ab"]
+            + [("xmn2" + unit, "nmos", 40e-6, 0.26e-6) for unit in "abcdefgh"]
+            + [("xmp%d%s" % (device, unit), "pmos", 32e-6, 1e-6)
+               for device in (1, 2, 3) for unit in "ab"]
+            + [("xmn3", "nmos", 4e-6, 0.5e-6)])
+BIAS_RESISTORS = ["xrsrca", "xrsrcb"]
 
 
 def bias_deck(nodes):

@@ -7,28 +7,46 @@
 * ----------------------------------------------------------------------------
 * Constant-gm core
 * ----------------------------------------------------------------------------
-* UCG units at 100 uA (gm 1.05 mS at tt). The 4:1 pair over about 1 kohm
-* of rppd sets that gm, so the common-gate stage follows the rppd.
-XMN1   vn    vn    vss   vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
-XMN2A  vp    vn    src   vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
-XMN2B  vp    vn    src   vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
-XMN2C  vp    vn    src   vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
-XMN2D  vp    vn    src   vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
-XRSRC  src   vss   vss  rppd w=2u l=7.3u b=0
+* 100 uA at tt. The 4:1 pair over about 0.6 kohm of rppd sets its gm, so
+* the common-gate stage follows the rppd.
+* Every mismatch sample's input-stage current follows this cell. With 5 um
+* units at L = 0.13 um the current spread 9 % (one sigma) at ss_cold, so the
+* units are now 40 um at L = 0.26 um, in weak inversion, each a separate
+* instance with its own length draw. L stops at 0.26 um because longer
+* units make the current climb faster with temperature than the
+* common-gate stage needs, which cost the transimpedance at ss_hot_bcs.
+XMN1A  vn    vn    vss   vss  sg13_lv_nmos w=40u l=0.26u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u
+XMN1B  vn    vn    vss   vss  sg13_lv_nmos w=40u l=0.26u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u
+XMN2A  vp    vn    src   vss  sg13_lv_nmos w=40u l=0.26u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u
+XMN2B  vp    vn    src   vss  sg13_lv_nmos w=40u l=0.26u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u
+XMN2C  vp    vn    src   vss  sg13_lv_nmos w=40u l=0.26u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u
+XMN2D  vp    vn    src   vss  sg13_lv_nmos w=40u l=0.26u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u
+XMN2E  vp    vn    src   vss  sg13_lv_nmos w=40u l=0.26u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u
+XMN2F  vp    vn    src   vss  sg13_lv_nmos w=40u l=0.26u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u
+XMN2G  vp    vn    src   vss  sg13_lv_nmos w=40u l=0.26u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u
+XMN2H  vp    vn    src   vss  sg13_lv_nmos w=40u l=0.26u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u
+* Two segments, each with its own draw
+XRSRCA src   sr1   vss  rppd w=2u l=2.18u b=0
+XRSRCB sr1   vss   vss  rppd w=2u l=2.18u b=0
 
-* PMOS mirror, 3 uA/um at L=0.5 for VSG 0.55 V (0.57 V at ss_cold)
-XMP1   vn    vp    vdd   vdd  sg13_lv_pmos w=32u l=0.5u ng=4 ad=7.28p as=7.28p pd=41.82u ps=41.82u
-XMP2   vp    vp    vdd   vdd  sg13_lv_pmos w=32u l=0.5u ng=4 ad=7.28p as=7.28p pd=41.82u ps=41.82u
+* PMOS mirror, 1.6 uA/um at L = 1 um for VSG 0.54 V (0.56 V at ss_cold).
+* Two instances a device, each with its own draw.
+XMP1A  vn    vp    vdd   vdd  sg13_lv_pmos w=32u l=1u ng=4 ad=7.28p as=7.28p pd=41.82u ps=41.82u
+XMP1B  vn    vp    vdd   vdd  sg13_lv_pmos w=32u l=1u ng=4 ad=7.28p as=7.28p pd=41.82u ps=41.82u
+XMP2A  vp    vp    vdd   vdd  sg13_lv_pmos w=32u l=1u ng=4 ad=7.28p as=7.28p pd=41.82u ps=41.82u
+XMP2B  vp    vp    vdd   vdd  sg13_lv_pmos w=32u l=1u ng=4 ad=7.28p as=7.28p pd=41.82u ps=41.82u
 
 * ----------------------------------------------------------------------------
 * Outputs
 * ----------------------------------------------------------------------------
 * vbn diode, one UN unit
-XMP3   vbn   vp    vdd   vdd  sg13_lv_pmos w=32u l=0.5u ng=4 ad=7.28p as=7.28p pd=41.82u ps=41.82u
+XMP3A  vbn   vp    vdd   vdd  sg13_lv_pmos w=32u l=1u ng=4 ad=7.28p as=7.28p pd=41.82u ps=41.82u
+XMP3B  vbn   vp    vdd   vdd  sg13_lv_pmos w=32u l=1u ng=4 ad=7.28p as=7.28p pd=41.82u ps=41.82u
 XMN3   vbn   vbn   vss   vss  sg13_lv_nmos w=4u  l=0.5u  ad=1.36p as=1.36p pd=8.68u  ps=8.68u
 
 * vcg replica, one UCG unit over 2 kohm of rppd
-XMP4   vcg   vp    vdd   vdd  sg13_lv_pmos w=32u l=0.5u ng=4 ad=7.28p as=7.28p pd=41.82u ps=41.82u
+XMP4A  vcg   vp    vdd   vdd  sg13_lv_pmos w=32u l=1u ng=4 ad=7.28p as=7.28p pd=41.82u ps=41.82u
+XMP4B  vcg   vp    vdd   vdd  sg13_lv_pmos w=32u l=1u ng=4 ad=7.28p as=7.28p pd=41.82u ps=41.82u
 XMN4   vcg   vcg   rep   vss  sg13_lv_nmos w=5u  l=0.13u ad=1.7p  as=1.7p  pd=10.68u ps=10.68u
 XRREP  rep   vss   vss  rppd w=2u l=15.4u b=0
 
@@ -105,13 +123,14 @@ XRBT   rtb   vrb   vss   vss  sg13_lv_nmos w=144u l=0.5u  ng=6   ad=27.36p as=34
 * ----------------------------------------------------------------------------
 * Start-up from IBIAS
 * ----------------------------------------------------------------------------
-* IBIAS reaches the kick diode only while the core is off. Once vn rises,
-* XMKD takes all of IBIAS at 10 mV and XMKS falls below 1 nA, so IBIAS
-* never sets the reference.
+* IBIAS reaches the kick diode only while the core is off. Once vcg rises,
+* XMKD takes all of IBIAS at 5 mV and XMKS falls below 2 nA, so IBIAS
+* never sets the reference. XMKD's gate is on vcg because the master holds
+* vn at only 0.29 to 0.37 V, where XMKD could not take IBIAS.
 XMSW   ibias pdb   kick  vss  sg13_lv_nmos w=4u  l=0.13u ad=1.36p as=1.36p pd=8.68u  ps=8.68u
 XMK    kick  kick  vss   vss  sg13_lv_nmos w=4u  l=0.5u  ad=1.36p as=1.36p pd=8.68u  ps=8.68u
 XMKS   vp    kick  vss   vss  sg13_lv_nmos w=2u  l=0.5u  ad=0.68p as=0.68p pd=4.68u  ps=4.68u
-XMKD   kick  vn    vss   vss  sg13_lv_nmos w=40u l=0.13u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u
+XMKD   kick  vcg   vss   vss  sg13_lv_nmos w=40u l=0.13u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u
 
 * ----------------------------------------------------------------------------
 * Power-down

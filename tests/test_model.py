@@ -392,6 +392,6 @@ def test_bias_alters_reach_the_block(tmp_path):
     found = {name: (apply, undo)
              for name, apply, undo in offsets.bias_alters(offsets.mos_statistics(library))}
     assert len(found) == 4 * len(offsets.BIAS_MOS) + 3 * len(offsets.BIAS_RESISTORS)
-    assert found["xmn1_delvto"][0] == ["alter @n.xbias.xmn1.nsg13_lv_nmos[delvto] = %.9g"
-                                       % (0.004 / np.sqrt(0.65))]
-    assert found["xrsrc_rsh"][1] == ["alter @n.xbias.xrsrc.nr1[sw_mman] = 0"]
+    assert found["xmn1a_delvto"][0] == ["alter @n.xbias.xmn1a.nsg13_lv_nmos[delvto] = %.9g"
+                                        % (0.004 / np.sqrt(10.4))]
+    assert found["xrsrca_rsh"][1] == ["alter @n.xbias.xrsrca.nr1[sw_mman] = 0"]
