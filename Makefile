@@ -148,8 +148,9 @@ signoff: venv rtl layout extracted model
 
 # Block benches that hold no row, at the specification's corners, recorded
 # with their command. They left CI to keep its CPU time. The comparator's
-# offset is taken at each corner's output common mode from the macro's own
-# wake run, and the supply rejection also over the 8 mismatch samples.
+# offset is taken over 8 mismatch samples at each corner's output common
+# mode from the macro's own wake run, and the supply rejection also over
+# the 8 samples.
 BLOCK_BENCHES := drive loop_block comparator seq_smoke overlap
 BLOCK_CORNERS := tt ss_cold ss_hot ff_cold ss_hot_bcs
 BLOCKS_JOBS   ?= 2
@@ -163,36 +164,42 @@ blocks: venv rtl layout extracted
 	  --corner $(subst $(space),$(comma),$(BLOCK_CORNERS)) --samples 0 > $(BLOCKS_WAKE).log 2>&1 || true
 	( echo "# make blocks: signoff sim -j $(BLOCKS_JOBS) --out $(BUILD)/blocks tools/blocks.toml $(BLOCK_BENCHES)"; \
 	  signoff sim -j $(BLOCKS_JOBS) --out $(BUILD)/blocks tools/blocks.toml $(BLOCK_BENCHES); \
+	  echo "# make blocks: signoff sim -j $(BLOCKS_JOBS) --out $(BUILD)/blocks_supply_nominal tools/blocks.toml supply --corner tt,ss_cold --samples 0"; \
+	  signoff sim -j $(BLOCKS_JOBS) --out $(BUILD)/blocks_supply_nominal tools/blocks.toml supply --corner tt,ss_cold --samples 0; \
 	  echo "# make blocks: signoff sim -j $(BLOCKS_JOBS) --out $(BUILD)/blocks_supply tools/blocks.toml supply --corner tt,ss_cold --samples 8"; \
 	  signoff sim -j $(BLOCKS_JOBS) --out $(BUILD)/blocks_supply tools/blocks.toml supply --corner tt,ss_cold --samples 8; \
 	  echo "# make blocks: output common mode below VTERM (out_cm_drop_v) from signoff sim $(CONFIG) wake --corner CORNER --samples 0"; \
 	  for corner in $(BLOCK_CORNERS); do \
 	    drop=$$(sed -n 's/^out_cm_drop_v *= *\([^ ]*\).*/\1/p' $(BLOCKS_WAKE)/spec/wake/$$corner/*.log | tail -1); \
 	    test -n "$$drop" || { echo "blocks: no out_cm_drop_v in the wake run at $$corner" >&2; exit 1; }; \
-	    echo "# signoff sim --out $(BUILD)/blocks_comparator/$$corner tools/blocks.toml comparator_offset --corner $$corner --at cmdrop=$$drop"; \
-	    signoff sim --out $(BUILD)/blocks_comparator/$$corner tools/blocks.toml comparator_offset \
-	      --corner $$corner --at cmdrop=$$drop || exit 1; \
+	    echo "# signoff sim -j $(BLOCKS_JOBS) --out $(BUILD)/blocks_comparator/$$corner tools/blocks.toml comparator_offset --corner $$corner --samples 8 --at cmdrop=$$drop"; \
+	    signoff sim -j $(BLOCKS_JOBS) --out $(BUILD)/blocks_comparator/$$corner tools/blocks.toml comparator_offset \
+	      --corner $$corner --samples 8 --at cmdrop=$$drop || exit 1; \
 	  done; \
 	) > $(BUILD)/blocks.txt 2>&1; status=$$?; \
 	grep -v '^Not a sign-off' $(BUILD)/blocks.txt > runs/blocks.txt; cat runs/blocks.txt; exit $$status
 
 # The eye bench against the whole sequence at every corner, both figures
 # side by side, each taken from its run log. The system bench steps its
-# pattern window at the eye bench's 5 ps.
+# pattern window at the eye bench's 5 ps. EYE_SYSTEM_FROM names the folder
+# of a whole sign-off run (build/signoff/guidewave) to read its nominal runs
+# in place of new simulations.
 EYE_SYSTEM_CORNERS := tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs
 EYE_SYSTEM_RUN     := $(BUILD)/eye_system
+EYE_SYSTEM_FROM    ?=
+EYE_SYSTEM_SOURCE   = $(if $(EYE_SYSTEM_FROM),$(EYE_SYSTEM_FROM),$(EYE_SYSTEM_RUN))
+EYE_SYSTEM_COMMAND  = $(if $(EYE_SYSTEM_FROM),signoff run $(CONFIG) (nominal runs in $(EYE_SYSTEM_FROM)),signoff sim -j 2 --out $(EYE_SYSTEM_RUN) $(CONFIG) eye system --corner $(EYE_SYSTEM_CORNERS) --samples 0)
 eye-system: venv rtl layout extracted
-	mkdir -p runs
-	signoff sim -j 2 --out $(EYE_SYSTEM_RUN) $(CONFIG) eye system --corner $(EYE_SYSTEM_CORNERS) \
-	  --samples 0 > $(EYE_SYSTEM_RUN).log 2>&1 || true
-	{ echo "# make eye-system: signoff sim -j 2 --out $(EYE_SYSTEM_RUN) $(CONFIG) eye system --corner $(EYE_SYSTEM_CORNERS) --samples 0"; \
+	mkdir -p runs $(BUILD)
+	test -n "$(EYE_SYSTEM_FROM)" || signoff sim -j 2 --out $(EYE_SYSTEM_RUN) $(CONFIG) eye system \
+	  --corner $(EYE_SYSTEM_CORNERS) --samples 0 > $(EYE_SYSTEM_RUN).log 2>&1 || true
+	{ echo "# make eye-system: $(EYE_SYSTEM_COMMAND)"; \
 	  echo "# core extracted; eye over the swing and over the amplitude, in %"; \
 	  printf '%-11s %10s %10s %10s %10s %10s\n' corner eye_swing sys_swing eye_ampl sys_ampl difference; \
 	  for corner in $$(echo $(EYE_SYSTEM_CORNERS) | tr , ' '); do \
-	    line=$$corner; \
 	    for bench in eye system; do \
 	      for name in opening_pct opening_amplitude_pct; do \
-	        value=$$(sed -n "s/^$$name = //p" $(EYE_SYSTEM_RUN)/spec/$$bench/$$corner/*.log | tail -1); \
+	        value=$$(sed -n "s/^$$name = //p" $(EYE_SYSTEM_SOURCE)/spec/$$bench/$$corner/*.log | tail -1); \
 	        test -n "$$value" || { echo "eye-system: no $$name in $$bench at $$corner" >&2; exit 1; }; \
 	        eval "$${bench}_$$name=$$value"; \
 	      done; \
@@ -240,7 +247,7 @@ PLOT_INPUTS        = --runs $(DATASHEET) --rs-sweep runs/rs_sweep.txt \
 
 datasheet: venv rtl layout extracted
 	$(PYTHON) tools/plots.py --check $(PLOT_INPUTS)
-	signoff sim -j $(DATASHEET_JOBS) --out $(DATASHEET)/ac_eye $(CONFIG) ac eye --corner $(DATASHEET_CORNERS) || true
+	signoff sim -j $(DATASHEET_JOBS) --out $(DATASHEET)/ac_eye $(CONFIG) ac eye --corner $(DATASHEET_CORNERS) --samples 0 || true
 	signoff sim --out $(DATASHEET)/wake $(CONFIG) wake --corner tt --samples 0 || true
 	signoff sim -j 2 --out $(DATASHEET)/supply tools/blocks.toml supply --corner tt,ss_cold --samples 0 || true
 	mkdir -p $(PLOTS)
@@ -294,28 +301,35 @@ offset-spread: venv rtl
 	  $(PYTHON) measure/offset_spread.py $(addprefix $(BUILD)/offset_spread/,$(SPREAD_CORNERS)); \
 	} 2>&1 | grep -v '^Not a sign-off' | tee runs/offset_spread.txt
 
-# Transimpedance over the offset row's 8 fixed-seed mismatch samples at ss_hot,
-# each sample's figures taken from its run log. The ac deck is also the model
-# bench's transistor reference. signoff sim exits 1 on the bandwidth row, which
-# is always missed, so its status is dropped and every sample must show a figure.
-ZT_JOBS ?= 2
-ZT_RUN  := $(BUILD)/zt_mismatch
+# Transimpedance over the offset row's 8 fixed-seed mismatch samples at ss_hot
+# and at ss_hot_bcs, each sample's figures taken from its run log. The ac deck
+# is also the model bench's transistor reference. signoff sim exits 1 on the
+# bandwidth row, which is always missed, so its status is dropped and every
+# sample must show a figure.
+ZT_JOBS    ?= 2
+ZT_RUN     := $(BUILD)/zt_mismatch
+ZT_CORNERS := ss_hot ss_hot_bcs
 zt-mismatch: venv rtl layout extracted
 	mkdir -p runs
-	signoff sim -j $(ZT_JOBS) --out $(ZT_RUN) $(CONFIG) ac --corner ss_hot --samples 8 > $(ZT_RUN).log 2>&1 || true
-	{ echo "# make zt-mismatch: signoff sim -j $(ZT_JOBS) --out $(ZT_RUN) $(CONFIG) ac --corner ss_hot --samples 8"; \
-	  echo "# ac deck, core extracted"; \
-	  grep -v '^Not a sign-off' $(ZT_RUN).log; \
-	  printf '%-18s %10s %8s\n' run zt_dbohm bw_ghz; \
-	  for run in $(ZT_RUN)/spec/ac/ss_hot*; do \
-	    zt=$$(sed -n 's/^zt_dbohm = //p' $$run/run.log); \
-	    bw=$$(sed -n 's/^bw_ghz = //p' $$run/run.log); \
-	    test -n "$$zt" && test -n "$$bw" || { echo "zt-mismatch: no figure in $$run" >&2; exit 1; }; \
-	    printf '%-18s %10.3f %8.4f\n' $$(basename $$run) $$zt $$bw; \
+	for corner in $(ZT_CORNERS); do \
+	  signoff sim -j $(ZT_JOBS) --out $(ZT_RUN)/$$corner $(CONFIG) ac --corner $$corner --samples 8 \
+	    > $(ZT_RUN)_$$corner.log 2>&1 || true; \
+	done
+	{ for corner in $(ZT_CORNERS); do \
+	    echo "# make zt-mismatch: signoff sim -j $(ZT_JOBS) --out $(ZT_RUN)/$$corner $(CONFIG) ac --corner $$corner --samples 8"; \
+	    echo "# ac deck, core extracted"; \
+	    printf '%-22s %10s %8s\n' run zt_dbohm bw_ghz; \
+	    for run in $(ZT_RUN)/$$corner/spec/ac/$${corner}*; do \
+	      zt=$$(sed -n 's/^zt_dbohm = //p' $$run/run.log); \
+	      bw=$$(sed -n 's/^bw_ghz = //p' $$run/run.log); \
+	      test -n "$$zt" && test -n "$$bw" || { echo "zt-mismatch: no figure in $$run" >&2; exit 1; }; \
+	      printf '%-22s %10.3f %8.4f\n' $$(basename $$run) $$zt $$bw; \
+	    done; \
 	  done; } > $(ZT_RUN).txt
-	test $$(grep -c '^ss_hot' $(ZT_RUN).txt) -eq 9
-	cp $(ZT_RUN).txt runs/zt_mismatch_ss_hot.txt
-	cat runs/zt_mismatch_ss_hot.txt
+	test $$(grep -c '^ss_hot_sample' $(ZT_RUN).txt) -eq 8
+	test $$(grep -c '^ss_hot_bcs_sample' $(ZT_RUN).txt) -eq 8
+	cp $(ZT_RUN).txt runs/zt_mismatch.txt
+	cat runs/zt_mismatch.txt
 
 # The bias bench over the same samples: the common-gate outputs, the outputs'
 # common mode, and the VDD and VTERM currents, of which VTERM's is the

@@ -85,13 +85,16 @@ within 1.08 to 1.32 V, because PD is the sequencer's only reset.
 
 Each common-gate stage runs at about 5.2 mA from a constant-gm bias
 referenced to an rppd resistor, into a 76 ohm rppd load. The input node
-shows 22.0 ohm and 1.19 pF at tt, and 19.2 to 25.6 ohm and 1.11 to
-1.22 pF over the corners (``signoff sim tools/blocks.toml drive``, core
+shows 21.9 ohm and 1.19 pF at tt, and 19.7 to 25.2 ohm and 1.12 to
+1.34 pF over the five corners (``make blocks``, drive bench, core
 extracted, runs/drive_corners.txt). The two gain pairs (2.75 and 2.1 mA a
 side into 119 and 97 ohm) and the buffer (7.0 mA a side into 50 ohm) are
 resistively loaded NMOS pairs. Their tails follow a second constant-gm cell
-through a tail replica per stage, so each stage's gain follows the rppd loads
-and the transimpedance spreads 1.5 dB over the corners. Cross-coupled
+through a tail replica per stage, so each pair's gm R holds over the
+corners. The buffer's gm follows the rppd only as about R^-0.55, so it
+makes up about half of the common-gate load's spread, and the
+transimpedance spreads 2.7 dB over the five corners, from 55.47 dBohm at
+ss_hot_bcs to 58.22 dBohm at ff_cold. Cross-coupled
 capacitors no larger than the gate-drain overlap cancel the pairs' Miller
 capacitance. The buffer's open drains sit about 0.4 V below VTERM.
 
@@ -110,8 +113,8 @@ Each output is low-pass filtered by about 510 kohm of rhigh and 20.5 pF of
 cap_cmim. The filtered outputs drive an NMOS sensing pair that is folded
 through a PMOS mirror (1 to 2) and an NMOS mirror (2 to 26) into NMOS sinks
 at INA and INB, so the loop removes the mean photocurrent with a DC loop
-gain of 18 to 41 and a closed-loop low corner below 1 MHz. 50 uA of mean
-light moves the output by at most 1.8 mV (range bench, DC sweep).
+gain of 21 to 38 and a closed-loop low corner below 1 MHz. 50 uA of mean
+light moves the output by at most 1.73 mV (range bench, DC sweep, run S).
 During the search a transmission gate bypasses each filter resistor, and at
 the end the resistor is switched in with its capacitor already charged.
 
@@ -185,11 +188,11 @@ beside the behavioural model's.
      - 10
    * - Bandwidth (GHz)
      - 4.00
-     - 3.66
-     - 3.34
-     - 3.06
-     - 2.84
-     - 2.66
+     - 3.65
+     - 3.33
+     - 3.05
+     - 2.83
+     - 2.65
 
 5 Electrical characteristics
 ============================
@@ -198,8 +201,9 @@ beside the behavioural model's.
 --------------------
 
 The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V,
-85 C) and ff_cold (1.32 V, 0 C), with wcs passives at the slow corners and
-bcs at the fast one. The core is simulated from its merged extraction with
+85 C), ff_cold (1.32 V, 0 C) and ss_hot_bcs (1.08 V, 85 C), with wcs
+passives at ss_cold and ss_hot and bcs passives at ff_cold and ss_hot_bcs.
+VTERM equals VDD. The core is simulated from its merged extraction with
 pre_layout = 1 on every MOS, and every other block from its schematic with
 estimated wire loads. The runs are named by key in the table below.
 
@@ -214,10 +218,15 @@ estimated wire loads. The runs are named by key in the table below.
        fresh clone, figures copied into runs/signoff_guidewave.txt
    * - C
      - ``signoff run signoff/core.toml`` in the same CI run
+   * - E
+     - ``make eye-system`` on the nominal runs of S, runs/eye_system.txt
+   * - B
+     - ``make blocks``, runs/blocks.txt
    * - L
-     - ``make offset-lit``, runs/offset_lit.txt
+     - ``make offset-lit``, runs/offset_lit.txt, on the circuit before the
+       master cell's change
    * - Z
-     - ``make zt-mismatch``, runs/zt_mismatch_ss_hot.txt
+     - ``make zt-mismatch``, runs/zt_mismatch.txt
    * - R
      - ``make rs-sweep``, runs/rs_sweep.txt
 
@@ -225,38 +234,60 @@ The table gives the figures judged at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 32 8 8 8 8 14 12 10
+   :widths: 30 8 8 8 8 8 12 10 8
 
    * - Parameter
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
+     - ss_hot_bcs
      - Limit
      - Source
      - Run
    * - Transimpedance at 100 MHz (dBohm)
-     - 57.38
-     - 57.43
-     - 56.72
-     - 58.26
-     - at least 56
+     - 57.40
+     - 57.49
+     - 56.91
+     - 58.22
+     - 55.47
+     - at least 56 (missed at ss_hot_bcs)
      - extracted
      - S
    * - -3 dB bandwidth, R_s = 2 ohm (GHz)
-     - 3.66
-     - 2.75
+     - 3.65
      - 2.78
-     - 4.15
+     - 2.98
+     - 4.07
+     - 3.94
      - at least 5 (unmet)
      - extracted
      - S
-   * - Eye opening, PRBS7 at 10 Gb/s, 100 uA pp (%)
+   * - Eye opening over the swing, PRBS7 at 10 Gb/s, 100 uA pp (%)
+     - 40.7
+     - 34.8
+     - 37.3
+     - 43.9
+     - 47.6
+     - at least 50 (unmet)
+     - extracted
+     - S
+   * - Eye opening over the eye's amplitude, same pattern (%)
      - 58.2
-     - 51.8
-     - 53.1
-     - 61.2
-     - at least 50
+     - 51.9
+     - 54.6
+     - 61.3
+     - 64.9
+     - at least 50 (own row)
+     - extracted
+     - S
+   * - Eye opening over the amplitude after wake, trim and mean light (%)
+     - 56.8
+     - 50.8
+     - 53.9
+     - 59.9
+     - 63.4
+     - at least 50 (own row)
      - extracted
      - S
    * - Bit errors after wake, calibration and mean light, PRBS7
@@ -265,88 +296,145 @@ The table gives the figures judged at every corner.
      - 0
      - 0
      - 0
+     - 0
+     - extracted
+     - S
+   * - Output shift with 50 uA of mean light, whole sequence (mV)
+     - 0.91
+     - 1.26
+     - 1.02
+     - 0.73
+     - 0.03
+     - at most 2.5 (own row)
      - extracted
      - S
    * - Output shift with 50 uA of mean light, DC sweep (mV)
      - 1.33
-     - 1.76
-     - 1.81
-     - 0.99
-     - at most 2.5
+     - 1.73
+     - 1.64
+     - 1.06
+     - 1.19
+     - at most 2.5 (own row)
      - extracted
      - S
    * - Wake-up, PD release to within 5 mV of final (us)
      - 0.42
-     - 0.42
+     - 0.43
      - 0.44
      - 0.42
+     - 0.52
      - at most 1
+     - extracted
+     - S
+   * - Output common mode below VTERM (V)
+     - 0.367
+     - 0.287
+     - 0.335
+     - 0.442
+     - 0.432
+     - reported
      - extracted
      - S
    * - Offset loop phase margin, full filter (deg)
      - 92.2
+     - 92.8
      - 92.9
-     - 93.2
-     - 91.4
+     - 91.5
+     - 92.2
      - at least 60
      - extracted
      - S
    * - Offset loop phase margin, search (deg)
      - 82.7
-     - 87.2
-     - 88.7
-     - 68.5
+     - 87.0
+     - 88.0
+     - 69.4
+     - 82.3
      - at least 60
+     - extracted
+     - S
+   * - Tail replica loops' phase margin (deg)
+     - 93.3
+     - 92.6
+     - 94.9
+     - 93.9
+     - 98.3
+     - at least 60 (own row)
      - extracted
      - S
    * - Offset loop gain at DC
      - 27.2
-     - 20.4
-     - 18.3
-     - 40.9
+     - 20.9
+     - 20.7
+     - 37.9
+     - 24.3
      - reported
      - extracted
      - S
    * - Offset loop's closed-loop corner (MHz)
      - 0.39
-     - 0.20
-     - 0.22
-     - 0.80
+     - 0.21
+     - 0.25
+     - 0.74
+     - 0.58
      - under 1 (design target)
      - extracted
      - S
    * - Loop range, differential (uA)
-     - 2580
-     - 590
-     - 770
-     - 4240
-     - at least 200
+     - 2660
+     - 610
+     - 1660
+     - 3680
+     - 1610
+     - at least 200 (own row)
      - extracted
      - S
    * - Bias start-up, every tail to 95% (ns)
-     - 50
-     - 66
-     - 73
-     - 44
+     - 56
+     - 100
+     - 95
+     - 48
+     - 94
      - at most 150
      - extracted
      - S
    * - Input-referred noise, 1 MHz to 5 GHz, estimate from .noise (uA rms)
-     - 3.98
-     - 3.04
-     - 3.35
-     - 4.83
+     - 3.97
+     - 3.07
+     - 3.50
+     - 4.61
+     - 3.52
      - at most 5 (stretch)
      - extracted
      - S
    * - Active power, buffer loaded (mW)
      - 44.7
-     - 29.8
-     - 35.2
-     - 60.2
+     - 30.0
+     - 36.8
+     - 58.2
+     - 45.2
      - at most 45 at tt
      - extracted
      - S
+   * - Model's bandwidth against the transistors' (%)
+     - 1.08
+     - 1.35
+     - 1.31
+     - 0.45
+     - 0.52
+     - at most 10
+     - model and extracted
+     - S
+   * - Model's transimpedance against the transistors' (dB)
+     - 0.011
+     - 0.021
+     - 0.018
+     - 0.006
+     - 0.005
+     - at most 1 (own row)
+     - model and extracted
+     - S
+
 
 The table gives the figures judged at one corner or over the mismatch
 samples.
@@ -365,19 +453,29 @@ samples.
      - at least 1.5
      - extracted
      - S
-   * - Offset after trim, dark, worst of 32 samples (mV)
-     - 3.97 (ss_cold)
+   * - Offset after trim, dark, worst of 40 samples (mV)
+     - 3.96 (ss_hot)
      - at most 10
      - extracted
      - S
-   * - Offset before trim, worst of 32 samples (mV)
-     - 11.3 (ss_hot)
+   * - Offset before trim, worst of 40 samples (mV)
+     - 14.2 (ss_hot)
      - reported
      - extracted
      - S
-   * - Wake-up, worst of 32 samples (us)
-     - 0.43 (ss_hot)
+   * - Wake-up, worst of 40 samples (us)
+     - 0.53 (ss_hot_bcs)
      - at most 1
+     - extracted
+     - S
+   * - Eye opening over the eye's amplitude, 8 samples at ss_cold (%)
+     - 51.26 to 52.08
+     - at least 50 (own row)
+     - extracted
+     - S
+   * - Eye opening over the swing, same samples (%)
+     - 34.23 to 34.92
+     - reported
      - extracted
      - S
    * - Output offset with 50 uA of mean light, worst of 32 samples (mV)
@@ -392,22 +490,27 @@ samples.
      - extracted
      - L
    * - Transimpedance over 8 mismatch samples at ss_hot (dBohm)
-     - 56.08 to 56.87
+     - 56.11 to 57.29
+     - at least 56 (design target)
+     - extracted
+     - Z
+   * - Transimpedance over 8 mismatch samples at ss_hot_bcs (dBohm)
+     - 54.88 to 55.75 (missed)
      - at least 56 (design target)
      - extracted
      - Z
    * - Input-stage output, lower side, ss_cold (V)
-     - 0.807
+     - 0.799
      - at least 0.75
      - extracted
      - S
    * - Tails' drain-source voltage over VDSAT, least, ss_cold (mV)
-     - -26 (second pair)
+     - -27 (second pair)
      - at least 50 (missed)
      - extracted
      - S
    * - Power-down current, ff at 85 C, light on (uA)
-     - 208
+     - 213
      - at most 10 (stretch, missed)
      - extracted
      - S
@@ -438,6 +541,57 @@ samples.
      - routed layout
      - S
 
+The table gives the supply rejection, output per volt of each supply in dB
+from ``.ac`` over 1 MHz to 5 GHz, nominal and over 8 mismatch samples
+(supply bench, run B). Mismatch sets the differential figure, and the
+tails' triode operation at ss_cold sets the common-mode one. Figure 6 in
+section 7 draws the nominal responses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Path
+     - tt, nominal
+     - tt, 8 samples
+     - ss_cold, nominal
+     - ss_cold, 8 samples
+   * - VDD to differential output, 1 MHz
+     - -62.8
+     - -53.8 to -21.2
+     - -61.9
+     - -42.0 to -19.4
+   * - VDD to differential output, 100 MHz
+     - -49.9
+     - -44.1 to -20.7
+     - -47.8
+     - -42.0 to -19.3
+   * - VDD to differential output, largest to 5 GHz
+     - -30.4
+     - -29.4 to -18.4
+     - -31.2
+     - -29.9 to -16.8
+   * - VDD to output common mode, 1 MHz
+     - -16.1
+     - -16.4 to -15.6
+     - -20.5
+     - -22.6 to -18.9
+   * - VTERM to differential output, largest to 5 GHz
+     - -53.5
+     - -56.1 to -39.2
+     - -52.6
+     - -59.6 to -38.7
+   * - VTERM to output common mode
+     - -0.11
+     - -0.12 to -0.11
+     - -0.10
+     - -0.11 to -0.09
+
+The comparator's threshold over 8 mismatch samples, with its inputs at the
+macro's output common mode from each corner's wake run, spans -3.28 to
+1.03 mV with a sigma of 1.21 to 1.25 mV at the five corners, against the
+2 mV sigma that it is sized for (comparator_offset bench, run B).
+
 The offset after trim comes from transient runs, in which ngspice devices are
 silent. The noise that the comparator samples through its input filter is
 estimated from .noise as 1.54 mV rms at the outputs (noise bench, tt, 82 MHz
@@ -464,7 +618,7 @@ corner by the sign-off run (S). The table gives its figures.
      - Source
      - Run
    * - Bandwidth against the transistors' at each corner, worst (%)
-     - 1.30 (ss_cold)
+     - 1.35 (ss_cold)
      - at most 10
      - model
      - S
@@ -473,7 +627,8 @@ corner by the sign-off run (S). The table gives its figures.
      - at most 1
      - model
      - S
-   * - Eye opening, PRBS15 at 10 Gb/s, 100 uA pp, ss_cold / tt (%)
+   * - Eye opening over the eye's amplitude, PRBS15 at 10 Gb/s, 100 uA
+       pp, ss_cold / tt (%)
      - 48.3 / 53.4
      - reported
      - model
@@ -501,12 +656,16 @@ corner by the sign-off run (S). The table gives its figures.
 
 The runs are ``make model-prbs15`` (P, runs/model_prbs15.txt) and
 ``make model-offsets`` (M, runs/model_offsets.txt, whose draws were made by
-``make model-offset-check`` with the same commands). The draws' sigmas come
+``make model-offset-check`` with the same commands), both on the circuit
+before the master cell's change and at the first four corners only. The
+PRBS15 record predates the eye over the swing, and its wander figure
+follows ordinary ISI rather than the loop (pending as loop_wander). The draws' sigmas come
 from the PDK's own mismatch terms, applied to copies of the netlists'
 devices at the blocks' operating point simulated at each corner. The DAC's
 common error comes from the bias block simulated with each term applied,
-and the comparator's threshold from its own bench at the macro's output
-common mode. The search is centred by half an LSB, as in the circuit. The
+and the comparator's threshold from its own bench at the common mode of the
+model fit's blocks, 25 to 43 mV under the macro's own (pending as
+model_comparator_cm). The search is centred by half an LSB, as in the circuit. The
 model's offset before trim matches the same blocks' settled DC offset, but
 not the transistors' output at the first strobe, which is still settling
 from power-down there (``make model-offset-check``,
@@ -525,23 +684,29 @@ not drawn yet, so the macro's area is not known.
 7 Plots
 =======
 
-The plots are drawn by ``make datasheet`` from its own bench runs and from
-the records in runs/ (runs/model_rs_sweep.txt and runs/offset_draws.csv for
-figures 4 and 5), and the core's picture from the GDS of ``make layout``.
+The plots are drawn by tools/plots.py, which ``make datasheet`` runs on
+bench runs of its own. For this revision figures 1 to 3 were drawn from the
+nominal runs of the sign-off (S) and figure 6 from the supply bench's
+nominal runs of ``make blocks`` (B), so that they show the same runs as the
+tables. Figures 4 and 5 come from the records runs/rs_sweep.txt,
+runs/model_rs_sweep.txt and runs/offset_draws.csv, the last two on the
+circuit before the master cell's change, and figure 7 from the GDS of
+``make layout``.
 
 .. figure:: plots/response_corners.png
 
-   Figure 1. Differential transimpedance at the four corners, core
-   extracted, R_s = 2 ohm (``make datasheet``, ac bench).
+   Figure 1. Differential transimpedance at the five corners, core
+   extracted, R_s = 2 ohm (run S, ac bench).
 
-.. figure:: plots/eye_worst.png
+.. figure:: plots/eye_ss_cold.png
 
-   Figure 2. Eye at the worst corner, core extracted (``make datasheet``, eye bench).
+   Figure 2. Eye at ss_cold, the lowest corner on both figures, core
+   extracted (run S, eye bench).
 
 .. figure:: plots/wake_search.png
 
    Figure 3. Wake-up from PD release and the trim search at tt, dark input,
-   core extracted, nominal sample (``make datasheet``, wake bench).
+   core extracted, nominal sample (run S, wake bench).
 
 .. figure:: plots/bw_vs_rs.png
 
@@ -553,9 +718,15 @@ figures 4 and 5), and the core's picture from the GDS of ``make layout``.
    Figure 5. Output offset before and after trim over 1000 mismatch draws of
    the behavioural model at tt, with the 10 mV limit marked (run M).
 
+.. figure:: plots/supply_rejection.png
+
+   Figure 6. Differential and common-mode output per volt of VDD and of
+   VTERM at tt and ss_cold, nominal circuit, core extracted
+   (run B, supply bench).
+
 .. figure:: plots/core_layout.png
 
-   Figure 6. Layout of the drawn core, 127.8 x 99.0 um (``make layout``).
+   Figure 7. Layout of the drawn core, 127.8 x 99.0 um (``make layout``).
 
 8 Open items
 ============
@@ -570,30 +741,33 @@ ones that a user of the macro meets, with their best figures.
    * - Item
      - Best figure
      - Target
+   * - Transimpedance at ss_hot_bcs (slow devices, 1.08 V, 85 C, bcs
+       passives), missed after three recorded attempts
+     - 55.47 dBohm, at least 56.91 at the other corners (run S)
+     - at least 56 dBohm
    * - -3 dB bandwidth (out of reach after four recorded attempts)
-     - 3.66 GHz at tt, 2.75 GHz at ss_cold (run S)
+     - 3.65 GHz at tt, 2.78 GHz at ss_cold (run S)
      - at least 5 GHz
+   * - Eye opening over the swing, missed after three recorded attempts
+     - 40.7% at tt, 34.8% at ss_cold (run S)
+     - at least 50%
    * - Tails over VDSAT at ss_cold (a row of the project's own)
-     - -26 mV on the second pair's tail, -9 mV on the first's (run S)
+     - -27 mV on the second pair's tail, -17 mV on the first's (run S)
      - at least 50 mV
    * - Eye margin held for the blocks still to be drawn
-     - 1.8 points at ss_cold, 3.1 at ss_hot (run S)
+     - 1.89 points at ss_cold, 1.26 on its worst mismatch sample (run S)
      - 2 points (design target)
    * - Power-down current (stretch)
-     - 208 uA at ff, 85 C (run S)
+     - 213 uA at ff, 85 C (run S)
      - at most 10 uA
    * - Loop filter's start-up
      - up to 1.6 mV of drift after bypass falls at ss_hot, while the filter
        capacitors settle from VTERM (design notes, section 9.1.4)
      - none
    * - Input resistance
-     - 19.2 to 25.6 ohm over the corners (runs/drive_corners.txt). It
+     - 19.7 to 25.2 ohm over the five corners (runs/drive_corners.txt). It
        follows the rppd reference, whose corners spread it by about 10%.
      - 19 to 23 ohm (design target)
-   * - Transimpedance at ss, 1.08 V, 85 C with bcs passives, a crossing
-       outside the four corners
-     - 55.42 dBohm (runs/crossing_ss_hot_bcs.txt)
-     - at least 56 dBohm
    * - CI time
-     - 23 min 57 s on 8 cores, 165.6 CPU-minutes (176.1 in the run before)
-     - 25 minutes and 150 CPU-minutes (design target)
+     - 23 min 41 s on 8 cores, 159.3 CPU-minutes (run S)
+     - 30 minutes and 150 CPU-minutes (design target)

@@ -2805,8 +2805,419 @@ come only from the tail nodes, that is from the pairs' gate-source voltage
 or the loads' drops, and both are spent on the eye and the transimpedance. The eye keeps 1.8 of the 2 points held for the
 wiring of the blocks drawn next at ss_cold, and 3.1 at ss_hot.
 
-12 Input-stage current over the mismatch samples
-================================================
+12 Eye over the swing, mismatch samples and the fifth corner
+=============================================================
+
+The eye row is now judged over the output swing, as the specification asks,
+and the opening over the eye's amplitude is kept as rows of the project's
+own (eye_amplitude at every corner, eye_samples over the 8 samples at
+ss_cold, eye_system on the whole sequence). A fifth corner, ss_hot_bcs
+(slow devices, 1.08 V, 85 C, bcs passives), joins the four. Figures are
+from the core's merged extraction with pre_layout = 1 and every other block
+from its schematic, unless a run names another.
+
+12.1 Eye over the swing and the bandwidth
+-----------------------------------------
+
+The eye row is judged over the output swing, as the lowest one less the
+highest zero over the highest one less the lowest zero at the best sampling
+phase. Sampled at that phase, the output is the sum of the pulse response's
+cursors h(k), one for each one among the bits around the sampled bit. With D
+the sum of the magnitudes of every cursor but the main one h(0), the opening
+is (h(0) - D) / (h(0) + D), so half the swing needs D to be at most a third
+of h(0). When no cursor is negative, D is the step S less h(0), and the rule
+becomes h(0) = 0.75 S, an isolated one reaching three quarters of the swing.
+The amplitude figure divides the same inner eye by mean one less mean zero,
+which is h(0) for a balanced pattern. It reads 1 - D / h(0), so 50% of the
+swing is 66.7% of the amplitude.
+
+12.1.1 Measured pulse response
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cursors of the landed design were fitted by least squares to the eye
+bench's samples at the best phase, two ahead of the main cursor and twelve
+after it (``python3 tools/eye_swing.py cursors`` on the eye_wave.txt of
+each ``signoff sim signoff/guidewave.toml eye`` run, core extracted). PRBS7
+holds every run of up to seven bits, and the fit leaves 0.06 mV rms. The
+table below gives the cursors in mV and the opening that they predict
+beside the bench's own figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - h(-1)
+     - h(0)
+     - h(1)
+     - h(2)
+     - h(3)
+     - h(4) to h(12), magnitudes
+     - D / h(0)
+     - From the cursors (%)
+     - Bench (%)
+   * - ss_cold
+     - 11.95
+     - 50.05
+     - 11.02
+     - -0.07
+     - 0.86
+     - 0.69
+     - 0.49
+     - 34.1
+     - 34.7
+   * - ss_hot
+     - 9.75
+     - 46.64
+     - 10.66
+     - 0.06
+     - 1.02
+     - 0.72
+     - 0.48
+     - 35.5
+     - 36.0
+   * - tt
+     - 15.04
+     - 54.04
+     - 3.95
+     - -1.07
+     - 1.67
+     - 1.38
+     - 0.43
+     - 40.1
+     - 40.8
+   * - ff_cold
+     - 16.80
+     - 64.34
+     - -0.10
+     - -2.54
+     - 3.37
+     - 2.69
+     - 0.40
+     - 43.2
+     - 43.9
+   * - ss_hot_bcs
+     - 12.02
+     - 44.04
+     - 1.68
+     - -0.27
+     - 1.19
+     - 1.00
+     - 0.37
+     - 46.4
+     - 47.0
+
+At ss_cold an isolated one reaches +14.1 to +15.4 mV at the best phase and
+the highest one +38.3 mV, on a step of 74.2 mV, so the main cursor is
+0.675 of the step where 0.75 is needed. Nearly all of D sits in the
+cursors just ahead of and just after the main one, and the cursors from
+the fourth on add 1% of the step at ss and 3.3% at ff_cold. The eye is
+lost within one bit either side, to the width of the pulse and not to slow
+settling. At ss the pulse is close to symmetric. At tt and ff_cold the
+ladder's peaking removes the post-cursor but leaves the pre-cursor and
+adds undershoot at the second cursor and overshoot at the third.
+
+12.1.2 Ideal responses
+~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 tools/eye_swing.py model`` passes the eye bench's stimulus
+(PRBS7 at 10 Gb/s with 20 ps edges) through responses of unit DC gain, each
+scaled to a given -3 dB bandwidth, and judges the settled output with
+measure/eye.py. The table below gives the bandwidth at which each response
+opens half the swing, and its opening at the bandwidths reached at ss_cold
+and tt and at the bandwidth row's 5 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Response
+     - 50% of the swing at (GHz)
+     - Opening at 2.75 GHz (%)
+     - Opening at 3.66 GHz (%)
+     - Opening at 5 GHz (%)
+   * - 1 real pole
+     - 2.39
+     - 59.0
+     - 74.6
+     - 88.0
+   * - 2 equal real poles
+     - 2.71
+     - 51.1
+     - 72.2
+     - 88.4
+   * - 3 equal real poles
+     - 2.84
+     - 47.0
+     - 70.5
+     - 88.0
+   * - 4 equal real poles
+     - 2.91
+     - 45.0
+     - 69.4
+     - 88.0
+   * - 5 equal real poles
+     - 2.94
+     - 43.8
+     - 68.5
+     - 87.9
+   * - Butterworth, third order
+     - 3.98
+     - 7.9
+     - 38.2
+     - 85.8
+   * - Bessel, third order
+     - 3.15
+     - 37.9
+     - 64.0
+     - 89.5
+
+A chain of real poles needs 2.4 to 2.9 GHz, more with every pole added. The
+Butterworth response rings and needs 4.0 GHz, and the Bessel response of
+the same order, with its flat group delay, needs 3.15 GHz. Every shape
+opens 86 to 90% at 5 GHz, so the eye row asks for much less than the
+bandwidth row's figure.
+
+12.1.3 Landed response
+~~~~~~~~~~~~~~~~~~~~~~
+
+For the landed shape, the ac bench's differential output was written as
+real and imaginary parts (ac_complex.txt, which the ac deck writes), normalised to its 100 MHz level and stretched in
+frequency, which scales the pulse in time and keeps its shape.
+``python3 tools/eye_swing.py stretch`` judges it as above and reproduces
+the eye bench within 0.3 points at every corner. The table below gives the
+bandwidth that the landed shape needs for half the swing (``signoff sim
+signoff/guidewave.toml eye`` and ``ac`` at each corner, core extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth reached (GHz)
+     - Eye bench (%)
+     - From the ac response (%)
+     - Bandwidth for 50% (GHz)
+     - Needed over reached
+   * - tt
+     - 3.66
+     - 40.76
+     - 41.01
+     - 3.84
+     - 1.05
+   * - ss_cold
+     - 2.75
+     - 34.66
+     - 34.83
+     - 3.17
+     - 1.15
+   * - ss_hot
+     - 2.78
+     - 35.95
+     - 36.12
+     - 3.17
+     - 1.14
+   * - ff_cold
+     - 4.15
+     - 43.92
+     - 44.19
+     - 4.28
+     - 1.03
+   * - ss_hot_bcs
+     - 3.83
+     - 47.02
+     - 47.24
+     - 3.88
+     - 1.01
+
+Stretched as a whole, the landed response gains about 1.1 points of
+opening per percent of bandwidth at ss_cold and 1.9 at tt.
+
+12.1.4 What the eye row needs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the landed shape, half the swing at 10 Gb/s needs 3.84 GHz at tt and
+3.17 GHz at ss_cold, 5% and 15% more than the 3.66 and 2.75 GHz reached,
+and far less than the bandwidth row's 5 GHz. The landed shape lies between
+a chain of real poles and the Butterworth response. The amplifier's poles
+are real, and the ladder lifts the -3 dB point by peaking, which narrows
+the pulse less than it lifts the corner. Three real poles at the 2.75 GHz
+reached would open 47% of the swing.
+
+At fixed currents each dB of transimpedance buys about 5% of bandwidth, so
+the 15% at ss would cost about 3 dB, where ss_hot holds 0.72 dB above the
+56 dBohm row. The eye row at ss is therefore missed for the same cause as
+the bandwidth row, the gain-bandwidth of the pairs (section 2.1), but by
+15% of bandwidth rather than by a factor of 1.8. At tt, ff_cold and the
+fifth corner the landed shape is within 5% of what it needs.
+
+12.1.5 Attempts
+~~~~~~~~~~~~~~~
+
+Three attempts were recorded on the circuit of section 11.3, core from its
+merged extraction, each with its eye and ac runs at the five corners.
+Each record in runs/ (eye_swing_attempt_1.txt to eye_swing_attempt_3.txt)
+gives the change, the commands and the figures beside the baseline's. The
+table below gives the opening over the swing in %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 9 9 25
+
+   * - Change
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ss_hot_bcs
+     - Cost
+   * - Landed design
+     - 40.8
+     - 34.7
+     - 36.0
+     - 43.9
+     - 47.0
+     -
+   * - 1, C_int cut from 61 fF to 1.7 fF, L_int 0.60 nH
+     - 43.0
+     - 35.3
+     - 36.2
+     - 47.0
+     - 49.5
+     - bandwidth 0.9 to 1.6% lower except at ff_cold
+   * - 2, 8 of the 55 sink units removed a side, R_D 2.85 um, both pairs
+       15% more current at the same drops
+     - 42.6
+     - 34.1
+     - 34.7
+     - 45.9
+     - 47.9
+     - bandwidth 1 to 6% lower, R_in 11% higher, 0.25 mW more
+   * - 3, every load 2.5% shorter, L_int 0.60 nH
+     - 44.7
+     - 36.6
+     - 37.5
+     - 48.8
+     - 51.1
+     - transimpedance 0.5 to 0.6 dB lower, 56.11 dBohm at ss_hot
+
+The first attempt's gain comes from the smaller coil, not from C_int.
+Without C_int at the landed 0.65 nH the bandwidth holds and the eye closes
+at every corner, so the ladder trades -3 dB bandwidth for eye. It has
+little range, because the input node holds 1.1 to 1.2 pF of device
+capacitance against the 0.5 pF that a Butterworth ladder on the 1.5 pF
+photodiode wants. The input stage's current sets R_in, which the second
+attempt raised until the ladder lost more than the pairs gained. The third
+attempt bought 3% of bandwidth for 0.6 dB, but before the coil was retuned
+it opened the eye at ss by only 0.3 to 1.4 points, where the stretched
+response promises about 3.5, because the ladder stays put while the
+amplifier's poles move.
+
+12.2 Transimpedance at the fifth corner
+---------------------------------------
+
+The chain's gain is the common-gate load R_D, an rppd, times the pairs'
+gm R, times the buffer's gm into 25 ohm. The pairs' tails and the buffer's
+follow the gain-stage gm cell, whose gm goes as 1/R at the pairs' density,
+so the pairs hold gm R, and the buffer's gm was meant to go as 1/R and
+cancel R_D's spread. Measured over the resistor corners, the buffer's tail
+current goes about as R^-1.34 and its gm at 48 uA/um only as R^-0.55,
+because the buffer runs near velocity saturation at twice the cell's
+density. From ss_hot to ss_hot_bcs the rppd falls 18%: the common-gate
+stage loses 1.67 dB with it, the buffer makes up 0.92 dB, and the pairs
+lose 0.56 dB, because the higher currents leave the second pair's tail at
+42 mV of drain-source voltage. The drive bench now prints each stage's
+gain (``make blocks``), and the table gives them at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common gate (dBohm)
+     - First pair (dB)
+     - Second pair (dB)
+     - Buffer (dB)
+     - Total (dBohm)
+   * - tt
+     - 36.99
+     - 8.36
+     - 4.83
+     - 7.22
+     - 57.40
+   * - ss_cold
+     - 37.72
+     - 8.33
+     - 4.91
+     - 6.54
+     - 57.49
+   * - ss_hot
+     - 37.59
+     - 8.24
+     - 4.89
+     - 6.19
+     - 56.91
+   * - ff_cold
+     - 36.26
+     - 8.58
+     - 5.20
+     - 8.18
+     - 58.21
+   * - ss_hot_bcs
+     - 35.91
+     - 7.84
+     - 4.60
+     - 7.12
+     - 55.47
+
+The figures are from the drive bench, a test current straight into INA
+(``make blocks``, runs/drive_corners.txt).
+
+Three attempts are recorded in runs/zt_bcs_attempt_1.txt to
+zt_bcs_attempt_3.txt, each on the circuit before the master cell's change.
+The results below were read from the ac bench at the five corners, and
+the eye, bias and loop benches where named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Attempt
+     - ss_hot_bcs (dBohm)
+     - Why it was not kept
+   * - A 4:1 gm cell at the buffer's own density (48 uA/um) for its tail
+     - 55.54
+     - The cell's own devices are velocity saturated, so its current
+       follows R hardly more steeply, and devices that small would
+       mismatch the current by about 10%.
+   * - Current moved from the buffer into the second pair at the power
+       of tt (its replica feed from 20 to 26 PMOS fingers, the buffer's
+       from 32 to 29)
+     - 55.88
+     - Every corner gains 0.45 to 1.0 dB and the ss_cold eye rises to
+       52.3%, but the second pair's tail falls deeper into triode at
+       ss_hot_bcs and its replica loop loses its gain there (-4.1 dB),
+       so the loop rows read no margin.
+   * - A wider buffer at the same current (30 fingers), and separately a
+       common-gate load 8% longer
+     - 56.05 and 56.00
+     - The wider buffer costs the ss_cold eye (51.32% against 51.77%) and
+       the second pair's replica loop gain (0.35 dB). The longer load
+       costs 5% of the ss_cold bandwidth (2.61 against 2.75 GHz) where
+       the eye holds under 2 points.
+
+Other cells were tried on the way and rejected: a gain cell with a
+density ratio of 8 in place of 16 (55.51 dBohm, the gap from ss_hot
+widened), a square-law cell at L = 1 um (its current followed R less and
+the process more), narrower replica input devices (an error by design
+that helps only where a tail is in triode), and the buffer's current
+raised 25% (its outputs leave the offset loop's input range, the trim
+resistance rising to 1.6 kohm). The master cell's change of section 12.3
+moved the corner from 55.42 to 55.47 dBohm. The row stays missed at
+ss_hot_bcs and is pending. The gain that is left lies in the second pair's
+headroom at that corner, which needs the drawn core (a lower drop on the
+first pair's load or a lower gate-source voltage in the second pair), or
+in an offset-loop input that works down to about 0.55 V of output common
+mode so that the buffer can take more current at low R.
+
+12.3 Input-stage current over the mismatch samples
+--------------------------------------------------
 
 The eye_samples row asks for the eye's amplitude figure at 50% or more on
 each of the 8 fixed-seed mismatch samples at ss_cold. The samples that
@@ -2824,8 +3235,8 @@ diode unit would cost about 0.1 mA at tt, where 0.3 mW of the power row is
 left. Every figure below is from the core's merged extraction with
 pre_layout = 1 and the bias block's schematic.
 
-12.1 Failures and attempts
---------------------------
+12.3.1 Failures and attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -2884,8 +3295,8 @@ pre_layout = 1 and the bias block's schematic.
      - Segments restored and the run repeated.
      - That run's figures were dropped.
 
-12.2 Final circuit
-------------------
+12.3.2 Final circuit
+~~~~~~~~~~~~~~~~~~~~
 
 The master's units are 40/0.26 um, with 2 x 2.18 um of rppd, and the cell
 runs at 100.7 uA at tt. The table below gives the figures at the five
@@ -2950,3 +3361,255 @@ ss_hot and ss_hot_bcs, following the rppd by 11% against 13.5% before,
 and it falls 7% from ss_cold to ss_hot, where it held within 1% before.
 The higher current at the hot corners raised the transimpedance at ss_hot
 from 56.72 to 56.91 dBohm and the bandwidth there from 2.78 to 2.98 GHz.
+
+12.4 Eye bench against the whole sequence
+-----------------------------------------
+
+The eye bench runs from a settled operating point with static controls at
+code 32, while the system bench wakes, trims and takes the mean light
+before its pattern. On the amplitude figure the two disagreed by 1.0 to
+1.5 points at every corner, which is more than the 0.3 points within which
+the eye row could stay on the eye bench alone. The system bench now steps
+its pattern window at the eye bench's 5 ps, through a source whose corners
+put a breakpoint every 5 ps from the pattern's start, and its run costs the
+same (210 s at ss_cold on this machine, both ways). The causes below were
+checked on the circuit before the master cell's change, at tt unless a
+corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Candidate cause
+     - Test
+     - Result
+   * - The system bench's 0.5 ns step cap
+     - The same run with the 5 ps window
+     - 56.94% before, 56.82% after at tt, 50.76% and 50.84% at ss_cold;
+       the eye bench gives 58.23% and 51.77%
+   * - The trimmed code
+     - The eye bench at code 31, the code that the wake run trims to at
+       tt, in place of 32
+     - 58.22% against 58.23%
+   * - The loop still settling from the light's step
+     - The system's window less the eye bench's, bit for bit
+     - A constant 1.08 mV (the trimmed offset), the same in both halves
+       of the window, so no drift within it
+   * - The clock, which runs during the system's pattern
+     - The difference folded at the 10 ns clock period
+     - 0.04 mV rms, nothing synchronous with the clock
+   * - The eye bench's own step
+     - The eye bench with a 2 ps cap
+     - 58.54% against 58.23%, so the eye bench's step moves it by
+       0.3 points
+
+What is left of the difference between the two waveforms is 0.39 mV rms
+at the bit rate. It averages out within 1 ns and is larger on the edges,
+and fitted against the pattern's last eight bits it shows as a small
+change of the first three post-cursors (+0.14, -0.17 and +0.09 mV against
+a main cursor of 27 mV at tt). Its cause was not found. Because the two
+benches do not agree within 0.3 points, the whole sequence's eye is judged
+too, by the eye_system row (the amplitude figure at 50% or more at every
+corner). runs/eye_system.txt gives both benches side by side on both
+figures at the five corners, from the nominal runs of the clean-clone sign-off (runs/signoff_guidewave.txt).
+
+The table gives both benches on both figures at the five corners, in %
+(runs/eye_system.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eye bench, over the swing
+     - System bench, over the swing
+     - Eye bench, over the amplitude
+     - System bench, over the amplitude
+   * - tt
+     - 40.74
+     - 39.21
+     - 58.21
+     - 56.82
+   * - ss_cold
+     - 34.76
+     - 33.57
+     - 51.89
+     - 50.78
+   * - ss_hot
+     - 37.28
+     - 36.23
+     - 54.60
+     - 53.91
+   * - ff_cold
+     - 43.92
+     - 42.17
+     - 61.28
+     - 59.92
+   * - ss_hot_bcs
+     - 47.63
+     - 45.82
+     - 64.89
+     - 63.40
+
+At ss_hot_bcs the system bench's dark window reads 1.77 mV and its lit
+shift 0.03 mV, where the range bench's DC sweep gives 1.19 mV. That fits
+an output still drifting after bypass falls, the filter start-up fault
+that stays pending (filter_startup), and the lit_offset_shift row holds
+there only because the drift and the light's shift cancel.
+
+12.5 Supply rejection
+---------------------
+
+With the tails in triode at ss_cold the gain follows VDD, so the supply
+rejection is given in the datasheet rather than held by a row. The supply
+bench of tools/blocks.toml drives VDD and then VTERM with 1 V of ac in
+turn and prints the differential and common-mode output per volt from
+1 MHz to 5 GHz. On the nominal circuit only the extracted core's
+asymmetry turns a supply ripple into a differential output, so the bench
+also runs over the 8 mismatch samples (``make blocks``, runs/blocks.txt).
+
+The table gives the output per volt of each supply in dB, nominal and as
+the range over the 8 samples (runs/blocks.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, nominal
+     - tt, samples
+     - ss_cold, nominal
+     - ss_cold, samples
+   * - VDD to differential output, 1 MHz
+     - -62.8
+     - -53.8 to -21.2
+     - -61.9
+     - -42.0 to -19.4
+   * - VDD to differential output, 100 MHz
+     - -49.9
+     - -44.1 to -20.7
+     - -47.8
+     - -42.0 to -19.3
+   * - VDD to differential output, largest to 5 GHz
+     - -30.4
+     - -29.4 to -18.4
+     - -31.2
+     - -29.9 to -16.8
+   * - VDD to output common mode, 1 MHz
+     - -16.1
+     - -16.4 to -15.6
+     - -20.5
+     - -22.6 to -18.9
+   * - VTERM to differential output, largest to 5 GHz
+     - -53.5
+     - -56.1 to -39.2
+     - -52.6
+     - -59.6 to -38.7
+   * - VTERM to output common mode
+     - -0.11
+     - -0.12 to -0.11
+     - -0.10
+     - -0.11 to -0.09
+
+A part's mismatch sets the differential figure: the worst sample passes
+about 11% of a VDD ripple below 100 MHz to the differential output
+(-19.4 dB at ss_cold). VTERM reaches the outputs almost whole in common
+mode, through the 50 ohm loads, and little of it differentially.
+
+12.6 Comparator at the macro's common mode
+------------------------------------------
+
+The comparator's offset bench took the outputs' common mode from the model
+fit's block deck, 25 to 43 mV under the macro's own level. The wake bench
+now prints out_cm_drop_v, VTERM less the mean of OUTP and OUTN over its
+last 100 ns, and ``make blocks`` passes each corner's figure to
+comparator_offset with --at. The deck no longer sets a default, so a run
+without it fails.
+
+The table gives the outputs' common mode below VTERM from the wake runs
+and the comparator's threshold over 8 samples at each corner
+(runs/blocks.txt). The bisection steps 0.19 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common mode below VTERM (V)
+     - Threshold over 8 samples (mV)
+     - Sigma (mV)
+   * - tt
+     - 0.367
+     - -3.28 to 1.03
+     - 1.25
+   * - ss_cold
+     - 0.287
+     - -3.28 to 0.84
+     - 1.21
+   * - ss_hot
+     - 0.335
+     - -3.28 to 1.03
+     - 1.25
+   * - ff_cold
+     - 0.442
+     - -3.09 to 1.03
+     - 1.22
+   * - ss_hot_bcs
+     - 0.432
+     - -3.28 to 1.03
+     - 1.25
+
+The thresholds after a high and after a low decision agree on every
+sample, so the comparator keeps no memory at the search's strobe spacing.
+The model's comparator spread was not run again at these levels
+(model_comparator_cm on the pending list).
+
+12.7 CI time
+------------
+
+The fifth corner adds a fifth of every corner-bound bench, the eye_samples
+row adds 8 eye runs at ss_cold, and the wake runs at five corners with 8
+samples each are the largest part. .ci/run now prints the simulation time
+of each bench from the run folders (tools/bench_times.py), which is close
+to its CPU time because every ngspice run holds one thread.
+
+The table gives the simulation time of each bench in the clean-clone
+sign-off of the five corners, as .ci/run printed it (runs/signoff_guidewave.txt).
+The eight cores were busy throughout, so a run took longer than alone: a
+wake run at tt took 1.2 minutes by itself on the same machine, and 2.2
+minutes on average here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - wake (8 samples at each corner)
+     - 45
+     - 97.6
+   * - system
+     - 5
+     - 23.9
+   * - eye (with 8 samples at ss_cold)
+     - 13
+     - 22.7
+   * - loop
+     - 5
+     - 4.3
+   * - startup
+     - 5
+     - 2.6
+   * - the four planted faults, every corner
+     - 10 and 2 commands
+     - 5.7
+   * - the rest (ac, range, noise, bias, pd, ladder, the core's ac, and
+       the model, logic and flow commands)
+     - 23 and 3 commands
+     - 7.9
+
+The whole CI took 23 min 41 s and 159.3 CPU-minutes, within the
+specification's aim of 30 minutes and over the plan's 150 CPU-minutes. The
+wake run's step is held by the 0.5 ns cap that the co-simulation needs
+(section 5.2.2) and by the clock's 50 ps edges. On the circuit before the
+master cell's change, a nominal wake run at tt took 71 s alone and 88 to
+89 s with trtol = 20 or without it side by side, with identical figures,
+and 122 s with method = gear while other runs shared the machine, so
+neither setting is kept and the wake_cpu and ci_time targets stay pending.

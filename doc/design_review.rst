@@ -537,3 +537,111 @@ from its merged extraction (pre_layout = 1), unless a run names another.
        the blocks still to be drawn.
      - runs/model_offset_check.txt. The blocks' rows come with their
        layouts.
+
+6 Findings on the fourth landing
+================================
+
+The fourth landing was run whole from a clean clone and read again with its
+netlists, benches and records, its eye and ac benches were run over the
+mismatch samples, and the whole front end was run at the crossing of slow
+devices with bcs passives. The revised plan was then read once more. The
+table gives each finding with its fix and the test or run that covers it.
+Figures are from ``signoff run signoff/guidewave.toml`` as ``bash .ci/run``
+ran it in a fresh clone (runs/signoff_guidewave.txt), core from its merged
+extraction, unless a run names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R29
+     - The eye held on the nominal circuit only.
+     - serious
+     - The master constant-gm cell, whose 5/0.13 um units set the input
+       stages' current, is now 40/0.26 um units in weak inversion, two and
+       eight separate instances over two rppd segments, with its PMOS
+       mirrors split. The bias bench prints the master's branches, the
+       vbn diode, the vcg replica and each input stage's current over the
+       samples (runs/bias_samples_ss_cold.txt). The master's current now
+       spreads 65.7 to 71.0 uA against 57.9 to 75.2 uA.
+     - eye_samples row: 51.26 to 52.08% over the 8 samples at ss_cold
+       (49.09 to 52.00% before), met. The lowest common-gate output over
+       the samples is 0.777 V (runs/bias_samples_ss_cold.txt).
+   * - R30
+     - The eye row's bench read above the whole sequence.
+     - serious
+     - The system bench steps its pattern window at the eye bench's 5 ps.
+       The step cap, the trimmed code, a drift of the loop and the clock
+       were each ruled out, and the remaining difference is a small change
+       of the first post-cursors whose cause is not found (design notes,
+       section 12.4). The two do not agree within 0.3 points, so the whole
+       sequence's eye is judged too.
+     - runs/eye_system.txt (``make eye-system``): the system bench reads
+       0.69 to 1.49 points under the eye bench on the amplitude figure.
+       eye_system row, 50.78% at ss_cold at worst, met.
+   * - R32
+     - The transimpedance missed at slow devices with low-resistance
+       passives.
+     - serious
+     - The corner ss_hot_bcs is now a sign-off corner in both
+       configurations, and every bench runs there. The drive bench prints
+       each stage's gain at the five corners. The buffer's gm follows the
+       rppd only as R^-0.55, so it makes up 0.92 of the 1.67 dB that the
+       common-gate load loses. Three attempts (a gm cell at the buffer's
+       density, current moved into the second pair, a wider buffer and a
+       longer common-gate load) reached 55.54 to 56.05 dBohm only by losing
+       the ss_cold eye, the second pair's replica loop or 5% of the ss_cold
+       bandwidth (runs/zt_bcs_attempt_1.txt to 3, design notes,
+       section 12.2).
+     - transimpedance row in both configurations, missed at ss_hot_bcs
+       with 55.47 dBohm, met at the other corners (56.91 dBohm at worst),
+       pending. Every other row holds at the fifth corner.
+   * - R35
+     - The comparator's offset was taken at a stale common mode.
+     - minor
+     - The wake bench prints the outputs' common mode below VTERM
+       (out_cm_drop_v), and ``make blocks`` runs comparator_offset at each
+       corner's figure from the macro's own wake run. The deck has no
+       default, so a run without it fails.
+     - comparator_offset in ``make blocks`` (runs/blocks.txt). The model's
+       comparator spread is still from the old common mode (pending as
+       model_comparator_cm).
+   * - R37
+     - The eye row was judged over the eye's amplitude, not over the
+       swing.
+     - serious
+     - measure/eye.py gives opening_pct over the swing and
+       opening_amplitude_pct over the amplitude, each at its best phase,
+       with tests on a pulse response with ISI and on an overshoot where
+       the two differ. Three attempts on the restored figure (the ladder
+       tuned for the eye, current moved from the input stages into the
+       pairs, every load cut for bandwidth) and the analysis that ties it
+       to the bandwidth are recorded (runs/eye_swing_attempt_1.txt to 3,
+       design notes, section 12.1). With the landed response's shape, half
+       the swing needs 3.84 GHz at tt and 3.17 GHz at ss_cold.
+     - eye row, missed at every corner (34.8% at ss_cold, 47.6% at
+       ss_hot_bcs), pending; eye_amplitude row, 51.9% at ss_cold at worst,
+       met; eye_samples and eye_system rows as above.
+   * - R42
+     - The fifth corner filled CI's 30 minutes.
+     - serious
+     - .ci/run prints the simulation time of each bench
+       (tools/bench_times.py). The wake run's step is set by the 0.5 ns
+       cap that the co-simulation needs and by the clock's edges: gear
+       integration made it slower and trtol did not move it, so no saving
+       landed before the fifth corner.
+     - CI printed by .ci/run: 23 min 41 s and 159.3 CPU-minutes at five
+       corners, within 30 minutes; the 45 wake runs take 97.6 of its
+       164.7 simulation minutes. The 150 CPU-minute aim and the wake
+       run's 1.5 CPU-minutes stay pending (ci_time, wake_cpu).
+
+The other findings of that review are the next work and stand on the
+pending list: R31 (the slow part of the response, response_flatness), R33,
+R40 and R41 (the filter's precharge, filter_startup), R34 (the power-down
+leak, pd_current), R36 (the notes' figures against their records,
+notes_drift), and R38 and R39 (the loop's own wander, loop_wander).
