@@ -632,13 +632,17 @@ extraction, unless a run names another.
      - serious
      - .ci/run prints the simulation time of each bench
        (tools/bench_times.py). The wake run's step is set by the 0.5 ns
-       cap that the co-simulation needs and by the clock's edges: gear
-       integration made it slower and trtol did not move it, so no saving
-       landed before the fifth corner.
-     - CI printed by .ci/run: 23 min 41 s and 159.3 CPU-minutes at five
-       corners, within 30 minutes; the 45 wake runs take 97.6 of its
-       164.7 simulation minutes. The 150 CPU-minute aim and the wake
-       run's 1.5 CPU-minutes stay pending (ci_time, wake_cpu).
+       cap that the co-simulation needs and by the clock's edges. A
+       nominal run at tt took 122 s with gear integration on a shared
+       machine against 71 to 89 s without it, and trtol = 20 left both the
+       time and the figures as they were, so no saving landed before the
+       fifth corner (design notes, section 12.7).
+     - CI printed by .ci/run: 18 min 53 s and 129.6 CPU-minutes at five
+       corners, and 23 min 41 s and 159.3 CPU-minutes in the run before
+       with the same figures, within 30 minutes; the 45 wake runs take
+       77.9 of its 129.4 simulation minutes. The 150 CPU-minute aim, held
+       in one run of two, and the wake run's 1.5 CPU-minutes stay pending
+       (ci_time, wake_cpu).
 
 The other findings of that review are the next work and stand on the
 pending list: R31 (the slow part of the response, response_flatness), R33,
