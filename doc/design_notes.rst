@@ -3361,6 +3361,9 @@ ss_hot and ss_hot_bcs, following the rppd by 11% against 13.5% before,
 and it falls 7% from ss_cold to ss_hot, where it held within 1% before.
 The higher current at the hot corners raised the transimpedance at ss_hot
 from 56.72 to 56.91 dBohm and the bandwidth there from 2.78 to 2.98 GHz.
+The master's resistor side, 320 um of NMOS held off with VDD across it in
+power-down, adds 5 uA of leakage at fast, 85 C (pd, 213.0 against
+208.1 uA), where the stretch row of 10 uA was already missed.
 
 12.4 Eye bench against the whole sequence
 -----------------------------------------
