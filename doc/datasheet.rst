@@ -663,9 +663,10 @@ follows ordinary ISI rather than the loop (pending as loop_wander). The draws' s
 from the PDK's own mismatch terms, applied to copies of the netlists'
 devices at the blocks' operating point simulated at each corner. The DAC's
 common error comes from the bias block simulated with each term applied,
-and the comparator's threshold from its own bench at the common mode of the
-model fit's blocks, 25 to 43 mV under the macro's own (pending as
-model_comparator_cm). The search is centred by half an LSB, as in the circuit. The
+and the comparator's threshold from its own bench at the macro's output
+common mode (runs/model_comparator.txt). The draws were made with the
+comparator's figures at the model fit's common mode, which differ by at
+most 0.03 mV. The search is centred by half an LSB, as in the circuit. The
 model's offset before trim matches the same blocks' settled DC offset, but
 not the transistors' output at the first strobe, which is still settling
 from power-down there (``make model-offset-check``,

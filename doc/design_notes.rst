@@ -3561,8 +3561,13 @@ and the comparator's threshold over 8 samples at each corner
 
 The thresholds after a high and after a low decision agree on every
 sample, so the comparator keeps no memory at the search's strobe spacing.
-The model's comparator spread was not run again at these levels
-(model_comparator_cm on the pending list).
+The model's comparator spread was run again at these levels over its 16
+samples a corner (tools/model_runs.toml, runs/model_comparator.txt): the
+mean moved from -0.45 to -0.43 mV at tt and by at most 0.03 mV elsewhere,
+and the sigma by at most 0.02 mV, so the threshold hardly follows the
+common mode over this range. model/offsets.py takes the new figures. The
+model's records of 1000 draws (runs/model_offsets.txt) were made with the
+old ones and were not made again.
 
 12.7 CI time
 ------------

@@ -608,9 +608,9 @@ extraction, unless a run names another.
        (out_cm_drop_v), and ``make blocks`` runs comparator_offset at each
        corner's figure from the macro's own wake run. The deck has no
        default, so a run without it fails.
-     - comparator_offset in ``make blocks`` (runs/blocks.txt). The model's
-       comparator spread is still from the old common mode (pending as
-       model_comparator_cm).
+     - comparator_offset in ``make blocks`` (runs/blocks.txt), and the
+       model's comparator spread at the same levels
+       (runs/model_comparator.txt), which moved by at most 0.03 mV.
    * - R37
      - The eye row was judged over the eye's amplitude, not over the
        swing.

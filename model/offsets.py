@@ -29,13 +29,14 @@ SOURCES = ("ios_sink", "vos_mid", "vos_gain", "vos_b", "vos_s", "e_dac", "compar
 
 # Comparator threshold at the macro's output common mode, mean and sigma in
 # mV, from signoff sim tools/model_runs.toml comparator_offset --corner
-# CORNER --samples 16 (schematic comparator, each corner's cmdrop)
+# CORNER --samples 16 (schematic comparator, each corner's cmdrop from the
+# wake bench, runs/model_comparator.txt)
 COMPARATOR_MV = {
     # corner      mean    sigma
-    "tt":        (-0.45,  1.39),
-    "ss_cold":   (-0.45,  1.42),
+    "tt":        (-0.43,  1.39),
+    "ss_cold":   (-0.43,  1.42),
     "ss_hot":    (-0.41,  1.37),
-    "ff_cold":   (-0.43,  1.35),
+    "ff_cold":   (-0.40,  1.37),
 }
 
 
