@@ -770,6 +770,6 @@ ones that a user of the macro meets, with their best figures.
        follows the rppd reference, whose corners spread it by about 10%.
      - 19 to 23 ohm (design target)
    * - CI time
-     - 18 min 53 s on 8 cores, 129.6 CPU-minutes (run S), 23 min 41 s and
-       159.3 CPU-minutes in the run before
+     - 18 min 53 s on 8 cores, 129.6 CPU-minutes (run S), 23 min 41 s with
+       159.3 and 23 min 33 s with 162.0 CPU-minutes in two other runs
      - 30 minutes and 150 CPU-minutes (design target)

@@ -3624,8 +3624,11 @@ average here.
      - 7.9
 
 The whole CI took 18 min 53 s and 129.6 CPU-minutes in the second run and
-23 min 41 s and 159.3 CPU-minutes in the first, within the specification's
-aim of 30 minutes, and over the plan's 150 CPU-minutes in one run of two. The
+23 min 41 s and 159.3 CPU-minutes in the first. A third run, of the commit
+that only moved the model's comparator figures, took 23 min 33 s and
+162.0 CPU-minutes, 97.9 of its simulation minutes in the wake runs, with
+the same figures. Every run is within the specification's aim of 30
+minutes, and two of the three are over the plan's 150 CPU-minutes. The
 wake run's step is held by the 0.5 ns cap that the co-simulation needs
 (section 5.2.2) and by the clock's 50 ps edges. On the circuit before the
 master cell's change, a nominal wake run at tt took 71 s alone and 88 to

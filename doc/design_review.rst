@@ -638,11 +638,11 @@ extraction, unless a run names another.
        time and the figures as they were, so no saving landed before the
        fifth corner (design notes, section 12.7).
      - CI printed by .ci/run: 18 min 53 s and 129.6 CPU-minutes at five
-       corners, and 23 min 41 s and 159.3 CPU-minutes in the run before
-       with the same figures, within 30 minutes; the 45 wake runs take
-       77.9 of its 129.4 simulation minutes. The 150 CPU-minute aim, held
-       in one run of two, and the wake run's 1.5 CPU-minutes stay pending
-       (ci_time, wake_cpu).
+       corners, and 23 min 41 s with 159.3 and 23 min 33 s with 162.0
+       CPU-minutes in two other runs with the same figures, within
+       30 minutes; the 45 wake runs take 77.9 of its 129.4 simulation
+       minutes. The 150 CPU-minute aim, held in one run of three, and the
+       wake run's 1.5 CPU-minutes stay pending (ci_time, wake_cpu).
 
 The other findings of that review are the next work and stand on the
 pending list: R31 (the slow part of the response, response_flatness), R33,

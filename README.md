@@ -66,7 +66,7 @@ The sequencer is taken from its RTL to GDS by the stock OpenROAD-flow-scripts on
 
 Five faults are planted and caught: crossed sensing-pair mirrors (loop_stability), the sink mirror's diode drawn ten times too wide (loop_range), the buffer's tail on the second pair's tail line in the analog top (model_transimpedance, a slip that no block fit sees), a bit kept on the wrong comparator sense (logic_bench) and a gain-pair finger wired to the other side (core LVS).
 
-signoff/pending lists what is still open: the transimpedance at ss_hot_bcs, the bandwidth row (out of reach after four recorded attempts), the eye over the swing, the tail-headroom row of the project's own, the stretch row of power-down current, signoff's pre_layout setting, the plan's own targets still missed and the review findings not built yet, each with its best figure. `bash .ci/run` in a fresh clone with an empty HOME took 18 min 53 s on 8 cores and 129.6 CPU-minutes (user and system time of all it ran), and 23 min 41 s and 159.3 CPU-minutes in the run before with the same circuit, benches and figures, within the specification's aim of 30 minutes. .ci/run prints the simulation time of each bench: the 45 wake runs take 77.9 of its 129.4 simulation minutes.
+signoff/pending lists what is still open: the transimpedance at ss_hot_bcs, the bandwidth row (out of reach after four recorded attempts), the eye over the swing, the tail-headroom row of the project's own, the stretch row of power-down current, signoff's pre_layout setting, the plan's own targets still missed and the review findings not built yet, each with its best figure. `bash .ci/run` in a fresh clone with an empty HOME took 18 min 53 s on 8 cores and 129.6 CPU-minutes (user and system time of all it ran, runs/signoff_guidewave.txt), and 23 min 41 s with 159.3 CPU-minutes and 23 min 33 s with 162.0 CPU-minutes in the runs before and after it, with the same circuit, benches and figures on the same machine, within the specification's aim of 30 minutes. .ci/run prints the simulation time of each bench: the 45 wake runs take 77.9 of its 129.4 simulation minutes.
 
 ## Sign-off verdicts
 
