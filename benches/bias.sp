@@ -46,9 +46,9 @@ xcopyb    copydb copygb 0 0 sg13_lv_nmos w=4032u l=0.5u ng=168 ad=766.08p as=773
 * ----------------------------------------------------------------------------
 * Each input stage's current is read on a copy of its load (XRD in
 * spice/core.spice) at that side's settled drop, set after the transient as
-* the tail copies are. Copies of the common-gate device at that side's
-* levels read up to 12 % away from these over the samples at ss_cold,
-* because of their own length draw.
+* the tail copies are. A copy draws its own rppd mismatch, a fraction of a
+* percent at this area. Copies of the common-gate device read up to 12%
+* away over the samples at ss_cold, because of their own length draw.
 vrdcopya  rdcopya 0 dc 0
 xrdcopya  rdcopya 0 0 rppd w=10u l=2.65u b=0
 vrdcopyb  rdcopyb 0 dc 0

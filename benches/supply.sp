@@ -2,10 +2,10 @@ guidewave supply: output per volt of VDD and of VTERM
 * ============================================================================
 * supply.sp    Supply rejection of the whole front end
 * ============================================================================
-* The tails sit near triode at ss_cold, so the gain and the output common
-* mode follow VDD. The differential output is what the next stage sees; on
-* the nominal circuit only the layout's asymmetry converts a supply ripple
-* into it, so the mismatch samples give the figure that a part shows.
+* The tails sit in triode at ss_cold, so the gain and the output common
+* mode follow VDD. On the nominal circuit only the extracted core's
+* asymmetry turns a supply ripple into a differential output, so the
+* mismatch samples give the figure that a part shows.
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/afe.spice
 

@@ -3635,3 +3635,40 @@ master cell's change, a nominal wake run at tt took 71 s alone and 88 to
 89 s with trtol = 20 or without it side by side, with identical figures,
 and 122 s with method = gear while other runs shared the machine, so
 neither setting is kept and the wake_cpu and ci_time targets stay pending.
+
+12.8 Review of the revision
+---------------------------
+
+The netlist of the bias cell and the benches changed here were read again
+beside their comments and the rows they feed, and the waveforms of the
+wake and system benches were drawn from the clean-clone sign-off at
+tt, ss_hot and ss_hot_bcs. The table gives what was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Finding
+     - Cause
+     - Action
+   * - The trim LSB is 2.61 mV at ss_hot_bcs against 0.72 to 1.08 mV at
+       the other corners (the wake runs' first step, step_mv, over 16)
+     - The trim PMOS resistors' gate drive is the output level, and the
+       outputs sit lowest there, 0.432 V under VTERM.
+     - Listed under dac_lsb. The offset row holds with 3.52 mV at worst.
+   * - The system bench's lit shift reads 0.03 mV at ss_hot_bcs against
+       1.19 mV from the DC sweep
+     - The output still falls with the filter's drift after bypass (about
+       2.1 mV at 0.73 us and 1.77 mV in the dark window, 0.79 to
+       0.82 us), so the dark reference lies above the level that it
+       settles to.
+     - The row's comment gives the error. The precharge is the fix
+       (filter_startup).
+   * - The wake run's worst sample (ss_hot, sample 4) drifts from -2.5 to
+       -3.9 mV between READY and the end of the run
+     - The same filter start-up, seen on the offset row's figure.
+     - Listed under filter_startup.
+   * - The bench-time summary printed no runs for command benches
+     - It counted only decks' run logs.
+     - Command benches' logs are counted too.
+

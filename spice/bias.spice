@@ -9,12 +9,12 @@
 * ----------------------------------------------------------------------------
 * 100 uA at tt. The 4:1 pair over about 0.6 kohm of rppd sets its gm, so
 * the common-gate stage follows the rppd.
-* Every mismatch sample's input-stage current follows this cell. With 5 um
-* units at L = 0.13 um the current spread 9 % (one sigma) at ss_cold, so the
-* units are now 40 um at L = 0.26 um, in weak inversion, each a separate
-* instance with its own length draw. L stops at 0.26 um because longer
-* units make the current climb faster with temperature than the
-* common-gate stage needs, which cost the transimpedance at ss_hot_bcs.
+* Every input stage's current follows this cell, and only about 70 mV
+* lies across the rppd at ss_cold, so the units are wide, in weak
+* inversion, and each a separate instance with its own length draw
+* (5/0.13 um units spread the current 9% at one sigma). L stays at
+* 0.26 um, because longer units make the current climb faster with
+* temperature and cost transimpedance at ss_hot_bcs.
 XMN1A  vn    vn    vss   vss  sg13_lv_nmos w=40u l=0.26u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u
 XMN1B  vn    vn    vss   vss  sg13_lv_nmos w=40u l=0.26u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u
 XMN2A  vp    vn    src   vss  sg13_lv_nmos w=40u l=0.26u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u

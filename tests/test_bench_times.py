@@ -6,9 +6,9 @@ import os
 from tools import bench_times
 
 
-def simulation(folder, seconds, start=1000.0):
+def simulation(folder, seconds, start=1000.0, name="run.log"):
     folder.mkdir(parents=True)
-    for name, offset in (("run.log.cmd", 0), ("run.log", seconds)):
+    for name, offset in ((name + ".cmd", 0), (name, seconds)):
         path = folder / name
         path.write_text("x\n")
         os.utime(path, (start + offset, start + offset))
@@ -20,7 +20,9 @@ def test_times_add_up_by_bench(tmp_path):
     simulation(root / "spec" / "eye" / "ss_cold_sample_1", 90)
     simulation(root / "spec" / "wake" / "tt", 30)
     simulation(root / "faults" / "loop_polarity" / "spec" / "loop" / "tt", 12)
+    simulation(root / "spec" / "model" / "tt", 45, name="command.log")
     totals = bench_times.collect([root])
+    assert totals[("guidewave", "spec", "model")] == [45.0, 1]
     assert totals[("guidewave", "spec", "eye")] == [150.0, 2]
     assert totals[("guidewave", "spec", "wake")] == [30.0, 1]
     assert totals[("guidewave", "faults/loop_polarity", "loop")] == [12.0, 1]

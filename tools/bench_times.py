@@ -14,6 +14,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+# A deck's run or a command bench's; a post's time adds to its run's
+RUN_COMMANDS = ("run.log.cmd", "command.log.cmd")
+
 
 def bench_of(command, root):
     """(part, bench) of a run folder: part is spec or the fault's name."""
@@ -42,7 +45,7 @@ def collect(roots):
             seconds = log.stat().st_mtime - command.stat().st_mtime
             entry = totals[(root.name,) + key]
             entry[0] += max(seconds, 0.0)
-            if command.name == "run.log.cmd":
+            if command.name in RUN_COMMANDS:
                 entry[1] += 1
     return totals
 
